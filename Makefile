@@ -1,0 +1,45 @@
+CELLS := bias preamp allpass gilbert bbfilter slicer
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG := signoff/ophfsk.toml
+CORNER ?= typical
+PYTHON ?= python3
+
+.PHONY: all netlists rtl lock test unit signoff demo sim clean
+
+all: netlists rtl
+
+netlists: $(NETLISTS)
+
+# several xschem runs at once need their undo in memory
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
+	@grep -q '^\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+rtl: build/rtl/ophfsk_check.vvp
+
+build/rtl/ophfsk_check.vvp: rtl/ophfsk_check.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+lock:
+	@test -d ../shared/lock || { echo "no ../shared/lock beside the project"; exit 1; }
+	rsync -rl --exclude pending ../shared/lock/ .
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: all unit
+
+signoff: all
+	signoff run $(CONFIG)
+
+demo: all
+	signoff sim $(CONFIG) prbs --corner $(CORNER)
+
+sim: all
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

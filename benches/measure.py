@@ -1,0 +1,160 @@
+"""Measurements on ngspice output for the ophfsk testbenches."""
+
+import math
+import re
+
+BIT_NS = 100.0
+CLOCK_RISE_NS = 70.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+def prbs7(count, state=0x7F):
+    """PRBS7 (x^7 + x^6 + 1), oldest bit first, as the checker predicts it."""
+    if not 0 < state < 0x80:
+        raise MeasureError(f"prbs7 seed {state} is not a 7-bit nonzero state")
+    bits = []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return bits
+
+
+def fsk_phase_points(bits, f0_hz, f1_hz, bit_s=BIT_NS * 1e-9):
+    """Breakpoints (time, phase in radians) of continuous-phase FSK; phase is linear within each bit."""
+    points, phase = [(0.0, 0.0)], 0.0
+    for index, bit in enumerate(bits):
+        phase += 2 * math.pi * (f1_hz if bit else f0_hz) * bit_s
+        points.append(((index + 1) * bit_s, phase))
+    return points
+
+
+def chirp_phase_points(f_start_hz, f_stop_hz, steps, settle_s, bit_s=BIT_NS * 1e-9):
+    """A settling tone at f_start, then one frequency step per bit from f_start to f_stop."""
+    points, phase, time = [(0.0, 0.0)], 0.0, 0.0
+    frequencies = [f_start_hz + (f_stop_hz - f_start_hz) * k / (steps - 1) for k in range(steps)]
+    phase += 2 * math.pi * f_start_hz * settle_s
+    time += settle_s
+    points.append((time, phase))
+    for frequency in frequencies:
+        phase += 2 * math.pi * frequency * bit_s
+        time += bit_s
+        points.append((time, phase))
+    return points, frequencies
+
+
+def read_table(text, names):
+    """Columns of an ngspice wrdata file (time and value pairs) under the given names."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"line {number} of the table is not numeric: {line[:60]!r}")
+        if len(values) != 2 * len(names):
+            raise MeasureError(f"line {number} has {len(values)} columns, {2 * len(names)} expected")
+        rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError("the table holds fewer than two rows")
+    table = {"time": [row[0] for row in rows]}
+    for index, name in enumerate(names):
+        table[name] = [row[2 * index + 1] for row in rows]
+    times = table["time"]
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise MeasureError("the table's time column goes backwards")
+    return table
+
+
+def value_at(times, values, at):
+    """Linear interpolation of a sampled waveform."""
+    if not times or at < times[0] or at > times[-1]:
+        raise MeasureError(f"time {at:g} s lies outside the waveform")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    span = times[high] - times[low]
+    if span <= 0:
+        return values[low]
+    share = (at - times[low]) / span
+    return values[low] + share * (values[high] - values[low])
+
+
+def average(times, values, start, stop):
+    """Time average by the trapezoid rule between start and stop."""
+    if not stop > start:
+        raise MeasureError("an average needs stop after start")
+    if start < times[0] or stop > times[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the waveform")
+    inside = [(t, v) for t, v in zip(times, values) if start < t < stop]
+    points = [(start, value_at(times, values, start)), *inside, (stop, value_at(times, values, stop))]
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def sample_bits(times, values, threshold, first_bit, count, offset_ns):
+    """Logic levels of a waveform sampled once per bit, offset_ns after each bit boundary."""
+    bits = []
+    for index in range(first_bit, first_bit + count):
+        level = value_at(times, values, (index * BIT_NS + offset_ns) * 1e-9)
+        bits.append(1 if level > threshold else 0)
+    return bits
+
+
+def count_errors(sent, received):
+    """Bits that differ between what was sent and what came back, position by position."""
+    if len(sent) != len(received):
+        raise MeasureError(f"{len(sent)} bits sent and {len(received)} received")
+    if not sent:
+        raise MeasureError("no bits to compare")
+    return sum(1 for a, b in zip(sent, received) if a != b)
+
+
+def lag_degrees(phase_degrees):
+    """The lag of a phase in degrees, folded into 0 to 360 (a lattice all-pass lags by 0 to 360)."""
+    return (-phase_degrees) % 360.0
+
+
+def choose_trim(lags, target=90.0):
+    """The trim code whose lag is nearest the target; the lower code wins an exact tie."""
+    if not lags:
+        raise MeasureError("no trim code was simulated")
+    for code, lag in lags.items():
+        if lag is None or math.isnan(lag):
+            raise MeasureError(f"trim code {code} has no lag")
+    return min(sorted(lags), key=lambda code: abs(lags[code] - target))
+
+
+def flip_frequency(frequencies, decisions):
+    """Frequency at which a swept discriminator's decision changes from 0 to 1, midway between the two steps.
+
+    The sweep rises, the 60 MHz side reads 0 and the 100 MHz side 1; exactly one change is allowed.
+    """
+    if len(frequencies) != len(decisions) or len(decisions) < 2:
+        raise MeasureError("the sweep and its decisions differ in length or are too short")
+    changes = [k for k in range(1, len(decisions)) if decisions[k] != decisions[k - 1]]
+    if len(changes) != 1:
+        raise MeasureError(f"the decision changes {len(changes)} times over the sweep, once expected")
+    k = changes[0]
+    if decisions[k] != 1:
+        raise MeasureError("the decision falls from 1 to 0 as the frequency rises: the polarity is inverted")
+    return (frequencies[k - 1] + frequencies[k]) / 2
+
+
+def parse_figures(text):
+    """Lines 'name = number' from an ngspice log, the last value of each name."""
+    figures = {}
+    for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", text):
+        try:
+            figures[name.lower()] = float(value)
+        except ValueError:
+            raise MeasureError(f"{name} = {value} is not a number")
+    return figures

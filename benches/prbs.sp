@@ -1,0 +1,26 @@
+ophfsk prbs
+vdd vdd 0 {vdd}
+ib vdd ibias 20u
+bsp srcp 0 v = 0.9 + {amplitude / 2} * sin(v(phase))
+bsn srcn 0 v = 0.9 - {amplitude / 2} * sin(v(phase))
+rsp srcp inp 200
+rsn srcn inn 200
+vclk0 clk0 0 pulse(0 {vdd} 70n 1n 1n 49n 100n)
+rclk clk0 clk 500
+vtest test 0 {vdd}
+vreset rst_n 0 pwl(0 0 {release} 0 {release + 1n} {vdd})
+vt2 t2 0 {vdd * floor(trim / 4)}
+vt1 t1 0 {vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
+vt0 t0 0 {vdd * (trim - 2 * floor(trim / 2))}
+xdut vdd 0 inp inn ibias clk t2 t1 t0 test rst_n data e7 e6 e5 e4 e3 e2 e1 e0 pass ophfsk
+.tran 0.5n {tstop} 0 50p
+
+.control
+set num_threads=1
+run
+let supply = i(vdd)
+let data_out = v(data)
+let pass_out = v(pass)
+linearize data_out pass_out supply
+wrdata prbs.txt data_out pass_out supply
+.endc

@@ -1,0 +1,216 @@
+"""Runs one ophfsk testbench at the corner that signoff gives, and prints its figures as 'name = number'.
+
+Every bench first chooses the all-pass trim code at 1.8 V and 27 C with mismatch off, on the corner's own
+process, resistor and capacitor models, then simulates at the corner's supply and temperature with that code.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+F0, F1 = 60e6, 100e6
+SETTLE_BITS = 8
+FILL_BITS = 7
+COMPARED_BITS = 64
+CHECKER_SAMPLE_NS = 120.0  # falling clock edge, one bit after the slicer decision edge at 70 ns
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise measure.MeasureError(f"run under signoff: {', '.join(missing)} not set")
+    return {name: os.environ[name] for name in names}
+
+
+def header(env, search):
+    text = Path(env["SIGNOFF_HEADER"]).read_text()
+    if search:
+        text, mismatch = re.subn(r"(?m)^\.param MC_MM_SWITCH=1\s*$", ".param MC_MM_SWITCH=0", text)
+        text, temps = re.subn(r"(?m)^\.temp .*$", ".temp 27", text)
+        text, supplies = re.subn(r"(?m)^\.param vdd=.*$", ".param vdd=1.8", text)
+        if temps != 1 or supplies != 1:
+            raise measure.MeasureError("the corner header has no single .temp and .param vdd line")
+    return text
+
+
+def deck_body(name):
+    lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
+    return "\n".join(lines[1:])
+
+
+def simulate(env, tag, title, body, search=False, extra=""):
+    folder = Path(env["SIGNOFF_DIR"])
+    deck = folder / f"{tag}.sp"
+    deck.write_text("\n".join([
+        title, header(env, search), extra,
+        f".include {env['SIGNOFF_NETLIST']}", f".include {ROOT / 'spice' / 'disc_core.spice'}",
+        f".include {ROOT / 'spice' / 'ophfsk.spice'}", body, ".end", ""]))
+    log = folder / f"{tag}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    bad = re.findall(r"(?im)^.*(\berror\b|timestep too small|simulation\(s\) aborted|failed!|no such vector).*$", text)
+    if done.returncode != 0 or bad:
+        raise measure.MeasureError(f"ngspice failed in {log}: {bad[:2] or done.returncode}")
+    return text
+
+
+def trim_search(env):
+    text = simulate(env, "trim", "ophfsk trim search", deck_body("trim"), search=True)
+    figures = measure.parse_figures(text)
+    lags = {code: measure.lag_degrees(figures.get(f"phase_code{code}", float("nan"))) for code in range(8)}
+    code = measure.choose_trim(lags)
+    print(f"trim_code = {code}")
+    print(f"trim_lag_deg = {lags[code]:.3f}")
+    return code
+
+
+def link_checker(env):
+    built = ROOT / "build" / "rtl" / "ophfsk_check.vvp"
+    if not built.exists():
+        raise measure.MeasureError(f"{built} is missing: run make rtl")
+    place = Path(env["SIGNOFF_DIR"]) / "ophfsk_check.vvp"
+    place.unlink(missing_ok=True)
+    place.symlink_to(built)
+
+
+def phase_source(points):
+    pairs = " ".join(f"{time:.6e} {phase:.9e}" for time, phase in points)
+    return f"vphase phase 0 pwl({pairs})"
+
+
+def bench_phase(env):
+    code = trim_search(env)
+    text = simulate(env, "phase", "ophfsk phase", deck_body("phase"), extra=f".param trim={code}")
+    figures = measure.parse_figures(text)
+    for name in ("phase60", "phase80", "phase100"):
+        if name not in figures:
+            raise measure.MeasureError(f"{name} missing from the phase run")
+    print(f"lag_deg = {measure.lag_degrees(figures['phase80']):.3f}")
+    print(f"lag60_deg = {measure.lag_degrees(figures['phase60']):.3f}")
+    print(f"lag100_deg = {measure.lag_degrees(figures['phase100']):.3f}")
+    for name in ("mag60", "mag80", "mag100"):
+        if name in figures:
+            print(f"{name} = {figures[name]:.4f}")
+
+
+def bench_step(env):
+    code = trim_search(env)
+    hold = 1.5e-6
+    points = [(0.0, 0.0), (hold, 2 * 3.141592653589793 * F0 * hold), (2 * hold, 2 * 3.141592653589793 * (F0 + F1) * hold)]
+    extra = "\n".join([f".param trim={code}", ".param amplitude=20m", f".param tstop={2 * hold:.4e}", phase_source(points)])
+    simulate(env, "step", "ophfsk step", deck_body("step"), extra=extra)
+    table = measure.read_table((Path(env["SIGNOFF_DIR"]) / "step.txt").read_text(), ["mix", "bb"])
+    window = 0.4e-6
+    low = measure.average(table["time"], table["mix"], hold - window, hold)
+    high = measure.average(table["time"], table["mix"], 2 * hold - window, 2 * hold)
+    print(f"mix60_mv = {low * 1e3:.2f}")
+    print(f"mix100_mv = {high * 1e3:.2f}")
+    print(f"step_mv = {(low - high) * 1e3:.2f}")
+
+
+def stream(corrupt):
+    bits = measure.prbs7(SETTLE_BITS + FILL_BITS + COMPARED_BITS)
+    if corrupt:
+        first = SETTLE_BITS + FILL_BITS
+        # one flip in the first compares, one after the 48 clean compares that raise PASS
+        for index in (first + 20, first + 58):
+            bits[index] ^= 1
+    return bits
+
+
+def run_stream(env, tag, bits, amplitude, held=None):
+    total = len(bits) + 2
+    if held is None:
+        points = measure.fsk_phase_points(bits + [bits[-1]] * 2, F0, F1)
+    else:
+        tstop = total * measure.BIT_NS * 1e-9
+        points = [(0.0, 0.0), (tstop, 2 * 3.141592653589793 * held * tstop)]
+    release_ns = SETTLE_BITS * measure.BIT_NS
+    extra = "\n".join([
+        ".param trim={code}", f".param amplitude={amplitude}", f".param tstop={total * measure.BIT_NS * 1e-9:.4e}",
+        f".param release={release_ns * 1e-9:.4e}", phase_source(points)])
+    return extra
+
+
+def bench_prbs(env, amplitude, corrupt=False):
+    code = trim_search(env)
+    link_checker(env)
+    bits = stream(corrupt)
+    sent = measure.prbs7(len(bits))
+    runs = [("prbs", bits, None)]
+    if corrupt:
+        runs.append(("held", bits, F0))
+    for tag, pattern, held in runs:
+        extra = run_stream(env, tag, pattern, amplitude, held).replace("{code}", str(code))
+        simulate(env, tag, f"ophfsk {tag}", deck_body("prbs").replace("prbs.txt", f"{tag}.txt"), extra=extra)
+        table = measure.read_table((Path(env["SIGNOFF_DIR"]) / f"{tag}.txt").read_text(), ["data", "pass", "supply"])
+        vdd = float(env["SIGNOFF_VDD"])
+        first = SETTLE_BITS
+        count = FILL_BITS + COMPARED_BITS
+        received = measure.sample_bits(table["time"], table["data"], vdd / 2, first, count, CHECKER_SAMPLE_NS)
+        start, stop = first * measure.BIT_NS * 1e-9, (first + count) * measure.BIT_NS * 1e-9
+        flag = 1 if measure.value_at(table["time"], table["pass"], table["time"][-1]) > vdd / 2 else 0
+        if tag == "prbs":
+            errors = measure.count_errors(sent[first:first + count], received)
+            supply = -measure.average(table["time"], table["supply"], start, stop)
+            print(f"errors = {errors}")
+            print(f"supply_ma = {supply * 1e3:.4f}")
+            print(f"flag = {flag}")
+        else:
+            print(f"flag_held = {flag}")
+
+
+def bench_offset(env):
+    code = trim_search(env)
+    steps, settle = 41, 1.0e-6
+    points, frequencies = measure.chirp_phase_points(72e6, 88e6, steps, settle)
+    tstop = points[-1][0] + 0.2e-6
+    extra = "\n".join([f".param trim={code}", ".param amplitude=20m", f".param tstop={tstop:.4e}", phase_source(points)])
+    folder = Path(env["SIGNOFF_DIR"])
+    centre_header = folder / "centre_header.spice"
+    centre_header.write_text(re.sub(r"(?m)^\.param MC_MM_SWITCH=1\s*$", ".param MC_MM_SWITCH=0", Path(env["SIGNOFF_HEADER"]).read_text()))
+    runs = {"centre": dict(env, SIGNOFF_HEADER=str(centre_header)), "sample": env}
+    vdd = float(env["SIGNOFF_VDD"])
+    start_bit = round(settle / (measure.BIT_NS * 1e-9))
+    flips = {}
+    for tag, run_env in runs.items():
+        simulate(run_env, tag, f"ophfsk offset {tag}", deck_body("offset").replace("offset.txt", f"{tag}.txt"), extra=extra)
+        table = measure.read_table((folder / f"{tag}.txt").read_text(), ["data", "bb"])
+        decisions = measure.sample_bits(table["time"], table["data"], vdd / 2, start_bit, steps, CHECKER_SAMPLE_NS)
+        flips[tag] = measure.flip_frequency(frequencies, decisions)
+        print(f"flip_{tag}_mhz = {flips[tag] / 1e6:.3f}")
+    print(f"offset_mhz = {(flips['sample'] - flips['centre']) / 1e6:.3f}")
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: run_bench.py phase|step|prbs|prbs_5mv|corrupt|offset")
+    env = environment()
+    benches = {
+        "phase": lambda: bench_phase(env),
+        "step": lambda: bench_step(env),
+        "prbs": lambda: bench_prbs(env, "10m"),
+        "prbs_5mv": lambda: bench_prbs(env, "5m"),
+        "corrupt": lambda: bench_prbs(env, "10m", corrupt=True),
+        "offset": lambda: bench_offset(env),
+    }
+    if argv[1] not in benches:
+        raise SystemExit(f"unknown bench {argv[1]}")
+    try:
+        benches[argv[1]]()
+    except measure.MeasureError as error:
+        print(f"run_bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

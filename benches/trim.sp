@@ -1,0 +1,30 @@
+ophfsk trim search
+vdd vdd 0 {vdd}
+ib vdd ibias 20u
+vinp srcp 0 dc 0.9 ac 0.5
+vinn srcn 0 dc 0.9 ac -0.5
+rsp srcp inp 200
+rsn srcn inn 200
+vclk clk 0 0
+vt2 t2 0 0
+vt1 t1 0 0
+vt0 t0 0 0
+xdut vdd 0 inp inn ibias clk t2 t1 t0 data ophfsk_rx
+
+.control
+set num_threads=1
+let code = 0
+while code < 8
+  let level2 = 1.8 * floor(code / 4)
+  let level1 = 1.8 * (floor(code / 2) - 2 * floor(code / 4))
+  let level0 = 1.8 * (code - 2 * floor(code / 2))
+  alter vt2 dc = $&level2
+  alter vt1 dc = $&level1
+  alter vt0 dc = $&level0
+  ac lin 1 80meg 80meg
+  let gain = (v(xdut.xcore.app) - v(xdut.xcore.apn)) / (v(xdut.prep) - v(xdut.pren))
+  let angle = 180 / pi * cph(gain)
+  echo phase_code$&code = $&angle
+  let code = code + 1
+end
+.endc

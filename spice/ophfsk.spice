@@ -1,0 +1,36 @@
+* ophfsk: body-channel fsk demodulator macro
+
+* analog receive chain
+.subckt ophfsk_rx VDD VSS INP INN IBIAS CLK TRIM2 TRIM1 TRIM0 DATA
+xbias VDD VSS IBIAS NBIAS VCMI bias
+xpre VDD VSS INP INN VCMI NBIAS PREP PREN preamp
+xcore VDD VSS PREP PREN TRIM2 TRIM1 TRIM0 NBIAS MIXP MIXN disc_core
+xfilter VSS MIXP MIXN BBP BBN bbfilter
+* the 100 MHz tone drives MIXP below MIXN and must read as 1
+xslicer VDD VSS BBN BBP CLK DATA slicer
+
+* estimated wire loads between blocks
+cw_prep PREP VSS 40f
+cw_pren PREN VSS 40f
+cw_mixp MIXP VSS 15f
+cw_mixn MIXN VSS 15f
+cw_bbp BBP VSS 15f
+cw_bbn BBN VSS 15f
+cw_nbias NBIAS VSS 60f
+cw_vcmi VCMI VSS 20f
+cw_data DATA VSS 5f
+.ends ophfsk_rx
+
+* macro with the test-mode checker, which runs as its rtl in icarus
+.subckt ophfsk VDD VSS INP INN IBIAS CLK TRIM2 TRIM1 TRIM0 TEST RST_N DATA
++ ERRORS7 ERRORS6 ERRORS5 ERRORS4 ERRORS3 ERRORS2 ERRORS1 ERRORS0 PASS
+xrx VDD VSS INP INN IBIAS CLK TRIM2 TRIM1 TRIM0 DATA ophfsk_rx
+ain [CLK RST_N TEST DATA] [dclk drst_n dtest ddata] ophfsk_logic_in
+achk [dclk drst_n dtest ddata] [de7 de6 de5 de4 de3 de2 de1 de0 dpass] ophfsk_check_rtl
+aout [de7 de6 de5 de4 de3 de2 de1 de0 dpass] [ERRORS7 ERRORS6 ERRORS5 ERRORS4 ERRORS3 ERRORS2 ERRORS1 ERRORS0 PASS]
++ ophfsk_logic_out
+.model ophfsk_logic_in adc_bridge in_low=0.7 in_high=0.9 rise_delay=100p fall_delay=100p
+.model ophfsk_logic_out dac_bridge out_low=0 out_high=1.6 out_undef=0.8 t_rise=200p t_fall=200p
+* icarus reads the compiled checker from the run folder
+.model ophfsk_check_rtl d_cosim simulation="ivlng" sim_args=["ophfsk_check.vvp"]
+.ends ophfsk

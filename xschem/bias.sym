@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -80 80 -80 {}
+L 4 80 -80 80 80 {}
+L 4 80 80 -80 80 {}
+L 4 -80 80 -80 -80 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=VDD dir=inout}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=VSS dir=inout}
+B 5 -102.5 17.5 -97.5 22.5 {name=IBIAS dir=in}
+B 5 97.5 -62.5 102.5 -57.5 {name=NBIAS dir=out}
+B 5 97.5 -22.5 102.5 -17.5 {name=VCMI dir=out}
+L 7 -100 -60 -80 -60 {}
+T {VDD} -75 -66 0 0 0.2 0.2 {}
+L 7 -100 -20 -80 -20 {}
+T {VSS} -75 -26 0 0 0.2 0.2 {}
+L 7 -100 20 -80 20 {}
+T {IBIAS} -75 14 0 0 0.2 0.2 {}
+L 7 80 -60 100 -60 {}
+T {NBIAS} 75 -66 0 1 0.2 0.2 {}
+L 7 80 -20 100 -20 {}
+T {VCMI} 75 -26 0 1 0.2 0.2 {}
+T {@symname} -40 -105 0 0 0.25 0.25 {}
+T {@name} -20 85 0 0 0.2 0.2 {}
