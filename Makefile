@@ -5,7 +5,7 @@ CONFIG := signoff/ophfsk.toml
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: all netlists rtl lock test unit signoff demo sim clean
+.PHONY: all netlists rtl lock test unit signoff check demo sim clean
 
 all: netlists rtl
 
@@ -34,6 +34,14 @@ test: all unit
 
 signoff: all
 	signoff run $(CONFIG)
+
+# every configuration in signoff/, then the open items
+check: test
+	@status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 demo: all
 	signoff sim $(CONFIG) prbs --corner $(CORNER)

@@ -4,6 +4,7 @@ Every bench first chooses the all-pass trim code at 1.8 V and 27 C with mismatch
 process, resistor and capacitor models, then simulates at the corner's supply and temperature with that code.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -104,7 +105,7 @@ def bench_phase(env):
 def bench_step(env):
     code = trim_search(env)
     hold = 1.5e-6
-    points = [(0.0, 0.0), (hold, 2 * 3.141592653589793 * F0 * hold), (2 * hold, 2 * 3.141592653589793 * (F0 + F1) * hold)]
+    points = [(0.0, 0.0), (hold, 2 * math.pi * F0 * hold), (2 * hold, 2 * math.pi * (F0 + F1) * hold)]
     extra = "\n".join([f".param trim={code}", ".param amplitude=20m", f".param tstop={2 * hold:.4e}", phase_source(points)])
     simulate(env, "step", "ophfsk step", deck_body("step"), extra=extra)
     table = measure.read_table((Path(env["SIGNOFF_DIR"]) / "step.txt").read_text(), ["mix", "bb"])
@@ -117,7 +118,8 @@ def bench_step(env):
 
 
 def stream(corrupt):
-    bits = measure.prbs7(SETTLE_BITS + FILL_BITS + COMPARED_BITS)
+    """The bits sent, and two more of the same sequence so that the input runs on past the last decision."""
+    bits = measure.prbs7(SETTLE_BITS + FILL_BITS + COMPARED_BITS + 2)
     if corrupt:
         first = SETTLE_BITS + FILL_BITS
         # one flip in the first compares, one after the 48 clean compares that raise PASS
@@ -126,18 +128,19 @@ def stream(corrupt):
     return bits
 
 
-def run_stream(env, tag, bits, amplitude, held=None):
-    total = len(bits) + 2
+def stream_source(bits, code, amplitude, held=None):
+    """Stimulus lines: the phase of the FSK input (or of one held tone), the trim code and the reset release."""
+    stop = (len(bits) - 1) * measure.BIT_NS * 1e-9
     if held is None:
-        points = measure.fsk_phase_points(bits + [bits[-1]] * 2, F0, F1)
+        points = measure.fsk_phase_points(bits, F0, F1)
     else:
-        tstop = total * measure.BIT_NS * 1e-9
-        points = [(0.0, 0.0), (tstop, 2 * 3.141592653589793 * held * tstop)]
-    release_ns = SETTLE_BITS * measure.BIT_NS
-    extra = "\n".join([
-        ".param trim={code}", f".param amplitude={amplitude}", f".param tstop={total * measure.BIT_NS * 1e-9:.4e}",
-        f".param release={release_ns * 1e-9:.4e}", phase_source(points)])
-    return extra
+        end = len(bits) * measure.BIT_NS * 1e-9
+        points = [(0.0, 0.0), (end, 2 * math.pi * held * end)]
+    # the checker's first sample after the release is the first fill bit
+    release = (SETTLE_BITS * measure.BIT_NS + 50.0) * 1e-9
+    return "\n".join([
+        f".param trim={code}", f".param amplitude={amplitude}", f".param tstop={stop:.4e}",
+        f".param release={release:.4e}", phase_source(points)])
 
 
 def bench_prbs(env, amplitude, corrupt=False):
@@ -145,27 +148,23 @@ def bench_prbs(env, amplitude, corrupt=False):
     link_checker(env)
     bits = stream(corrupt)
     sent = measure.prbs7(len(bits))
-    runs = [("prbs", bits, None)]
-    if corrupt:
-        runs.append(("held", bits, F0))
-    for tag, pattern, held in runs:
-        extra = run_stream(env, tag, pattern, amplitude, held).replace("{code}", str(code))
-        simulate(env, tag, f"ophfsk {tag}", deck_body("prbs").replace("prbs.txt", f"{tag}.txt"), extra=extra)
-        table = measure.read_table((Path(env["SIGNOFF_DIR"]) / f"{tag}.txt").read_text(), ["data", "pass", "supply"])
-        vdd = float(env["SIGNOFF_VDD"])
-        first = SETTLE_BITS
-        count = FILL_BITS + COMPARED_BITS
+    runs = [("prbs", None)] + ([("held", F0)] if corrupt else [])
+    folder, vdd = Path(env["SIGNOFF_DIR"]), float(env["SIGNOFF_VDD"])
+    first, count = SETTLE_BITS, FILL_BITS + COMPARED_BITS
+    for tag, held in runs:
+        body = deck_body("prbs").replace("prbs.txt", f"{tag}.txt")
+        simulate(env, tag, f"ophfsk {tag}", body, extra=stream_source(bits, code, amplitude, held))
+        table = measure.read_table((folder / f"{tag}.txt").read_text(), ["data", "pass", "supply"])
+        flag = 1 if table["pass"][-1] > vdd / 2 else 0
+        if tag == "held":
+            print(f"flag_held = {flag}")
+            continue
         received = measure.sample_bits(table["time"], table["data"], vdd / 2, first, count, CHECKER_SAMPLE_NS)
         start, stop = first * measure.BIT_NS * 1e-9, (first + count) * measure.BIT_NS * 1e-9
-        flag = 1 if measure.value_at(table["time"], table["pass"], table["time"][-1]) > vdd / 2 else 0
-        if tag == "prbs":
-            errors = measure.count_errors(sent[first:first + count], received)
-            supply = -measure.average(table["time"], table["supply"], start, stop)
-            print(f"errors = {errors}")
-            print(f"supply_ma = {supply * 1e3:.4f}")
-            print(f"flag = {flag}")
-        else:
-            print(f"flag_held = {flag}")
+        supply = -measure.average(table["time"], table["supply"], start, stop)
+        print(f"errors = {measure.count_errors(sent[first:first + count], received)}")
+        print(f"supply_ma = {supply * 1e3:.4f}")
+        print(f"flag = {flag}")
 
 
 def bench_offset(env):

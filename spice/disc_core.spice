@@ -1,5 +1,3 @@
-* disc_core: lattice all-pass and Gilbert multiplier
-
 .subckt disc_core VDD VSS INP INN TRIM2 TRIM1 TRIM0 NBIAS OUTP OUTN
 * pre drives the lattice and the quad gates, the lagged signal drives the rf pair
 xallpass VDD VSS INP INN TRIM2 TRIM1 TRIM0 NBIAS APP APN allpass

@@ -29,8 +29,8 @@ ain [CLK RST_N TEST DATA] [dclk drst_n dtest ddata] ophfsk_logic_in
 achk [dclk drst_n dtest ddata] [de7 de6 de5 de4 de3 de2 de1 de0 dpass] ophfsk_check_rtl
 aout [de7 de6 de5 de4 de3 de2 de1 de0 dpass] [ERRORS7 ERRORS6 ERRORS5 ERRORS4 ERRORS3 ERRORS2 ERRORS1 ERRORS0 PASS]
 + ophfsk_logic_out
-.model ophfsk_logic_in adc_bridge in_low=0.7 in_high=0.9 rise_delay=100p fall_delay=100p
-.model ophfsk_logic_out dac_bridge out_low=0 out_high=1.6 out_undef=0.8 t_rise=200p t_fall=200p
+.model ophfsk_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
+.model ophfsk_logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
 * icarus reads the compiled checker from the run folder
-.model ophfsk_check_rtl d_cosim simulation="ivlng" sim_args=["ophfsk_check.vvp"]
+.model ophfsk_check_rtl d_cosim simulation="ivlng" sim_args=["ophfsk_check.vvp"] delay=100p
 .ends ophfsk

@@ -16,34 +16,34 @@ C {opin.sym} -400 -280 0 0 {name=p9 lab=OUTP}
 C {opin.sym} -400 -240 0 0 {name=p10 lab=OUTN}
 T {lattice all-pass, 90 deg lag at 80 MHz with the multiplier load} -400 -700 0 0 0.25 0.25 {}
 T {series arms} 0 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 -460 0 0 {name=R1 W=0.69 L=42.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 -460 0 0 {name=R1 W=0.69 L=42 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -490 0 1 {name=l1 lab=INP}
 C {lab_pin.sym} 0 -430 0 1 {name=l2 lab=OUTP}
 C {lab_pin.sym} -20 -460 0 0 {name=l3 lab=VSS}
-T {29 um2: 17.6 kohm sets 90 deg at code 3, 0.4% match} 45 -470 0 0 0.12 0.12 {}
-C {sky130_fd_pr/res_high_po.sym} 400 -460 0 0 {name=R2 W=0.69 L=42.0 model=res_high_po spiceprefix=X mult=1}
+T {29 um2: 20 kohm, 90 deg at code 3, 0.4% match} -40 -415 0 0 0.12 0.12 {}
+C {sky130_fd_pr/res_high_po.sym} 400 -460 0 0 {name=R2 W=0.69 L=42 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -490 0 1 {name=l4 lab=INN}
 C {lab_pin.sym} 400 -430 0 1 {name=l5 lab=OUTN}
 C {lab_pin.sym} 380 -460 0 0 {name=l6 lab=VSS}
-T {29 um2: 17.6 kohm sets 90 deg at code 3, 0.4% match} 445 -470 0 0 0.12 0.12 {}
+T {29 um2: 20 kohm, 90 deg at code 3, 0.4% match} 360 -415 0 0 0.12 0.12 {}
 T {level-shift sinks} 800 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -460 0 0 {name=M1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -490 0 1 {name=l7 lab=OUTP}
 C {lab_pin.sym} 780 -460 0 0 {name=l8 lab=NBIAS}
 C {lab_pin.sym} 820 -430 0 1 {name=l9 lab=VSS}
 C {lab_pin.sym} 820 -460 0 1 {name=l10 lab=VSS}
-T {10 uA: half the 4/1 bias diode} 845 -470 0 0 0.12 0.12 {}
+T {10 uA: half the 4/1 bias diode} 760 -415 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -460 0 0 {name=M2 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -490 0 1 {name=l11 lab=OUTN}
 C {lab_pin.sym} 1180 -460 0 0 {name=l12 lab=NBIAS}
 C {lab_pin.sym} 1220 -430 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} 1220 -460 0 1 {name=l14 lab=VSS}
-T {10 uA: half the 4/1 bias diode} 1245 -470 0 0 0.12 0.12 {}
+T {10 uA: half the 4/1 bias diode} 1160 -415 0 0 0.12 0.12 {}
 T {cross arm INP to OUTN: 6 fixed units, trim 1, 2, 4 units} 0 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=C1 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 -230 0 1 {name=l15 lab=OUTN}
 C {lab_pin.sym} 0 -170 0 1 {name=l16 lab=INP}
-T {2 x 2 um unit: 9.2 fF with edge} 45 -210 0 0 0.12 0.12 {}
+T {2 x 2 um unit: 9.2 fF with edge} -40 -155 0 0 0.12 0.12 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -200 0 0 {name=C2 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=l17 lab=OUTN}
 C {lab_pin.sym} 220 -170 0 1 {name=l18 lab=INP}
@@ -62,17 +62,17 @@ C {lab_pin.sym} 1100 -170 0 1 {name=l26 lab=INP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 50 0 0 {name=C7 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 20 0 1 {name=l27 lab=OUTN}
 C {lab_pin.sym} 0 80 0 1 {name=l28 lab=XP0}
-T {2 x 2 um unit: 9.2 fF with edge} 45 40 0 0 0.12 0.12 {}
+T {2 x 2 um unit: 9.2 fF with edge} -40 95 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -50 0 0 {name=M3 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -80 0 1 {name=l29 lab=INP}
 C {lab_pin.sym} 20 -20 0 1 {name=l30 lab=XP0}
 C {lab_pin.sym} -20 -50 0 0 {name=l31 lab=TRIMB0}
 C {lab_pin.sym} 20 -50 0 1 {name=l32 lab=VDD}
-T {1 x 2 um: 1 unit(s), omega Ron C 0.02 at slow} 45 -60 0 0 0.12 0.12 {}
+T {2 um per unit: omega ron c 0.03 at slow} -40 -5 0 0 0.12 0.12 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 660 50 0 0 {name=C8 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 660 20 0 1 {name=l33 lab=OUTN}
 C {lab_pin.sym} 660 80 0 1 {name=l34 lab=XP1}
-T {2 x 2 um unit: 9.2 fF with edge} 705 40 0 0 0.12 0.12 {}
+T {2 x 2 um unit: 9.2 fF with edge} 620 95 0 0 0.12 0.12 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 810 50 0 0 {name=C9 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 810 20 0 1 {name=l35 lab=OUTN}
 C {lab_pin.sym} 810 80 0 1 {name=l36 lab=XP1}
@@ -81,11 +81,11 @@ C {lab_pin.sym} 680 -80 0 1 {name=l37 lab=INP}
 C {lab_pin.sym} 680 -20 0 1 {name=l38 lab=XP1}
 C {lab_pin.sym} 640 -50 0 0 {name=l39 lab=TRIMB1}
 C {lab_pin.sym} 680 -50 0 1 {name=l40 lab=VDD}
-T {2 x 2 um: 2 unit(s), omega Ron C 0.02 at slow} 705 -60 0 0 0.12 0.12 {}
+T {2 um per unit: omega ron c 0.03 at slow} 620 -5 0 0 0.12 0.12 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 50 0 0 {name=C10 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1320 20 0 1 {name=l41 lab=OUTN}
 C {lab_pin.sym} 1320 80 0 1 {name=l42 lab=XP2}
-T {2 x 2 um unit: 9.2 fF with edge} 1365 40 0 0 0.12 0.12 {}
+T {2 x 2 um unit: 9.2 fF with edge} 1280 95 0 0 0.12 0.12 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1470 50 0 0 {name=C11 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1470 20 0 1 {name=l43 lab=OUTN}
 C {lab_pin.sym} 1470 80 0 1 {name=l44 lab=XP2}
@@ -100,12 +100,12 @@ C {lab_pin.sym} 1340 -80 0 1 {name=l49 lab=INP}
 C {lab_pin.sym} 1340 -20 0 1 {name=l50 lab=XP2}
 C {lab_pin.sym} 1300 -50 0 0 {name=l51 lab=TRIMB2}
 C {lab_pin.sym} 1340 -50 0 1 {name=l52 lab=VDD}
-T {4 x 2 um: 4 unit(s), omega Ron C 0.02 at slow} 1365 -60 0 0 0.12 0.12 {}
+T {2 um per unit: omega ron c 0.03 at slow} 1280 -5 0 0 0.12 0.12 {}
 T {cross arm INN to OUTP: 6 fixed units, trim 1, 2, 4 units} 0 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C14 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 1 {name=l53 lab=OUTP}
 C {lab_pin.sym} 0 330 0 1 {name=l54 lab=INN}
-T {2 x 2 um unit: 9.2 fF with edge} 45 290 0 0 0.12 0.12 {}
+T {2 x 2 um unit: 9.2 fF with edge} -40 345 0 0 0.12 0.12 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 300 0 0 {name=C15 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 220 270 0 1 {name=l55 lab=OUTP}
 C {lab_pin.sym} 220 330 0 1 {name=l56 lab=INN}
@@ -124,17 +124,17 @@ C {lab_pin.sym} 1100 330 0 1 {name=l64 lab=INN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 550 0 0 {name=C20 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 520 0 1 {name=l65 lab=OUTP}
 C {lab_pin.sym} 0 580 0 1 {name=l66 lab=XN0}
-T {2 x 2 um unit: 9.2 fF with edge} 45 540 0 0 0.12 0.12 {}
+T {2 x 2 um unit: 9.2 fF with edge} -40 595 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 450 0 0 {name=M6 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 420 0 1 {name=l67 lab=INN}
 C {lab_pin.sym} 20 480 0 1 {name=l68 lab=XN0}
 C {lab_pin.sym} -20 450 0 0 {name=l69 lab=TRIMB0}
 C {lab_pin.sym} 20 450 0 1 {name=l70 lab=VDD}
-T {1 x 2 um: 1 unit(s), omega Ron C 0.02 at slow} 45 440 0 0 0.12 0.12 {}
+T {2 um per unit: omega ron c 0.03 at slow} -40 495 0 0 0.12 0.12 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 660 550 0 0 {name=C21 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 660 520 0 1 {name=l71 lab=OUTP}
 C {lab_pin.sym} 660 580 0 1 {name=l72 lab=XN1}
-T {2 x 2 um unit: 9.2 fF with edge} 705 540 0 0 0.12 0.12 {}
+T {2 x 2 um unit: 9.2 fF with edge} 620 595 0 0 0.12 0.12 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 810 550 0 0 {name=C22 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 810 520 0 1 {name=l73 lab=OUTP}
 C {lab_pin.sym} 810 580 0 1 {name=l74 lab=XN1}
@@ -143,11 +143,11 @@ C {lab_pin.sym} 680 420 0 1 {name=l75 lab=INN}
 C {lab_pin.sym} 680 480 0 1 {name=l76 lab=XN1}
 C {lab_pin.sym} 640 450 0 0 {name=l77 lab=TRIMB1}
 C {lab_pin.sym} 680 450 0 1 {name=l78 lab=VDD}
-T {2 x 2 um: 2 unit(s), omega Ron C 0.02 at slow} 705 440 0 0 0.12 0.12 {}
+T {2 um per unit: omega ron c 0.03 at slow} 620 495 0 0 0.12 0.12 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 550 0 0 {name=C23 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1320 520 0 1 {name=l79 lab=OUTP}
 C {lab_pin.sym} 1320 580 0 1 {name=l80 lab=XN2}
-T {2 x 2 um unit: 9.2 fF with edge} 1365 540 0 0 0.12 0.12 {}
+T {2 x 2 um unit: 9.2 fF with edge} 1280 595 0 0 0.12 0.12 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1470 550 0 0 {name=C24 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1470 520 0 1 {name=l81 lab=OUTP}
 C {lab_pin.sym} 1470 580 0 1 {name=l82 lab=XN2}
@@ -162,36 +162,36 @@ C {lab_pin.sym} 1340 420 0 1 {name=l87 lab=INN}
 C {lab_pin.sym} 1340 480 0 1 {name=l88 lab=XN2}
 C {lab_pin.sym} 1300 450 0 0 {name=l89 lab=TRIMB2}
 C {lab_pin.sym} 1340 450 0 1 {name=l90 lab=VDD}
-T {4 x 2 um: 4 unit(s), omega Ron C 0.02 at slow} 1365 440 0 0 0.12 0.12 {}
-T {trim inverters} 1800 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 300 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 270 0 1 {name=l91 lab=VDD}
-C {lab_pin.sym} 1780 300 0 0 {name=l92 lab=TRIM0}
-C {lab_pin.sym} 1820 330 0 1 {name=l93 lab=TRIMB0}
-C {lab_pin.sym} 1820 300 0 1 {name=l94 lab=VDD}
-T {static, minimum size} 1845 290 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 420 0 0 {name=M10 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 390 0 1 {name=l95 lab=TRIMB0}
-C {lab_pin.sym} 1780 420 0 0 {name=l96 lab=TRIM0}
-C {lab_pin.sym} 1820 450 0 1 {name=l97 lab=VSS}
-C {lab_pin.sym} 1820 420 0 1 {name=l98 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 300 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 270 0 1 {name=l99 lab=VDD}
-C {lab_pin.sym} 2080 300 0 0 {name=l100 lab=TRIM1}
-C {lab_pin.sym} 2120 330 0 1 {name=l101 lab=TRIMB1}
-C {lab_pin.sym} 2120 300 0 1 {name=l102 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 420 0 0 {name=M12 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 390 0 1 {name=l103 lab=TRIMB1}
-C {lab_pin.sym} 2080 420 0 0 {name=l104 lab=TRIM1}
-C {lab_pin.sym} 2120 450 0 1 {name=l105 lab=VSS}
-C {lab_pin.sym} 2120 420 0 1 {name=l106 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 270 0 1 {name=l107 lab=VDD}
-C {lab_pin.sym} 2380 300 0 0 {name=l108 lab=TRIM2}
-C {lab_pin.sym} 2420 330 0 1 {name=l109 lab=TRIMB2}
-C {lab_pin.sym} 2420 300 0 1 {name=l110 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 420 0 0 {name=M14 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2420 390 0 1 {name=l111 lab=TRIMB2}
-C {lab_pin.sym} 2380 420 0 0 {name=l112 lab=TRIM2}
-C {lab_pin.sym} 2420 450 0 1 {name=l113 lab=VSS}
-C {lab_pin.sym} 2420 420 0 1 {name=l114 lab=VSS}
+T {2 um per unit: omega ron c 0.03 at slow} 1280 495 0 0 0.12 0.12 {}
+T {trim inverters} 2200 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 300 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 270 0 1 {name=l91 lab=VDD}
+C {lab_pin.sym} 2180 300 0 0 {name=l92 lab=TRIM0}
+C {lab_pin.sym} 2220 330 0 1 {name=l93 lab=TRIMB0}
+C {lab_pin.sym} 2220 300 0 1 {name=l94 lab=VDD}
+T {static, small} 2160 345 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 420 0 0 {name=M10 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 390 0 1 {name=l95 lab=TRIMB0}
+C {lab_pin.sym} 2180 420 0 0 {name=l96 lab=TRIM0}
+C {lab_pin.sym} 2220 450 0 1 {name=l97 lab=VSS}
+C {lab_pin.sym} 2220 420 0 1 {name=l98 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 300 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 270 0 1 {name=l99 lab=VDD}
+C {lab_pin.sym} 2480 300 0 0 {name=l100 lab=TRIM1}
+C {lab_pin.sym} 2520 330 0 1 {name=l101 lab=TRIMB1}
+C {lab_pin.sym} 2520 300 0 1 {name=l102 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 420 0 0 {name=M12 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2520 390 0 1 {name=l103 lab=TRIMB1}
+C {lab_pin.sym} 2480 420 0 0 {name=l104 lab=TRIM1}
+C {lab_pin.sym} 2520 450 0 1 {name=l105 lab=VSS}
+C {lab_pin.sym} 2520 420 0 1 {name=l106 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 300 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 270 0 1 {name=l107 lab=VDD}
+C {lab_pin.sym} 2780 300 0 0 {name=l108 lab=TRIM2}
+C {lab_pin.sym} 2820 330 0 1 {name=l109 lab=TRIMB2}
+C {lab_pin.sym} 2820 300 0 1 {name=l110 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 420 0 0 {name=M14 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 390 0 1 {name=l111 lab=TRIMB2}
+C {lab_pin.sym} 2780 420 0 0 {name=l112 lab=TRIM2}
+C {lab_pin.sym} 2820 450 0 1 {name=l113 lab=VSS}
+C {lab_pin.sym} 2820 420 0 1 {name=l114 lab=VSS}

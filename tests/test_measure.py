@@ -1,0 +1,126 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_prbs7_obeys_its_recurrence_and_period():
+    bits = measure.prbs7(254)
+    assert all(bits[n] == bits[n - 7] ^ bits[n - 6] for n in range(7, 254))
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+
+
+def test_prbs7_rejects_a_zero_seed():
+    with pytest.raises(measure.MeasureError):
+        measure.prbs7(10, state=0)
+
+
+def test_fsk_phase_is_continuous_with_the_right_slope():
+    points = measure.fsk_phase_points([0, 1], 60e6, 100e6)
+    assert points[1][1] == pytest.approx(2 * math.pi * 6)
+    assert points[2][1] - points[1][1] == pytest.approx(2 * math.pi * 10)
+
+
+def test_chirp_steps_span_the_sweep():
+    points, frequencies = measure.chirp_phase_points(72e6, 88e6, 41, 1e-6)
+    assert frequencies[0] == 72e6 and frequencies[-1] == pytest.approx(88e6)
+    assert frequencies[1] - frequencies[0] == pytest.approx(0.4e6)
+    assert points[1][1] == pytest.approx(2 * math.pi * 72)
+
+
+def test_average_of_a_known_ramp():
+    times = [0.0, 1.0, 2.0]
+    values = [0.0, 2.0, 4.0]
+    assert measure.average(times, values, 0.0, 2.0) == pytest.approx(2.0)
+    assert measure.average(times, values, 1.0, 2.0) == pytest.approx(3.0)
+    assert measure.average(times, [-v for v in values], 1.0, 2.0) == pytest.approx(-3.0)
+
+
+def test_average_outside_the_waveform_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.average([0.0, 1.0], [0.0, 1.0], 0.5, 1.5)
+
+
+def test_sample_bits_reads_each_bit_after_its_boundary():
+    # a level that changes at 150 ns: the sample 120 ns after bit 0 reads 0, after bit 1 reads 1
+    times = [0.0, 150e-9, 150.1e-9, 400e-9]
+    values = [0.0, 0.0, 1.8, 1.8]
+    assert measure.sample_bits(times, values, 0.9, 0, 3, 120.0) == [0, 1, 1]
+
+
+def test_count_errors_counts_differences():
+    assert measure.count_errors([0, 1, 1, 0], [0, 1, 1, 0]) == 0
+    assert measure.count_errors([0, 1, 1, 0], [1, 1, 0, 0]) == 2
+    assert measure.count_errors([1, 1, 1, 1], [0, 0, 0, 0]) == 4
+
+
+def test_count_errors_refuses_unequal_or_empty_streams():
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors([0, 1], [0])
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors([], [])
+
+
+def test_lag_folds_phase_into_a_lag():
+    assert measure.lag_degrees(-90.0) == pytest.approx(90.0)
+    assert measure.lag_degrees(-350.0) == pytest.approx(350.0)
+    assert measure.lag_degrees(90.0) == pytest.approx(270.0)
+
+
+def test_choose_trim_takes_the_nearest_in_either_order():
+    assert measure.choose_trim({0: 80.0, 1: 88.0, 2: 95.0}) == 1
+    assert measure.choose_trim({0: 95.0, 1: 88.0, 2: 80.0}) == 1
+    assert measure.choose_trim({0: 91.0, 1: 86.0}) == 0
+    assert measure.choose_trim({0: 86.0, 1: 91.0}) == 1
+
+
+def test_choose_trim_breaks_a_tie_to_the_lower_code():
+    assert measure.choose_trim({2: 92.0, 1: 88.0}) == 1
+
+
+def test_choose_trim_fails_without_a_lag():
+    with pytest.raises(measure.MeasureError):
+        measure.choose_trim({})
+    with pytest.raises(measure.MeasureError):
+        measure.choose_trim({0: 90.0, 1: float("nan")})
+
+
+def test_flip_frequency_is_midway_between_the_steps():
+    frequencies = [76e6, 78e6, 80e6, 82e6]
+    assert measure.flip_frequency(frequencies, [0, 0, 1, 1]) == pytest.approx(79e6)
+    assert measure.flip_frequency(frequencies, [0, 0, 0, 1]) == pytest.approx(81e6)
+
+
+def test_flip_frequency_refuses_inverted_or_noisy_decisions():
+    frequencies = [76e6, 78e6, 80e6, 82e6]
+    with pytest.raises(measure.MeasureError):
+        measure.flip_frequency(frequencies, [1, 1, 0, 0])
+    with pytest.raises(measure.MeasureError):
+        measure.flip_frequency(frequencies, [0, 1, 0, 1])
+    with pytest.raises(measure.MeasureError):
+        measure.flip_frequency(frequencies, [0, 0, 0, 0])
+
+
+def test_read_table_reads_wrdata_pairs():
+    table = measure.read_table((CASES / "wrdata_two.txt").read_text(), ["data", "pass"])
+    assert table["time"] == [0.0, 1e-9, 2e-9]
+    assert table["data"] == [0.0, 0.9, 1.8]
+    assert table["pass"] == [0.0, 0.0, 1.8]
+
+
+@pytest.mark.parametrize("case", ["wrdata_garbled.txt", "wrdata_short.txt", "wrdata_columns.txt", "empty.txt"])
+def test_read_table_refuses_bad_files(case):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table((CASES / case).read_text(), ["data", "pass"])
+
+
+def test_parse_figures_takes_the_last_value():
+    text = "phase_code0 = -72.1\nnoise\nphase_code0 = -73.5\nmag80 = 0.83\n"
+    assert measure.parse_figures(text) == {"phase_code0": -73.5, "mag80": 0.83}
