@@ -100,6 +100,13 @@ def average(times, values, start, stop):
     return area / (stop - start)
 
 
+def peak_from_rms(times, values, start, stop):
+    """Peak amplitude of a sine from its RMS over a window, less its mean."""
+    mean = average(times, values, start, stop)
+    power = average(times, [(v - mean) ** 2 for v in values], start, stop)
+    return math.sqrt(2 * power)
+
+
 def sample_bits(times, values, threshold, first_bit, count, offset_ns):
     """Logic levels of a waveform sampled once per bit, offset_ns after each bit boundary."""
     bits = []

@@ -97,9 +97,10 @@ def bench_phase(env):
     print(f"lag_deg = {measure.lag_degrees(figures['phase80']):.3f}")
     print(f"lag60_deg = {measure.lag_degrees(figures['phase60']):.3f}")
     print(f"lag100_deg = {measure.lag_degrees(figures['phase100']):.3f}")
-    for name in ("mag60", "mag80", "mag100"):
-        if name in figures:
-            print(f"{name} = {figures[name]:.4f}")
+    for name in ("mag60", "mag80", "mag100", "preamp_gain60", "preamp_gain80", "preamp_gain100"):
+        if name not in figures:
+            raise measure.MeasureError(f"{name} missing from the phase run")
+        print(f"{name} = {figures[name]:.4f}")
 
 
 def bench_step(env):
@@ -108,13 +109,16 @@ def bench_step(env):
     points = [(0.0, 0.0), (hold, 2 * math.pi * F0 * hold), (2 * hold, 2 * math.pi * (F0 + F1) * hold)]
     extra = "\n".join([f".param trim={code}", ".param amplitude=20m", f".param tstop={2 * hold:.4e}", phase_source(points)])
     simulate(env, "step", "ophfsk step", deck_body("step"), extra=extra)
-    table = measure.read_table((Path(env["SIGNOFF_DIR"]) / "step.txt").read_text(), ["mix", "bb"])
+    table = measure.read_table((Path(env["SIGNOFF_DIR"]) / "step.txt").read_text(), ["mix", "bb", "pre"])
     window = 0.4e-6
     low = measure.average(table["time"], table["mix"], hold - window, hold)
     high = measure.average(table["time"], table["mix"], 2 * hold - window, 2 * hold)
     print(f"mix60_mv = {low * 1e3:.2f}")
     print(f"mix100_mv = {high * 1e3:.2f}")
     print(f"step_mv = {(low - high) * 1e3:.2f}")
+    for tag, stop in (("60", hold), ("100", 2 * hold)):
+        swing = measure.peak_from_rms(table["time"], table["pre"], stop - window, stop)
+        print(f"lo{tag}_mv = {swing * 1e3:.1f}")
 
 
 def stream(corrupt):

@@ -11,13 +11,14 @@ vt2 t2 0 {vdd * floor(trim / 4)}
 vt1 t1 0 {vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
 vt0 t0 0 {vdd * (trim - 2 * floor(trim / 2))}
 xdut vdd 0 inp inn ibias clk t2 t1 t0 data ophfsk_rx
-.tran 0.5n {tstop} 0 50p
+.tran 0.1n {tstop} 0 50p
 
 .control
 set num_threads=1
 run
 let mix = v(xdut.mixp) - v(xdut.mixn)
 let bb = v(xdut.bbp) - v(xdut.bbn)
-linearize mix bb
-wrdata step.txt mix bb
+let pre = v(xdut.prep) - v(xdut.pren)
+linearize mix bb pre
+wrdata step.txt mix bb pre
 .endc

@@ -48,6 +48,12 @@ def test_average_outside_the_waveform_fails():
         measure.average([0.0, 1.0], [0.0, 1.0], 0.5, 1.5)
 
 
+def test_peak_from_rms_of_a_sine():
+    times = [k * 1e-10 for k in range(2001)]
+    values = [0.3 + 0.25 * math.sin(2 * math.pi * 100e6 * t) for t in times]
+    assert measure.peak_from_rms(times, values, 0.0, 200e-9) == pytest.approx(0.25, rel=0.01)
+
+
 def test_sample_bits_reads_each_bit_after_its_boundary():
     # a level that changes at 150 ns: the sample 120 ns after bit 0 reads 0, after bit 1 reads 1
     times = [0.0, 150e-9, 150.1e-9, 400e-9]

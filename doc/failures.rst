@@ -1,0 +1,29 @@
+Design failures
+===============
+
+Each entry records a failure met while building ophfsk, its cause and the fix.
+
+Preamplifier gain short at the fast corner
+------------------------------------------
+
+The first preamplifier (stage-one loads of 6 kohm, input pairs of 10/0.3 and 30/0.3) gave 12 V/V at 80 MHz at the typical corner and 8.2 V/V at the fast corner with the lattice and quad load, against 20 and 14 V/V. The input pairs ran at gm/Id of about 15 and the first stage's gain was only 4.4. The first-stage loads were raised to 12 kohm and the input pairs widened to 20/0.3 and 45/0.3, which gives 21 V/V typical and 14.6 V/V at the fast corner (plain AC deck with an estimated load, recorded in the datasheet).
+
+Trim range saturated at both process ends
+-----------------------------------------
+
+With eight fixed units per cross arm, as planned, the trim search chose the end codes at the slow and fast corners and still missed 90 degrees (the slow corner needed 92.4 degrees at code 0, code 7 gave 87.9 degrees at the fast corner). The 2 x 2 um MIM unit moves by about 20% over the corners because of its edge term, not the 11.5% assumed. The arm was changed to six fixed units, so the codes span 0.67 to 1.44 of nominal. The slow and fast corners still use the end codes, so the range has no margin left, and the passive crossings are listed as open.
+
+Checker stalled the transient
+-----------------------------
+
+The first PRBS run stopped with "Timestep too small" at the first clock edge after reset. The d_cosim instance had no delay of its own, so its outputs changed at the same instant as its inputs. The checker model now has a 100 ps delay, and the input bridges switch at half the supply.
+
+PASS fell at the end of the clean stream
+----------------------------------------
+
+The clean PRBS run read PASS low although no bit was wrong. The stimulus ran two bits past the last compared bit by repeating the last bit, which broke the PRBS7 recurrence, and the checker counted an error at the first of them. The stimulus now continues the sequence and the run ends before any extra bit is sampled.
+
+Reset released one bit early
+----------------------------
+
+With RST_N released on a bit boundary, the checker's first sample after the release was the last settling bit, so the fill took the wrong seven bits. RST_N is now released 50 ns after the boundary, between the checker's two samples.
