@@ -193,6 +193,32 @@ def bench_offset(env):
     print(f"offset_mhz = {(flips['sample'] - flips['centre']) / 1e6:.3f}")
 
 
+def bench_quadvos(env):
+    """Output shift for 1 mV of threshold on one quad device, against I_T R_L / (pi A_LO) per volt."""
+    code = trim_search(env)
+    settle, window = 2.0e-6, 0.5e-6
+    points = [(0.0, 0.0), (settle, 2 * math.pi * 80e6 * settle)]
+    extra = "\n".join([f".param trim={code}", ".param amplitude=20m", f".param tstop={settle:.4e}", phase_source(points)])
+    text = simulate(env, "quadvos", "ophfsk quad offset", deck_body("quadvos"), extra=extra)
+    figures = measure.parse_figures(text)
+    if "tail_a" not in figures or "load_drop_v" not in figures:
+        raise measure.MeasureError("the operating point of the quad offset run is missing")
+    folder = Path(env["SIGNOFF_DIR"])
+    shifts, swing = [], None
+    for tag in ("nominal", "shifted"):
+        table = measure.read_table((folder / f"{tag}.txt").read_text(), ["mix", "pre"])
+        shifts.append(measure.average(table["time"], table["mix"], settle - window, settle))
+        swing = measure.peak_from_rms(table["time"], table["pre"], settle - window, settle)
+    # each load carries half the tail current at balance
+    tail, load = figures["tail_a"], figures["load_drop_v"] / (figures["tail_a"] / 2)
+    expected = tail * load * 1e-3 / (math.pi * swing)
+    shift = abs(shifts[1] - shifts[0])
+    print(f"lo_mv = {swing * 1e3:.1f}")
+    print(f"quad_shift_mv = {shift * 1e3:.4f}")
+    print(f"quad_expected_mv = {expected * 1e3:.4f}")
+    print(f"quad_ratio = {shift / expected:.3f}")
+
+
 def main(argv):
     if len(argv) != 2:
         raise SystemExit("usage: run_bench.py phase|step|prbs|prbs_5mv|corrupt|offset")
@@ -204,6 +230,7 @@ def main(argv):
         "prbs_5mv": lambda: bench_prbs(env, "5m"),
         "corrupt": lambda: bench_prbs(env, "10m", corrupt=True),
         "offset": lambda: bench_offset(env),
+        "quadvos": lambda: bench_quadvos(env),
     }
     if argv[1] not in benches:
         raise SystemExit(f"unknown bench {argv[1]}")

@@ -47,13 +47,13 @@ C {lab_pin.sym} 180 200 0 0 {name=l26 lab=INN}
 C {lab_pin.sym} 220 230 0 0 {name=l27 lab=TAIL}
 C {lab_pin.sym} 220 200 0 0 {name=l28 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 520 200 0 0 {name=M8 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {1 um2: offset divided by pair gain} 480 245 0 0 0.12 0.12 {}
+T {1 um2: its offset reaches the input 1:1} 480 245 0 0 0.12 0.12 {}
 C {lab_pin.sym} 540 170 0 0 {name=l29 lab=SN}
 C {lab_pin.sym} 500 200 0 0 {name=l30 lab=RN}
 C {lab_pin.sym} 540 230 0 0 {name=l31 lab=DP}
 C {lab_pin.sym} 540 200 0 0 {name=l32 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 840 200 0 0 {name=M9 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {1 um2: offset divided by pair gain} 800 245 0 0 0.12 0.12 {}
+T {1 um2: its offset reaches the input 1:1} 800 245 0 0 0.12 0.12 {}
 C {lab_pin.sym} 860 170 0 0 {name=l33 lab=RN}
 C {lab_pin.sym} 820 200 0 0 {name=l34 lab=SN}
 C {lab_pin.sym} 860 230 0 0 {name=l35 lab=DN}
