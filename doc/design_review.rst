@@ -21,7 +21,7 @@ The plan was reviewed against the specification before design work began. Each f
      - 4 um2 quad devices with a 120 mV LO give 9.7 MHz of offset at 3 sigma.
      - high
      - LO of at least 250 mV, quad devices of 8 um2, load resistors of at least 32 um2, interstage AC coupling.
-     - Row ``offset`` (bench ``offset``, 40 samples at the slow corner). The run with a 1 mV delvto on one quad device is not built yet and is listed in signoff/pending.
+     - Row ``offset`` (bench ``offset``, 40 samples at the slow corner). Bench ``quadvos`` moves one quad device by 1 mV (delvto) with an 80 MHz tone at 20 mV and prints the output shift against I_T R_L/(pi A_LO), as ``quad_ratio``.
    * - D3
      - DATA stuck low fills the register with zeros, every prediction agrees and PASS rises on a dead chain.
      - high

@@ -27,3 +27,13 @@ Reset released one bit early
 ----------------------------
 
 With RST_N released on a bit boundary, the checker's first sample after the release was the last settling bit, so the fill took the wrong seven bits. RST_N is now released 50 ns after the boundary, between the checker's two samples.
+
+Slicer hysteresis from the set-reset latch
+------------------------------------------
+
+The first set-reset latch put SN and RN on the upper nfet of each NAND stack. The load on SN and RN then depended on the latch state, and the resulting hysteresis turned every decision of a 1 mV input wrong. SN and RN now drive the grounded nfet of each stack, and every 1 mV decision is right at the three corners.
+
+Slicer offset four times its budget
+-----------------------------------
+
+The first StrongARM (input pair 8/2, latch nfets 2/0.5, tail 2/0.15) had an input offset of 6.8 mV (1 sigma over 16 mismatch seeds at the typical corner, slicer alone behind the filter with a ramped input) against 1.5 mV. The strong tail gave the input pair a large overdrive and a short integration, so the latch nfets' own offset reached the input almost undivided. The tail was weakened to 1/0.5, the input pair made 16/0.5 (8 um2, higher gm/Id) and the latch devices doubled. The same 16 seeds give 2.1 mV, and a 1 mV input is decided within 3.1 ns at the slow corner.

@@ -28,43 +28,43 @@ C {lab_pin.sym} 1180 -30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 1140 0 0 0 {name=l14 lab=CKB}
 C {lab_pin.sym} 1180 30 0 0 {name=l15 lab=CK}
 C {lab_pin.sym} 1180 0 0 0 {name=l16 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 0 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {switch: tail near 0 V when on} 1440 45 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 0 0 0 {name=M5 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {weak tail: low input overdrive, long integration} 1440 45 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1500 -30 0 0 {name=l17 lab=TAIL}
 C {lab_pin.sym} 1460 0 0 0 {name=l18 lab=CK}
 C {lab_pin.sym} 1500 30 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 1500 0 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M6 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-T {16 um2: 1.2 mV pair sigma} 1760 45 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M6 L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {8 um2, short l: high gm/id for integration gain} 1760 45 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1820 -30 0 0 {name=l21 lab=DP}
 C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=INP}
 C {lab_pin.sym} 1820 30 0 0 {name=l23 lab=TAIL}
 C {lab_pin.sym} 1820 0 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M7 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-T {16 um2: 1.2 mV pair sigma} 160 245 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M7 L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {8 um2, short l: high gm/id for integration gain} 160 245 0 0 0.12 0.12 {}
 C {lab_pin.sym} 220 170 0 0 {name=l25 lab=DN}
 C {lab_pin.sym} 180 200 0 0 {name=l26 lab=INN}
 C {lab_pin.sym} 220 230 0 0 {name=l27 lab=TAIL}
 C {lab_pin.sym} 220 200 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 520 200 0 0 {name=M8 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {1 um2: its offset reaches the input 1:1} 480 245 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 520 200 0 0 {name=M8 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {2 um2: offset divided by the integration gain} 480 245 0 0 0.12 0.12 {}
 C {lab_pin.sym} 540 170 0 0 {name=l29 lab=SN}
 C {lab_pin.sym} 500 200 0 0 {name=l30 lab=RN}
 C {lab_pin.sym} 540 230 0 0 {name=l31 lab=DP}
 C {lab_pin.sym} 540 200 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 840 200 0 0 {name=M9 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {1 um2: its offset reaches the input 1:1} 800 245 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 200 0 0 {name=M9 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {2 um2: offset divided by the integration gain} 800 245 0 0 0.12 0.12 {}
 C {lab_pin.sym} 860 170 0 0 {name=l33 lab=RN}
 C {lab_pin.sym} 820 200 0 0 {name=l34 lab=SN}
 C {lab_pin.sym} 860 230 0 0 {name=l35 lab=DN}
 C {lab_pin.sym} 860 200 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1160 200 0 0 {name=M10 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1160 200 0 0 {name=M10 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {latch pmos: half the nmos drive} 1120 245 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1180 170 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 1140 200 0 0 {name=l38 lab=RN}
 C {lab_pin.sym} 1180 230 0 0 {name=l39 lab=SN}
 C {lab_pin.sym} 1180 200 0 0 {name=l40 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 200 0 0 {name=M11 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 200 0 0 {name=M11 L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 T {latch pmos: half the nmos drive} 1440 245 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1500 170 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 1460 200 0 0 {name=l42 lab=SN}
