@@ -141,19 +141,35 @@ def choose_trim(lags, target=90.0):
 
 
 def flip_frequency(frequencies, decisions):
-    """Frequency at which a swept discriminator's decision changes from 0 to 1, midway between the two steps.
+    """Frequency at which a rising sweep's decisions change from 0 to 1.
 
-    The sweep rises, the 60 MHz side reads 0 and the 100 MHz side 1; exactly one change is allowed.
+    The sweep is uniform, starts on the 0 side and ends on the 1 side. Near the threshold the ripple can
+    toggle a few decisions, so the change is placed by the count of zeros: with k zeros it lies midway
+    between step k - 1 and step k, as a clean sweep would have it.
     """
-    if len(frequencies) != len(decisions) or len(decisions) < 2:
+    if len(frequencies) != len(decisions) or len(decisions) < 4:
         raise MeasureError("the sweep and its decisions differ in length or are too short")
-    changes = [k for k in range(1, len(decisions)) if decisions[k] != decisions[k - 1]]
-    if len(changes) != 1:
-        raise MeasureError(f"the decision changes {len(changes)} times over the sweep, once expected")
-    k = changes[0]
-    if decisions[k] != 1:
-        raise MeasureError("the decision falls from 1 to 0 as the frequency rises: the polarity is inverted")
-    return (frequencies[k - 1] + frequencies[k]) / 2
+    if any(bit not in (0, 1) for bit in decisions):
+        raise MeasureError("a decision is neither 0 nor 1")
+    if decisions[:2] != [0, 0] or decisions[-2:] != [1, 1]:
+        raise MeasureError("the sweep does not run from two 0 decisions to two 1 decisions: inverted, stuck or out of range")
+    step = (frequencies[-1] - frequencies[0]) / (len(frequencies) - 1)
+    if step <= 0 or any(abs(b - a - step) > 1e-6 * abs(step) for a, b in zip(frequencies, frequencies[1:])):
+        raise MeasureError("the sweep's frequencies are not uniform and rising")
+    zeros = decisions.count(0)
+    return frequencies[0] + step * (zeros - 0.5)
+
+
+def slope_per_hz(frequencies, levels):
+    """Least-squares slope of a level against frequency."""
+    if len(frequencies) != len(levels) or len(levels) < 2:
+        raise MeasureError("a slope needs at least two points of each")
+    mean_f = sum(frequencies) / len(frequencies)
+    mean_v = sum(levels) / len(levels)
+    spread = sum((f - mean_f) ** 2 for f in frequencies)
+    if spread == 0:
+        raise MeasureError("a slope needs more than one frequency")
+    return sum((f - mean_f) * (v - mean_v) for f, v in zip(frequencies, levels)) / spread
 
 
 def parse_figures(text):

@@ -189,7 +189,11 @@ def bench_offset(env):
         table = measure.read_table((folder / f"{tag}.txt").read_text(), ["data", "bb"])
         decisions = measure.sample_bits(table["time"], table["data"], vdd / 2, start_bit, steps, CHECKER_SAMPLE_NS)
         flips[tag] = measure.flip_frequency(frequencies, decisions)
+        levels = [measure.value_at(table["time"], table["bb"], ((start_bit + k) * measure.BIT_NS + measure.CLOCK_RISE_NS) * 1e-9)
+                  for k in range(steps)]
+        slope = measure.slope_per_hz(frequencies, levels)
         print(f"flip_{tag}_mhz = {flips[tag] / 1e6:.3f}")
+        print(f"slope_{tag}_mv_per_mhz = {slope * 1e9:.3f}")
     print(f"offset_mhz = {(flips['sample'] - flips['centre']) / 1e6:.3f}")
 
 

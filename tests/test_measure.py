@@ -99,19 +99,34 @@ def test_choose_trim_fails_without_a_lag():
 
 
 def test_flip_frequency_is_midway_between_the_steps():
-    frequencies = [76e6, 78e6, 80e6, 82e6]
-    assert measure.flip_frequency(frequencies, [0, 0, 1, 1]) == pytest.approx(79e6)
-    assert measure.flip_frequency(frequencies, [0, 0, 0, 1]) == pytest.approx(81e6)
+    frequencies = [76e6, 78e6, 80e6, 82e6, 84e6]
+    assert measure.flip_frequency(frequencies, [0, 0, 1, 1, 1]) == pytest.approx(79e6)
+    assert measure.flip_frequency(frequencies, [0, 0, 0, 1, 1]) == pytest.approx(81e6)
 
 
-def test_flip_frequency_refuses_inverted_or_noisy_decisions():
-    frequencies = [76e6, 78e6, 80e6, 82e6]
+def test_flip_frequency_places_a_toggled_change_by_its_zeros():
+    frequencies = [76e6, 78e6, 80e6, 82e6, 84e6, 86e6]
+    assert measure.flip_frequency(frequencies, [0, 0, 1, 0, 1, 1]) == pytest.approx(81e6)
+
+
+def test_flip_frequency_refuses_inverted_stuck_or_uneven_sweeps():
+    frequencies = [76e6, 78e6, 80e6, 82e6, 84e6]
     with pytest.raises(measure.MeasureError):
-        measure.flip_frequency(frequencies, [1, 1, 0, 0])
+        measure.flip_frequency(frequencies, [1, 1, 0, 0, 0])
     with pytest.raises(measure.MeasureError):
-        measure.flip_frequency(frequencies, [0, 1, 0, 1])
+        measure.flip_frequency(frequencies, [0, 0, 0, 0, 0])
     with pytest.raises(measure.MeasureError):
-        measure.flip_frequency(frequencies, [0, 0, 0, 0])
+        measure.flip_frequency([76e6, 78e6, 81e6, 82e6, 84e6], [0, 0, 1, 1, 1])
+    with pytest.raises(measure.MeasureError):
+        measure.flip_frequency(frequencies, [0, 0, 1, 1])
+
+
+def test_slope_of_a_known_line_and_its_sign():
+    frequencies = [70e6, 80e6, 90e6]
+    assert measure.slope_per_hz(frequencies, [0.12, 0.06, 0.0]) == pytest.approx(-6e-9)
+    assert measure.slope_per_hz(frequencies, [0.0, 0.06, 0.12]) == pytest.approx(6e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.slope_per_hz([80e6, 80e6], [0.0, 1.0])
 
 
 def test_read_table_reads_wrdata_pairs():
