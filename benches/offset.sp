@@ -1,15 +1,6 @@
 ophfsk offset
-vdd vdd 0 {vdd}
-ib vdd ibias 20u
-bsp srcp 0 v = 0.9 + {amplitude / 2} * sin(v(phase))
-bsn srcn 0 v = 0.9 - {amplitude / 2} * sin(v(phase))
-rsp srcp inp 200
-rsn srcn inn 200
-vclk0 clk0 0 pulse(0 {vdd} 70n 1n 1n 49n 100n)
-rclk clk0 clk 500
-vt2 t2 0 {vdd * floor(trim / 4)}
-vt1 t1 0 {vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
-vt0 t0 0 {vdd * (trim - 2 * floor(trim / 2))}
+.include $ROOT/benches/supply.inc
+.include $ROOT/benches/fsk_input.inc
 xdut vdd 0 inp inn ibias clk t2 t1 t0 data ophfsk_rx
 .tran 0.5n {tstop} 0 50p
 

@@ -43,7 +43,7 @@ def header(env, search):
 
 def deck_body(name):
     lines = (ROOT / "benches" / f"{name}.sp").read_text().splitlines()
-    return "\n".join(lines[1:])
+    return "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
 
 
 def simulate(env, tag, title, body, search=False, extra=""):
@@ -64,7 +64,7 @@ def simulate(env, tag, title, body, search=False, extra=""):
 
 
 def trim_search(env):
-    text = simulate(env, "trim", "ophfsk trim search", deck_body("trim"), search=True)
+    text = simulate(env, "trim", "ophfsk trim search", deck_body("trim"), search=True, extra=".param trim=0")
     figures = measure.parse_figures(text)
     lags = {code: measure.lag_degrees(figures.get(f"phase_code{code}", float("nan"))) for code in range(8)}
     code = measure.choose_trim(lags)

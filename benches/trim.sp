@@ -1,14 +1,10 @@
 ophfsk trim search
-vdd vdd 0 {vdd}
-ib vdd ibias 20u
+.include $ROOT/benches/supply.inc
 vinp srcp 0 dc 0.9 ac 0.5
 vinn srcn 0 dc 0.9 ac -0.5
 rsp srcp inp 200
 rsn srcn inn 200
 vclk clk 0 0
-vt2 t2 0 0
-vt1 t1 0 0
-vt0 t0 0 0
 xdut vdd 0 inp inn ibias clk t2 t1 t0 data ophfsk_rx
 
 .control
