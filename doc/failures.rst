@@ -6,7 +6,7 @@ Each entry records a failure met while building ophfsk, its cause and the fix.
 Preamplifier gain short at the fast corner
 ------------------------------------------
 
-The first preamplifier (stage-one loads of 6 kohm, input pairs of 10/0.3 and 30/0.3) gave 12 V/V at 80 MHz at the typical corner and 8.2 V/V at the fast corner with the lattice and quad load, against 20 and 14 V/V. The input pairs ran at gm/Id of about 15 and the first stage's gain was only 4.4. The first-stage loads were raised to 12 kohm and the input pairs widened to 20/0.3 and 45/0.3, which gives 21 V/V typical and 14.6 V/V at the fast corner (plain AC deck with an estimated load, recorded in the datasheet).
+The first preamplifier (stage-one loads of 6 kohm, input pairs of 10/0.3 and 30/0.3) gave 12 V/V at 80 MHz at the typical corner and 8.2 V/V at the fast corner with an estimated lattice and quad load, against 20 and 14 V/V. The input pairs ran at gm/Id of about 15 and the first stage's gain was only 4.4. The first-stage loads were raised to 12 kohm and the input pairs widened to 20/0.3 and 45/0.3, which gives 21 V/V typical and 14.6 V/V at the fast corner with an estimated load (a plain AC deck), and 21.4 and 14.4 V/V loaded by the real core (bench phase in `signoff run signoff/ophfsk.toml`).
 
 Trim range saturated at both process ends
 -----------------------------------------

@@ -21,28 +21,27 @@ All figures are from the transistor schematics (xschem netlists with junction ar
 | test-mode PASS after the clean stream | 1 | 1 | 1 | 1 | A, bench prbs |
 | test-mode PASS after the corrupted stream | 0 | 0 | 0 | 0 | A, bench corrupt |
 | test-mode PASS with the input held at 60 MHz | 0 | 0 | 0 | 0 | A, bench corrupt (flag_held) |
-| discriminator step at 20 mV (mV) | at least 100 | 243.2 | 275.4 | 168.2 | A, bench step |
-| all-pass lag at 80 MHz after the trim (deg) | 82 to 98 | 90.07 | 86.14 | 90.97 | A, bench phase |
+| discriminator step at 20 mV (mV) | at least 100 | 239.3 | 273.1 | 161.6 | A, bench step |
+| all-pass lag at 80 MHz after the trim (deg) | 82 to 98 | 92.37 | 88.71 | 93.09 | A, bench phase |
 | trim code chosen at 1.8 V, 27 C | | 3 | 0 | 7 | A, bench phase |
 | supply current over the PRBS run (mA) | under 1.2 (typical) | 0.688 | 0.676 | 0.691 | A, bench prbs |
-| offset at the slow corner, mean -/+ 3 sigma (MHz) | within -5 and 5 | | OFFSET40 | | B, bench offset |
+| offset at the slow corner, mean -/+ 3 sigma (MHz) | within -5 and 5 | | -1.62 to 1.86 | | A, bench offset, 40 samples |
 | bit errors, 64-bit PRBS7 at 5 mV (stretch) | 0 | 0 | 0 | 0 | A, bench prbs_5mv |
 | supply current (stretch, mA) | under 0.8 (typical) | 0.688 | | | A, bench prbs |
-| preamplifier gain at 80 MHz, loaded by the core (V/V) | | 21.3 | 29.0 | 14.4 | A, bench phase |
-| LO swing at 20 mV, 60 / 100 MHz tone (mV peak differential) | | 410 / 346 | 531 / 448 | 288 / 245 | A, bench step |
-| quad offset check, 1 mV on one quad device, shift over I_T R_L/(pi A_LO) | 0.7 to 1.3 | 1.15 | | | C, bench quadvos |
-| trim bit capacitance at 80 MHz, bits 0, 1, 2 (fF) | | 9.24, 18.5, 37.0 | 11.23, 22.46, 44.92 | | D, bench bitcap |
-| real-number model against transistors | within 15% | not built | | | listed in signoff/pending |
+| preamplifier gain at 80 MHz, loaded by the core (V/V) | | 21.4 | 29.1 | 14.4 | A, bench phase |
+| LO swing at 20 mV, 60 / 100 MHz tone (mV peak differential) | | 410 / 348 | 530 / 450 | 288 / 246 | A, bench step |
+| quad offset check, 1 mV on one quad device, shift over I_T R_L/(pi A_LO) | 0.7 to 1.3 | 1.15 | | | B, bench quadvos |
+| trim bit capacitance at 80 MHz, bits 0, 1, 2 (fF) | | 9.24, 18.5, 37.0 | 11.23, 22.46, 44.92 | | C, bench bitcap |
+| real-number model against transistors (%) | within 15 | not built | | | listed in signoff/pending |
 | logic bench, reset test, flow | | not built | | | listed in signoff/pending |
 
 Runs, all with configuration `signoff/ophfsk.toml` on the schematics:
 
-- A: `signoff run signoff/ophfsk.toml` (every bench at the three corners).
-- B: `signoff sim signoff/ophfsk.toml offset --corner slow --samples 40` (40 fixed-seed mismatch samples; the trim code and the centre without mismatch are found in each sample's own run).
-- C: `signoff sim signoff/ophfsk.toml quadvos --corner typical`.
-- D: `signoff sim signoff/ophfsk.toml bitcap --corner typical` and `--corner slow`. At the slow corner the bits measure 11.23, 22.47 and 44.94 fF at 1.8 V and 27 C and 11.23, 22.46 and 44.92 fF at 1.6 V and -20 C, with omega R_on C at most 0.032.
+- A: `signoff run signoff/ophfsk.toml` (every bench at the three corners, and the offset bench on 40 fixed-seed mismatch samples at the slow corner, each of which finds the trim code and the centre without mismatch in its own run).
+- B: `signoff sim signoff/ophfsk.toml quadvos --corner typical`.
+- C: `signoff sim signoff/ophfsk.toml bitcap --corner typical` and `--corner slow`. At the slow corner the bits measure 11.23, 22.47 and 44.94 fF at 1.8 V and 27 C and 11.23, 22.46 and 44.92 fF at 1.6 V and -20 C, with omega R_on C at most 0.032.
 
-The offset bench finds, in each sample, the input frequency at which the slicer's decision changes while the input sweeps from 72 MHz to 88 MHz in 0.4 MHz steps, one step a bit. That frequency is where the discriminator output crosses the slicer's own threshold, so its shift from the same corner without mismatch is the combined discriminator and slicer offset divided by the output slope (about 6.8 mV/MHz, printed by the bench).
+The offset bench finds, in each sample, the input frequency at which the slicer's decision changes while the input sweeps from 72 MHz to 88 MHz in 0.4 MHz steps, one step a bit. That frequency is where the discriminator output crosses the slicer's own threshold, so its shift from the same corner without mismatch is the combined discriminator and slicer offset divided by the output slope (6.7 mV/MHz at the slow corner, printed by the bench).
 
 Rows not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
 
