@@ -37,3 +37,8 @@ Slicer offset four times its budget
 -----------------------------------
 
 The first StrongARM (input pair 8/2, latch nfets 2/0.5, tail 2/0.15) had an input offset of 6.8 mV (1 sigma over 16 mismatch seeds at the typical corner, slicer alone behind the filter with a ramped input) against 1.5 mV. The strong tail gave the input pair a large overdrive and a short integration, so the latch nfets' own offset reached the input almost undivided. The tail was weakened to 1/0.5, the input pair made 16/0.5 (8 um2, higher gm/Id) and the latch devices doubled. The same 16 seeds give 2.1 mV, and a 1 mV input is decided within 3.1 ns at the slow corner.
+
+Checker silent after an ngspice reset
+-------------------------------------
+
+A transient, an ngspice ``reset`` and a second transient in one process left the checker's outputs low in the second run, and d_cosim reported that Icarus offered none of its ports. Icarus under d_cosim does not restart in the same ngspice process. Every bench therefore runs the trim search in a first ngspice process of its own and the transient with the checker in a second one.
