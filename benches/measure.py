@@ -140,8 +140,8 @@ def choose_trim(lags, target=90.0):
     return min(sorted(lags), key=lambda code: abs(lags[code] - target))
 
 
-def flip_frequency(frequencies, decisions):
-    """Frequency at which a rising sweep's decisions change from 0 to 1.
+def flip_point(frequencies, decisions):
+    """Point of a rising sweep (a frequency or an input level) at which the decisions change from 0 to 1.
 
     The sweep is uniform, starts on the 0 side and ends on the 1 side. Near the threshold the ripple can
     toggle a few decisions, so the change is placed by the count of zeros: with k zeros it lies midway

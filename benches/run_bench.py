@@ -46,13 +46,12 @@ def deck_body(name):
     return "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
 
 
-def simulate(env, tag, title, body, search=False, extra=""):
+def simulate(env, tag, title, body, search=False, extra="", levels=("disc_core", "ophfsk")):
     folder = Path(env["SIGNOFF_DIR"])
     deck = folder / f"{tag}.sp"
     deck.write_text("\n".join([
-        title, header(env, search), extra,
-        f".include {env['SIGNOFF_NETLIST']}", f".include {ROOT / 'spice' / 'disc_core.spice'}",
-        f".include {ROOT / 'spice' / 'ophfsk.spice'}", body, ".end", ""]))
+        title, header(env, search), extra, f".include {env['SIGNOFF_NETLIST']}",
+        *(f".include {ROOT / 'spice' / f'{level}.spice'}" for level in levels), body, ".end", ""]))
     log = folder / f"{tag}.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
@@ -188,7 +187,7 @@ def bench_offset(env):
         simulate(run_env, tag, f"ophfsk offset {tag}", deck_body("offset").replace("offset.txt", f"{tag}.txt"), extra=extra)
         table = measure.read_table((folder / f"{tag}.txt").read_text(), ["data", "bb"])
         decisions = measure.sample_bits(table["time"], table["data"], vdd / 2, start_bit, steps, CHECKER_SAMPLE_NS)
-        flips[tag] = measure.flip_frequency(frequencies, decisions)
+        flips[tag] = measure.flip_point(frequencies, decisions)
         levels = [measure.value_at(table["time"], table["bb"], ((start_bit + k) * measure.BIT_NS + measure.CLOCK_RISE_NS) * 1e-9)
                   for k in range(steps)]
         slope = measure.slope_per_hz(frequencies, levels)
@@ -223,9 +222,23 @@ def bench_quadvos(env):
     print(f"quad_ratio = {shift / expected:.3f}")
 
 
+def bench_slicer_offset(env):
+    """Input offset of the slicer behind the filter, from a staircase of 0.25 mV a bit."""
+    settle_bits, steps, start, step = 3, 81, -10e-3, 0.25e-3
+    levels = [start + step * k for k in range(steps)]
+    stop = (settle_bits + steps + 1) * measure.BIT_NS * 1e-9
+    extra = "\n".join([f".param start={start:.4e}", f".param step={step:.4e}",
+                       f".param settle={settle_bits * measure.BIT_NS * 1e-9:.4e}", f".param tstop={stop:.4e}"])
+    simulate(env, "slicer_offset", "ophfsk slicer offset", deck_body("slicer_offset"), extra=extra, levels=())
+    table = measure.read_table((Path(env["SIGNOFF_DIR"]) / "slicer_offset.txt").read_text(), ["data"])
+    vdd = float(env["SIGNOFF_VDD"])
+    decisions = measure.sample_bits(table["time"], table["data"], vdd / 2, settle_bits, steps, CHECKER_SAMPLE_NS)
+    print(f"offset_mv = {measure.flip_point(levels, decisions) * 1e3:.3f}")
+
+
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: run_bench.py phase|step|prbs|prbs_5mv|corrupt|offset")
+        raise SystemExit("usage: run_bench.py phase|step|prbs|prbs_5mv|corrupt|offset|quadvos|slicer_offset")
     env = environment()
     benches = {
         "phase": lambda: bench_phase(env),
@@ -235,6 +248,7 @@ def main(argv):
         "corrupt": lambda: bench_prbs(env, "10m", corrupt=True),
         "offset": lambda: bench_offset(env),
         "quadvos": lambda: bench_quadvos(env),
+        "slicer_offset": lambda: bench_slicer_offset(env),
     }
     if argv[1] not in benches:
         raise SystemExit(f"unknown bench {argv[1]}")

@@ -6,12 +6,12 @@ Each entry records a failure met while building ophfsk, its cause and the fix.
 Preamplifier gain short at the fast corner
 ------------------------------------------
 
-The first preamplifier (stage-one loads of 6 kohm, input pairs of 10/0.3 and 30/0.3) gave 12 V/V at 80 MHz at the typical corner and 8.2 V/V at the fast corner with an estimated lattice and quad load, against 20 and 14 V/V. The input pairs ran at gm/Id of about 15 and the first stage's gain was only 4.4. The first-stage loads were raised to 12 kohm and the input pairs widened to 20/0.3 and 45/0.3, which gives 21 V/V typical and 14.6 V/V at the fast corner with an estimated load (a plain AC deck), and 21.4 and 14.4 V/V loaded by the real core (bench phase in `signoff run signoff/ophfsk.toml`).
+The first preamplifier (stage-one loads of 6 kohm, input pairs of 10/0.3 and 30/0.3) gave 12 V/V at 80 MHz at the typical corner and 8.2 V/V at the fast corner, against 20 and 14 V/V. These figures and the next two come from a design-time AC deck that is not kept in the project, with the bias cell, 200 ohms in each input leg and an estimated load of 5 kohm plus 400 fF in parallel with 100 fF on each output. The input pairs ran at gm/Id of about 15 and the first stage's gain was only 4.4. The first-stage loads were raised to 12 kohm and the input pairs widened to 20/0.3 and 45/0.3, which gives 21 V/V typical and 14.6 V/V at the fast corner with that load. Loaded by the real core, bench phase gives 21.4 and 14.4 V/V (``signoff run signoff/ophfsk.toml``).
 
 Trim range saturated at both process ends
 -----------------------------------------
 
-With eight fixed units per cross arm, as planned, the trim search chose the end codes at the slow and fast corners and still missed 90 degrees (the slow corner needed 92.4 degrees at code 0, code 7 gave 87.9 degrees at the fast corner). The 2 x 2 um MIM unit moves by about 20% over the corners because of its edge term, not the 11.5% assumed. The arm was changed to six fixed units, so the codes span 0.67 to 1.44 of nominal. The slow and fast corners still use the end codes, so the range has no margin left, and the passive crossings are listed as open.
+With eight fixed units per cross arm, as planned, the trim search chose the end codes at the slow and fast corners and still missed 90 degrees (the slow corner needed 92.4 degrees at code 0, code 7 gave 87.9 degrees at the fast corner, in design-time AC decks of the core alone that are not kept in the project). The 2 x 2 um MIM unit moves by about 20% over the corners because of its edge term, not the 11.5% assumed. The arm was changed to six fixed units, so the codes span 0.67 to 1.44 of nominal. The slow and fast corners still use the end codes, so the range has no margin left, and the passive crossings are listed as open.
 
 Checker stalled the transient
 -----------------------------
@@ -31,12 +31,12 @@ With RST_N released on a bit boundary, the checker's first sample after the rele
 Slicer hysteresis from the set-reset latch
 ------------------------------------------
 
-The first set-reset latch put SN and RN on the upper nfet of each NAND stack. The load on SN and RN then depended on the latch state, and the resulting hysteresis turned every decision of a 1 mV input wrong. SN and RN now drive the grounded nfet of each stack, and every 1 mV decision is right at the three corners.
+The first set-reset latch put SN and RN on the upper nfet of each NAND stack. The load on SN and RN then depended on the latch state, and the resulting hysteresis turned every decision of a 1 mV input wrong. SN and RN now drive the grounded nfet of each stack, and every decision of a 1 mV input is right at the three corners in a design-time transient deck of the filter and slicer that is not kept in the project.
 
 Slicer offset four times its budget
 -----------------------------------
 
-The first StrongARM (input pair 8/2, latch nfets 2/0.5, tail 2/0.15) had an input offset of 6.8 mV (1 sigma over 16 mismatch seeds at the typical corner, slicer alone behind the filter with a ramped input) against 1.5 mV. The strong tail gave the input pair a large overdrive and a short integration, so the latch nfets' own offset reached the input almost undivided. The tail was weakened to 1/0.5, the input pair made 16/0.5 (8 um2, higher gm/Id) and the latch devices doubled. The same 16 seeds give 2.1 mV, and a 1 mV input is decided within 3.1 ns at the slow corner.
+The first StrongARM (input pair 8/2, latch nfets 2/0.5, tail 2/0.15) had an input offset far above the 1.5 mV budget. Bench slicer_offset (``signoff sim signoff/ophfsk.toml slicer_offset --corner typical --samples 16``, the slicer behind the filter with a staircase of 0.25 mV a bit) put 4 of 16 samples outside the bench's range of -10 to 10 mV and the other 12 between -6.6 and 6.9 mV. The strong tail gave the input pair a large overdrive and a short integration, so the latch nfets' own offset reached the input almost undivided. The tail was weakened to 1/0.5, the input pair made 16/0.5 (8 um2, higher gm/Id) and the latch devices doubled. The same run now gives 2.15 mV (1 sigma, samples from -3.9 to 4.6 mV), and a 1 mV input is decided within 3.1 ns at the slow corner in the design-time slicer deck. That is still above the 2 mV budget of the architecture. The offset row of the specification is met with it (-1.62 to 1.86 MHz at 3 sigma), so the slicer is left as it is for now.
 
 Checker silent after an ngspice reset
 -------------------------------------

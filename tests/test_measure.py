@@ -98,27 +98,33 @@ def test_choose_trim_fails_without_a_lag():
         measure.choose_trim({0: 90.0, 1: float("nan")})
 
 
-def test_flip_frequency_is_midway_between_the_steps():
+def test_flip_point_is_midway_between_the_steps():
     frequencies = [76e6, 78e6, 80e6, 82e6, 84e6]
-    assert measure.flip_frequency(frequencies, [0, 0, 1, 1, 1]) == pytest.approx(79e6)
-    assert measure.flip_frequency(frequencies, [0, 0, 0, 1, 1]) == pytest.approx(81e6)
+    assert measure.flip_point(frequencies, [0, 0, 1, 1, 1]) == pytest.approx(79e6)
+    assert measure.flip_point(frequencies, [0, 0, 0, 1, 1]) == pytest.approx(81e6)
 
 
-def test_flip_frequency_places_a_toggled_change_by_its_zeros():
+def test_flip_point_places_a_toggled_change_by_its_zeros():
     frequencies = [76e6, 78e6, 80e6, 82e6, 84e6, 86e6]
-    assert measure.flip_frequency(frequencies, [0, 0, 1, 0, 1, 1]) == pytest.approx(81e6)
+    assert measure.flip_point(frequencies, [0, 0, 1, 0, 1, 1]) == pytest.approx(81e6)
 
 
-def test_flip_frequency_refuses_inverted_stuck_or_uneven_sweeps():
+def test_flip_point_refuses_inverted_stuck_or_uneven_sweeps():
     frequencies = [76e6, 78e6, 80e6, 82e6, 84e6]
     with pytest.raises(measure.MeasureError):
-        measure.flip_frequency(frequencies, [1, 1, 0, 0, 0])
+        measure.flip_point(frequencies, [1, 1, 0, 0, 0])
     with pytest.raises(measure.MeasureError):
-        measure.flip_frequency(frequencies, [0, 0, 0, 0, 0])
+        measure.flip_point(frequencies, [0, 0, 0, 0, 0])
     with pytest.raises(measure.MeasureError):
-        measure.flip_frequency([76e6, 78e6, 81e6, 82e6, 84e6], [0, 0, 1, 1, 1])
+        measure.flip_point([76e6, 78e6, 81e6, 82e6, 84e6], [0, 0, 1, 1, 1])
     with pytest.raises(measure.MeasureError):
-        measure.flip_frequency(frequencies, [0, 0, 1, 1])
+        measure.flip_point(frequencies, [0, 0, 1, 1])
+
+
+def test_flip_point_of_an_input_level_sweep():
+    levels = [-0.5e-3, -0.25e-3, 0.0, 0.25e-3, 0.5e-3]
+    assert measure.flip_point(levels, [0, 0, 0, 1, 1]) == pytest.approx(0.125e-3)
+    assert measure.flip_point(levels, [0, 0, 1, 1, 1]) == pytest.approx(-0.125e-3)
 
 
 def test_slope_of_a_known_line_and_its_sign():

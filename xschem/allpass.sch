@@ -45,18 +45,23 @@ C {lab_pin.sym} 0 -230 0 1 {name=l15 lab=OUTN}
 C {lab_pin.sym} 0 -170 0 1 {name=l16 lab=INP}
 T {2 x 2 um unit: 9.2 fF with edge} -40 -155 0 0 0.12 0.12 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -200 0 0 {name=C2 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {fixed unit, own instance} 180 -155 0 0 0.12 0.12 {}
 C {lab_pin.sym} 220 -230 0 1 {name=l17 lab=OUTN}
 C {lab_pin.sym} 220 -170 0 1 {name=l18 lab=INP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -200 0 0 {name=C3 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {fixed unit, own instance} 400 -155 0 0 0.12 0.12 {}
 C {lab_pin.sym} 440 -230 0 1 {name=l19 lab=OUTN}
 C {lab_pin.sym} 440 -170 0 1 {name=l20 lab=INP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -200 0 0 {name=C4 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {fixed unit, own instance} 620 -155 0 0 0.12 0.12 {}
 C {lab_pin.sym} 660 -230 0 1 {name=l21 lab=OUTN}
 C {lab_pin.sym} 660 -170 0 1 {name=l22 lab=INP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -200 0 0 {name=C5 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {fixed unit, own instance} 840 -155 0 0 0.12 0.12 {}
 C {lab_pin.sym} 880 -230 0 1 {name=l23 lab=OUTN}
 C {lab_pin.sym} 880 -170 0 1 {name=l24 lab=INP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -200 0 0 {name=C6 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {fixed unit, own instance} 1060 -155 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1100 -230 0 1 {name=l25 lab=OUTN}
 C {lab_pin.sym} 1100 -170 0 1 {name=l26 lab=INP}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 50 0 0 {name=C7 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -74,6 +79,7 @@ C {lab_pin.sym} 660 20 0 1 {name=l33 lab=OUTN}
 C {lab_pin.sym} 660 80 0 1 {name=l34 lab=XP1}
 T {2 x 2 um unit: 9.2 fF with edge} 620 95 0 0 0.12 0.12 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 810 50 0 0 {name=C9 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {bit unit, own instance} 770 95 0 0 0.12 0.12 {}
 C {lab_pin.sym} 810 20 0 1 {name=l35 lab=OUTN}
 C {lab_pin.sym} 810 80 0 1 {name=l36 lab=XP1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 -50 0 0 {name=M4 L=0.35 W=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -87,12 +93,15 @@ C {lab_pin.sym} 1320 20 0 1 {name=l41 lab=OUTN}
 C {lab_pin.sym} 1320 80 0 1 {name=l42 lab=XP2}
 T {2 x 2 um unit: 9.2 fF with edge} 1280 95 0 0 0.12 0.12 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1470 50 0 0 {name=C11 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {bit unit, own instance} 1430 95 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1470 20 0 1 {name=l43 lab=OUTN}
 C {lab_pin.sym} 1470 80 0 1 {name=l44 lab=XP2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 50 0 0 {name=C12 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {bit unit, own instance} 1580 95 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1620 20 0 1 {name=l45 lab=OUTN}
 C {lab_pin.sym} 1620 80 0 1 {name=l46 lab=XP2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1770 50 0 0 {name=C13 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {bit unit, own instance} 1730 95 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1770 20 0 1 {name=l47 lab=OUTN}
 C {lab_pin.sym} 1770 80 0 1 {name=l48 lab=XP2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 -50 0 0 {name=M5 L=0.35 W=8 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -107,18 +116,23 @@ C {lab_pin.sym} 0 270 0 1 {name=l53 lab=OUTP}
 C {lab_pin.sym} 0 330 0 1 {name=l54 lab=INN}
 T {2 x 2 um unit: 9.2 fF with edge} -40 345 0 0 0.12 0.12 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 300 0 0 {name=C15 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {fixed unit, own instance} 180 345 0 0 0.12 0.12 {}
 C {lab_pin.sym} 220 270 0 1 {name=l55 lab=OUTP}
 C {lab_pin.sym} 220 330 0 1 {name=l56 lab=INN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 300 0 0 {name=C16 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {fixed unit, own instance} 400 345 0 0 0.12 0.12 {}
 C {lab_pin.sym} 440 270 0 1 {name=l57 lab=OUTP}
 C {lab_pin.sym} 440 330 0 1 {name=l58 lab=INN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 660 300 0 0 {name=C17 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {fixed unit, own instance} 620 345 0 0 0.12 0.12 {}
 C {lab_pin.sym} 660 270 0 1 {name=l59 lab=OUTP}
 C {lab_pin.sym} 660 330 0 1 {name=l60 lab=INN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 300 0 0 {name=C18 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {fixed unit, own instance} 840 345 0 0 0.12 0.12 {}
 C {lab_pin.sym} 880 270 0 1 {name=l61 lab=OUTP}
 C {lab_pin.sym} 880 330 0 1 {name=l62 lab=INN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=C19 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {fixed unit, own instance} 1060 345 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1100 270 0 1 {name=l63 lab=OUTP}
 C {lab_pin.sym} 1100 330 0 1 {name=l64 lab=INN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 550 0 0 {name=C20 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
@@ -136,6 +150,7 @@ C {lab_pin.sym} 660 520 0 1 {name=l71 lab=OUTP}
 C {lab_pin.sym} 660 580 0 1 {name=l72 lab=XN1}
 T {2 x 2 um unit: 9.2 fF with edge} 620 595 0 0 0.12 0.12 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 810 550 0 0 {name=C22 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {bit unit, own instance} 770 595 0 0 0.12 0.12 {}
 C {lab_pin.sym} 810 520 0 1 {name=l73 lab=OUTP}
 C {lab_pin.sym} 810 580 0 1 {name=l74 lab=XN1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 450 0 0 {name=M7 L=0.35 W=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -149,12 +164,15 @@ C {lab_pin.sym} 1320 520 0 1 {name=l79 lab=OUTP}
 C {lab_pin.sym} 1320 580 0 1 {name=l80 lab=XN2}
 T {2 x 2 um unit: 9.2 fF with edge} 1280 595 0 0 0.12 0.12 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1470 550 0 0 {name=C24 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {bit unit, own instance} 1430 595 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1470 520 0 1 {name=l81 lab=OUTP}
 C {lab_pin.sym} 1470 580 0 1 {name=l82 lab=XN2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 550 0 0 {name=C25 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {bit unit, own instance} 1580 595 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1620 520 0 1 {name=l83 lab=OUTP}
 C {lab_pin.sym} 1620 580 0 1 {name=l84 lab=XN2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1770 550 0 0 {name=C26 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {bit unit, own instance} 1730 595 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1770 520 0 1 {name=l85 lab=OUTP}
 C {lab_pin.sym} 1770 580 0 1 {name=l86 lab=XN2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1320 450 0 0 {name=M8 L=0.35 W=8 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
@@ -169,28 +187,33 @@ C {lab_pin.sym} 2220 270 0 1 {name=l91 lab=VDD}
 C {lab_pin.sym} 2180 300 0 0 {name=l92 lab=TRIM0}
 C {lab_pin.sym} 2220 330 0 1 {name=l93 lab=TRIMB0}
 C {lab_pin.sym} 2220 300 0 1 {name=l94 lab=VDD}
-T {static, small} 2160 345 0 0 0.12 0.12 {}
+T {2x n for mobility: one switch gate} 2160 345 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 420 0 0 {name=M10 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum: static gate drive} 2160 465 0 0 0.12 0.12 {}
 C {lab_pin.sym} 2220 390 0 1 {name=l95 lab=TRIMB0}
 C {lab_pin.sym} 2180 420 0 0 {name=l96 lab=TRIM0}
 C {lab_pin.sym} 2220 450 0 1 {name=l97 lab=VSS}
 C {lab_pin.sym} 2220 420 0 1 {name=l98 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 300 0 0 {name=M11 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {2x n for mobility} 2460 345 0 0 0.12 0.12 {}
 C {lab_pin.sym} 2520 270 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 2480 300 0 0 {name=l100 lab=TRIM1}
 C {lab_pin.sym} 2520 330 0 1 {name=l101 lab=TRIMB1}
 C {lab_pin.sym} 2520 300 0 1 {name=l102 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 420 0 0 {name=M12 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum: static gate drive} 2460 465 0 0 0.12 0.12 {}
 C {lab_pin.sym} 2520 390 0 1 {name=l103 lab=TRIMB1}
 C {lab_pin.sym} 2480 420 0 0 {name=l104 lab=TRIM1}
 C {lab_pin.sym} 2520 450 0 1 {name=l105 lab=VSS}
 C {lab_pin.sym} 2520 420 0 1 {name=l106 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 300 0 0 {name=M13 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {2x n for mobility} 2760 345 0 0 0.12 0.12 {}
 C {lab_pin.sym} 2820 270 0 1 {name=l107 lab=VDD}
 C {lab_pin.sym} 2780 300 0 0 {name=l108 lab=TRIM2}
 C {lab_pin.sym} 2820 330 0 1 {name=l109 lab=TRIMB2}
 C {lab_pin.sym} 2820 300 0 1 {name=l110 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 420 0 0 {name=M14 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum: static gate drive} 2760 465 0 0 0.12 0.12 {}
 C {lab_pin.sym} 2820 390 0 1 {name=l111 lab=TRIMB2}
 C {lab_pin.sym} 2780 420 0 0 {name=l112 lab=TRIM2}
 C {lab_pin.sym} 2820 450 0 1 {name=l113 lab=VSS}

@@ -24,7 +24,7 @@ T {10 kohm: with C1 filters the gate line} -110 -25 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -150 80 0 0 {name=C1 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} -150 50 0 0 {name=l8 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} -150 110 0 0 {name=l9 sig_type=std_logic lab=VSS}
-T {0.8 pF: 16 kHz pole on nbias} -110 115 0 0 0.15 0.15 {}
+T {0.8 pF: 20 MHz pole on nbias} -110 115 0 0 0.15 0.15 {}
 T {vcmi replica} 400 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=M2 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 30 0 0 {name=l10 sig_type=std_logic lab=PGATE}
@@ -54,7 +54,7 @@ C {sky130_fd_pr/res_high_po.sym} 650 140 0 0 {name=R2 W=0.69 L=55 model=res_high
 C {lab_pin.sym} 650 110 0 0 {name=l26 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 650 170 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 630 140 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {27 kohm: tail replica near 0.27 V} 690 175 0 0 0.15 0.15 {}
+T {27 kohm: tail replica near 0.25 V} 690 175 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 850 20 0 0 {name=C2 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 850 -10 0 0 {name=l29 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 850 50 0 0 {name=l30 sig_type=std_logic lab=VSS}

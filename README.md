@@ -32,6 +32,7 @@ All figures are from the transistor schematics (xschem netlists with junction ar
 | LO swing at 20 mV, 60 / 100 MHz tone (mV peak differential) | | 410 / 348 | 530 / 450 | 288 / 246 | A, bench step |
 | quad offset check, 1 mV on one quad device, shift over I_T R_L/(pi A_LO) | 0.7 to 1.3 | 1.15 | | | B, bench quadvos |
 | trim bit capacitance at 80 MHz, bits 0, 1, 2 (fF) | | 9.24, 18.5, 37.0 | 11.23, 22.46, 44.92 | | C, bench bitcap |
+| slicer input offset behind the filter, 1 sigma over 16 samples (mV) | 2 (architecture budget) | 2.15 | | | D, bench slicer_offset |
 | real-number model against transistors (%) | within 15 | not built | | | listed in signoff/pending |
 | logic bench, reset test, flow | | not built | | | listed in signoff/pending |
 
@@ -40,10 +41,11 @@ Runs, all with configuration `signoff/ophfsk.toml` on the schematics:
 - A: `signoff run signoff/ophfsk.toml` (every bench at the three corners, and the offset bench on 40 fixed-seed mismatch samples at the slow corner, each of which finds the trim code and the centre without mismatch in its own run).
 - B: `signoff sim signoff/ophfsk.toml quadvos --corner typical`.
 - C: `signoff sim signoff/ophfsk.toml bitcap --corner typical` and `--corner slow`. At the slow corner the bits measure 11.23, 22.47 and 44.94 fF at 1.8 V and 27 C and 11.23, 22.46 and 44.92 fF at 1.6 V and -20 C, with omega R_on C at most 0.032.
+- D: `signoff sim signoff/ophfsk.toml slicer_offset --corner typical --samples 16`. The slicer misses the architecture's 2 mV budget, while the offset row itself is met.
 
 The offset bench finds, in each sample, the input frequency at which the slicer's decision changes while the input sweeps from 72 MHz to 88 MHz in 0.4 MHz steps, one step a bit. That frequency is where the discriminator output crosses the slicer's own threshold, so its shift from the same corner without mismatch is the combined discriminator and slicer offset divided by the output slope (6.7 mV/MHz at the slow corner, printed by the bench).
 
-Rows not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI prints.
+Rows not met, architecture budgets not met, and every part of the specification not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Set-up
 
