@@ -39,46 +39,30 @@ C {lab_pin.sym} 1180 -460 0 0 {name=l12 lab=NBIAS}
 C {lab_pin.sym} 1220 -430 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} 1220 -460 0 1 {name=l14 lab=VSS}
 T {10 uA: half the 4/1 bias diode} 1160 -415 0 0 0.12 0.12 {}
-T {cross arm INP to OUTN: 6 fixed units, trim 1, 2, 4 units} 0 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=C1 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {cross arm INP to OUTN: 2 fixed units, trim 1, 2, 4 bit units} 0 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=C1 W=3.4 L=3.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 -230 0 1 {name=l15 lab=OUTN}
 C {lab_pin.sym} 0 -170 0 1 {name=l16 lab=INP}
-T {2 x 2 um unit: 9.2 fF with edge} -40 -155 0 0 0.12 0.12 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -200 0 0 {name=C2 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {fixed unit, own instance} 180 -155 0 0 0.12 0.12 {}
+T {3.4 um square: 25.7 fF, less edge spread} -40 -155 0 0 0.12 0.12 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -200 0 0 {name=C2 W=3.4 L=3.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {second fixed unit, own instance} 180 -155 0 0 0.12 0.12 {}
 C {lab_pin.sym} 220 -230 0 1 {name=l17 lab=OUTN}
 C {lab_pin.sym} 220 -170 0 1 {name=l18 lab=INP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 -200 0 0 {name=C3 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {fixed unit, own instance} 400 -155 0 0 0.12 0.12 {}
-C {lab_pin.sym} 440 -230 0 1 {name=l19 lab=OUTN}
-C {lab_pin.sym} 440 -170 0 1 {name=l20 lab=INP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 -200 0 0 {name=C4 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {fixed unit, own instance} 620 -155 0 0 0.12 0.12 {}
-C {lab_pin.sym} 660 -230 0 1 {name=l21 lab=OUTN}
-C {lab_pin.sym} 660 -170 0 1 {name=l22 lab=INP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 -200 0 0 {name=C5 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {fixed unit, own instance} 840 -155 0 0 0.12 0.12 {}
-C {lab_pin.sym} 880 -230 0 1 {name=l23 lab=OUTN}
-C {lab_pin.sym} 880 -170 0 1 {name=l24 lab=INP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -200 0 0 {name=C6 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {fixed unit, own instance} 1060 -155 0 0 0.12 0.12 {}
-C {lab_pin.sym} 1100 -230 0 1 {name=l25 lab=OUTN}
-C {lab_pin.sym} 1100 -170 0 1 {name=l26 lab=INP}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 50 0 0 {name=C7 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 50 0 0 {name=C7 W=2 L=2.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 20 0 1 {name=l27 lab=OUTN}
 C {lab_pin.sym} 0 80 0 1 {name=l28 lab=XP0}
-T {2 x 2 um unit: 9.2 fF with edge} -40 95 0 0 0.12 0.12 {}
+T {2 x 2.4 um bit unit: 11.3 fF, lsb 9 deg at slow} -40 95 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -50 0 0 {name=M3 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -80 0 1 {name=l29 lab=INP}
 C {lab_pin.sym} 20 -20 0 1 {name=l30 lab=XP0}
 C {lab_pin.sym} -20 -50 0 0 {name=l31 lab=TRIMB0}
 C {lab_pin.sym} 20 -50 0 1 {name=l32 lab=VDD}
-T {2 um per unit: omega ron c 0.03 at slow} -40 -5 0 0 0.12 0.12 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 50 0 0 {name=C8 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {2 um per unit: omega ron c 0.04 at slow} -40 -5 0 0 0.12 0.12 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 50 0 0 {name=C8 W=2 L=2.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 660 20 0 1 {name=l33 lab=OUTN}
 C {lab_pin.sym} 660 80 0 1 {name=l34 lab=XP1}
-T {2 x 2 um unit: 9.2 fF with edge} 620 95 0 0 0.12 0.12 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 810 50 0 0 {name=C9 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {2 x 2.4 um bit unit: 11.3 fF, lsb 9 deg at slow} 620 95 0 0 0.12 0.12 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 810 50 0 0 {name=C9 W=2 L=2.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {bit unit, own instance} 770 95 0 0 0.12 0.12 {}
 C {lab_pin.sym} 810 20 0 1 {name=l35 lab=OUTN}
 C {lab_pin.sym} 810 80 0 1 {name=l36 lab=XP1}
@@ -87,20 +71,20 @@ C {lab_pin.sym} 680 -80 0 1 {name=l37 lab=INP}
 C {lab_pin.sym} 680 -20 0 1 {name=l38 lab=XP1}
 C {lab_pin.sym} 640 -50 0 0 {name=l39 lab=TRIMB1}
 C {lab_pin.sym} 680 -50 0 1 {name=l40 lab=VDD}
-T {2 um per unit: omega ron c 0.03 at slow} 620 -5 0 0 0.12 0.12 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 50 0 0 {name=C10 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {2 um per unit: omega ron c 0.04 at slow} 620 -5 0 0 0.12 0.12 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 50 0 0 {name=C10 W=2 L=2.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1320 20 0 1 {name=l41 lab=OUTN}
 C {lab_pin.sym} 1320 80 0 1 {name=l42 lab=XP2}
-T {2 x 2 um unit: 9.2 fF with edge} 1280 95 0 0 0.12 0.12 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1470 50 0 0 {name=C11 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {2 x 2.4 um bit unit: 11.3 fF, lsb 9 deg at slow} 1280 95 0 0 0.12 0.12 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1470 50 0 0 {name=C11 W=2 L=2.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {bit unit, own instance} 1430 95 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1470 20 0 1 {name=l43 lab=OUTN}
 C {lab_pin.sym} 1470 80 0 1 {name=l44 lab=XP2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 50 0 0 {name=C12 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 50 0 0 {name=C12 W=2 L=2.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {bit unit, own instance} 1580 95 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1620 20 0 1 {name=l45 lab=OUTN}
 C {lab_pin.sym} 1620 80 0 1 {name=l46 lab=XP2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1770 50 0 0 {name=C13 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1770 50 0 0 {name=C13 W=2 L=2.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {bit unit, own instance} 1730 95 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1770 20 0 1 {name=l47 lab=OUTN}
 C {lab_pin.sym} 1770 80 0 1 {name=l48 lab=XP2}
@@ -109,47 +93,31 @@ C {lab_pin.sym} 1340 -80 0 1 {name=l49 lab=INP}
 C {lab_pin.sym} 1340 -20 0 1 {name=l50 lab=XP2}
 C {lab_pin.sym} 1300 -50 0 0 {name=l51 lab=TRIMB2}
 C {lab_pin.sym} 1340 -50 0 1 {name=l52 lab=VDD}
-T {2 um per unit: omega ron c 0.03 at slow} 1280 -5 0 0 0.12 0.12 {}
-T {cross arm INN to OUTP: 6 fixed units, trim 1, 2, 4 units} 0 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C14 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {2 um per unit: omega ron c 0.04 at slow} 1280 -5 0 0 0.12 0.12 {}
+T {cross arm INN to OUTP: 2 fixed units, trim 1, 2, 4 bit units} 0 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C14 W=3.4 L=3.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 1 {name=l53 lab=OUTP}
 C {lab_pin.sym} 0 330 0 1 {name=l54 lab=INN}
-T {2 x 2 um unit: 9.2 fF with edge} -40 345 0 0 0.12 0.12 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 300 0 0 {name=C15 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {fixed unit, own instance} 180 345 0 0 0.12 0.12 {}
+T {3.4 um square: 25.7 fF, less edge spread} -40 345 0 0 0.12 0.12 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 300 0 0 {name=C15 W=3.4 L=3.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {second fixed unit, own instance} 180 345 0 0 0.12 0.12 {}
 C {lab_pin.sym} 220 270 0 1 {name=l55 lab=OUTP}
 C {lab_pin.sym} 220 330 0 1 {name=l56 lab=INN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 440 300 0 0 {name=C16 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {fixed unit, own instance} 400 345 0 0 0.12 0.12 {}
-C {lab_pin.sym} 440 270 0 1 {name=l57 lab=OUTP}
-C {lab_pin.sym} 440 330 0 1 {name=l58 lab=INN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 300 0 0 {name=C17 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {fixed unit, own instance} 620 345 0 0 0.12 0.12 {}
-C {lab_pin.sym} 660 270 0 1 {name=l59 lab=OUTP}
-C {lab_pin.sym} 660 330 0 1 {name=l60 lab=INN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 880 300 0 0 {name=C18 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {fixed unit, own instance} 840 345 0 0 0.12 0.12 {}
-C {lab_pin.sym} 880 270 0 1 {name=l61 lab=OUTP}
-C {lab_pin.sym} 880 330 0 1 {name=l62 lab=INN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=C19 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {fixed unit, own instance} 1060 345 0 0 0.12 0.12 {}
-C {lab_pin.sym} 1100 270 0 1 {name=l63 lab=OUTP}
-C {lab_pin.sym} 1100 330 0 1 {name=l64 lab=INN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 550 0 0 {name=C20 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 550 0 0 {name=C20 W=2 L=2.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 520 0 1 {name=l65 lab=OUTP}
 C {lab_pin.sym} 0 580 0 1 {name=l66 lab=XN0}
-T {2 x 2 um unit: 9.2 fF with edge} -40 595 0 0 0.12 0.12 {}
+T {2 x 2.4 um bit unit: 11.3 fF, lsb 9 deg at slow} -40 595 0 0 0.12 0.12 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 450 0 0 {name=M6 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 420 0 1 {name=l67 lab=INN}
 C {lab_pin.sym} 20 480 0 1 {name=l68 lab=XN0}
 C {lab_pin.sym} -20 450 0 0 {name=l69 lab=TRIMB0}
 C {lab_pin.sym} 20 450 0 1 {name=l70 lab=VDD}
-T {2 um per unit: omega ron c 0.03 at slow} -40 495 0 0 0.12 0.12 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 660 550 0 0 {name=C21 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {2 um per unit: omega ron c 0.04 at slow} -40 495 0 0 0.12 0.12 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 660 550 0 0 {name=C21 W=2 L=2.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 660 520 0 1 {name=l71 lab=OUTP}
 C {lab_pin.sym} 660 580 0 1 {name=l72 lab=XN1}
-T {2 x 2 um unit: 9.2 fF with edge} 620 595 0 0 0.12 0.12 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 810 550 0 0 {name=C22 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {2 x 2.4 um bit unit: 11.3 fF, lsb 9 deg at slow} 620 595 0 0 0.12 0.12 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 810 550 0 0 {name=C22 W=2 L=2.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {bit unit, own instance} 770 595 0 0 0.12 0.12 {}
 C {lab_pin.sym} 810 520 0 1 {name=l73 lab=OUTP}
 C {lab_pin.sym} 810 580 0 1 {name=l74 lab=XN1}
@@ -158,20 +126,20 @@ C {lab_pin.sym} 680 420 0 1 {name=l75 lab=INN}
 C {lab_pin.sym} 680 480 0 1 {name=l76 lab=XN1}
 C {lab_pin.sym} 640 450 0 0 {name=l77 lab=TRIMB1}
 C {lab_pin.sym} 680 450 0 1 {name=l78 lab=VDD}
-T {2 um per unit: omega ron c 0.03 at slow} 620 495 0 0 0.12 0.12 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 550 0 0 {name=C23 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {2 um per unit: omega ron c 0.04 at slow} 620 495 0 0 0.12 0.12 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 550 0 0 {name=C23 W=2 L=2.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1320 520 0 1 {name=l79 lab=OUTP}
 C {lab_pin.sym} 1320 580 0 1 {name=l80 lab=XN2}
-T {2 x 2 um unit: 9.2 fF with edge} 1280 595 0 0 0.12 0.12 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1470 550 0 0 {name=C24 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {2 x 2.4 um bit unit: 11.3 fF, lsb 9 deg at slow} 1280 595 0 0 0.12 0.12 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1470 550 0 0 {name=C24 W=2 L=2.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {bit unit, own instance} 1430 595 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1470 520 0 1 {name=l81 lab=OUTP}
 C {lab_pin.sym} 1470 580 0 1 {name=l82 lab=XN2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 550 0 0 {name=C25 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1620 550 0 0 {name=C25 W=2 L=2.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {bit unit, own instance} 1580 595 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1620 520 0 1 {name=l83 lab=OUTP}
 C {lab_pin.sym} 1620 580 0 1 {name=l84 lab=XN2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1770 550 0 0 {name=C26 W=2 L=2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1770 550 0 0 {name=C26 W=2 L=2.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {bit unit, own instance} 1730 595 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1770 520 0 1 {name=l85 lab=OUTP}
 C {lab_pin.sym} 1770 580 0 1 {name=l86 lab=XN2}
@@ -180,7 +148,7 @@ C {lab_pin.sym} 1340 420 0 1 {name=l87 lab=INN}
 C {lab_pin.sym} 1340 480 0 1 {name=l88 lab=XN2}
 C {lab_pin.sym} 1300 450 0 0 {name=l89 lab=TRIMB2}
 C {lab_pin.sym} 1340 450 0 1 {name=l90 lab=VDD}
-T {2 um per unit: omega ron c 0.03 at slow} 1280 495 0 0 0.12 0.12 {}
+T {2 um per unit: omega ron c 0.04 at slow} 1280 495 0 0 0.12 0.12 {}
 T {trim inverters} 2200 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 300 0 0 {name=M9 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 270 0 1 {name=l91 lab=VDD}

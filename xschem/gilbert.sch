@@ -59,18 +59,18 @@ C {lab_pin.sym} 1220 -130 0 1 {name=l25 lab=SN}
 C {lab_pin.sym} 1220 -160 0 1 {name=l26 lab=VSS}
 T {8 um2: quad offset 2.7 mV} 1160 -115 0 0 0.12 0.12 {}
 T {rf pair} 0 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=M1 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 140 0 0 {name=M1 L=0.15 W=12 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 110 0 1 {name=l27 lab=SP}
 C {lab_pin.sym} -20 140 0 0 {name=l28 lab=RFP}
 C {lab_pin.sym} 20 170 0 1 {name=l29 lab=TAIL}
 C {lab_pin.sym} 20 140 0 1 {name=l30 lab=VSS}
-T {short and 20 um: low vgs for the tail, small gate load on the lattice} -40 185 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 140 0 0 {name=M2 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {short and 12 um: low vgs for the tail, gate load a third of the cross arm} -40 185 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 140 0 0 {name=M2 L=0.15 W=12 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 110 0 1 {name=l31 lab=SN}
 C {lab_pin.sym} 380 140 0 0 {name=l32 lab=RFN}
 C {lab_pin.sym} 420 170 0 1 {name=l33 lab=TAIL}
 C {lab_pin.sym} 420 140 0 1 {name=l34 lab=VSS}
-T {short and 20 um: low vgs for the tail, small gate load on the lattice} 360 185 0 0 0.12 0.12 {}
+T {short and 12 um: low vgs for the tail, gate load a third of the cross arm} 360 185 0 0 0.12 0.12 {}
 T {tail} 0 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=M7 L=1 W=52 nf=13 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 310 0 1 {name=l35 lab=TAIL}
