@@ -5,7 +5,7 @@ CONFIG := signoff/ophfsk.toml
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: all netlists rtl lock test unit signoff check demo sim clean
+.PHONY: all netlists rtl lock test unit signoff check demo sim crossings clean
 
 all: netlists rtl
 
@@ -48,6 +48,10 @@ demo: all
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# crossings of the corners, outside CI
+crossings: all
+	bash crossings/run.sh
 
 clean:
 	rm -rf build
