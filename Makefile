@@ -5,11 +5,18 @@ CONFIG := signoff/ophfsk.toml
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: all netlists rtl lock test unit signoff check demo sim crossings clean
+.PHONY: all netlists core rtl lock test unit signoff check demo sim crossings clean
 
-all: netlists rtl
+all: netlists core rtl
 
 netlists: $(NETLISTS)
+
+# the drawn core's schematic: both leaf netlists and the level above them
+core: build/core/disc_core.spice
+
+build/core/disc_core.spice: build/xschem/allpass.spice build/xschem/gilbert.spice spice/disc_core.spice
+	@mkdir -p build/core
+	cat $^ > $@
 
 # several xschem runs at once need their undo in memory
 build/xschem/%.spice: xschem/%.sch xschem/%.sym

@@ -172,6 +172,28 @@ def slope_per_hz(frequencies, levels):
     return sum((f - mean_f) * (v - mean_v) for f, v in zip(frequencies, levels)) / spread
 
 
+def eye_margin(times, values, sent, first_bit, offset_ns):
+    """Smallest slicer input at the decision instants, signed so that a right decision is positive."""
+    if not sent:
+        raise MeasureError("no bits to measure the eye on")
+    if any(bit not in (0, 1) for bit in sent):
+        raise MeasureError("a sent bit is neither 0 nor 1")
+    margins = []
+    for index, bit in enumerate(sent, first_bit):
+        level = value_at(times, values, (index * BIT_NS + offset_ns) * 1e-9)
+        margins.append(level if bit else -level)
+    return min(margins)
+
+
+LOG_FAULTS = re.compile(
+    r"(?im)^.*(\berror\b|timestep too small|simulation\(s\) aborted|failed!|no such vector|redefinition of \.subckt).*$")
+
+
+def log_faults(text):
+    """Lines of an ngspice log that void its run; a redefined subcircuit means a stale copy was simulated."""
+    return [match.group(0).strip() for match in LOG_FAULTS.finditer(text)]
+
+
 def parse_figures(text):
     """Lines 'name = number' from an ngspice log, the last value of each name."""
     figures = {}

@@ -12,6 +12,7 @@ run
 let supply = i(vdd)
 let data_out = v(data)
 let pass_out = v(pass)
-linearize data_out pass_out supply
-wrdata prbs.txt data_out pass_out supply
+let bb = v(xdut.xrx.bbn) - v(xdut.xrx.bbp)
+linearize data_out pass_out supply bb
+wrdata prbs.txt data_out pass_out supply bb
 .endc

@@ -46,7 +46,7 @@ def deck_body(name):
     return "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
 
 
-def simulate(env, tag, title, body, search=False, extra="", levels=("disc_core", "ophfsk")):
+def simulate(env, tag, title, body, search=False, extra="", levels=("ophfsk",)):
     folder = Path(env["SIGNOFF_DIR"])
     deck = folder / f"{tag}.sp"
     deck.write_text("\n".join([
@@ -56,7 +56,7 @@ def simulate(env, tag, title, body, search=False, extra="", levels=("disc_core",
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    bad = re.findall(r"(?im)^.*(\berror\b|timestep too small|simulation\(s\) aborted|failed!|no such vector).*$", text)
+    bad = measure.log_faults(text)
     if done.returncode != 0 or bad:
         raise measure.MeasureError(f"ngspice failed in {log}: {bad[:2] or done.returncode}")
     return text
@@ -104,20 +104,26 @@ def bench_phase(env):
 
 def bench_step(env):
     code = trim_search(env)
-    hold = 1.5e-6
-    points = [(0.0, 0.0), (hold, 2 * math.pi * F0 * hold), (2 * hold, 2 * math.pi * (F0 + F1) * hold)]
-    extra = "\n".join([f".param trim={code}", ".param amplitude=20m", f".param tstop={2 * hold:.4e}", phase_source(points)])
-    simulate(env, "step", "ophfsk step", deck_body("step"), extra=extra)
-    table = measure.read_table((Path(env["SIGNOFF_DIR"]) / "step.txt").read_text(), ["mix", "bb", "pre"])
-    window = 0.4e-6
-    low = measure.average(table["time"], table["mix"], hold - window, hold)
-    high = measure.average(table["time"], table["mix"], 2 * hold - window, 2 * hold)
-    print(f"mix60_mv = {low * 1e3:.2f}")
-    print(f"mix100_mv = {high * 1e3:.2f}")
-    print(f"step_mv = {(low - high) * 1e3:.2f}")
-    for tag, stop in (("60", hold), ("100", 2 * hold)):
-        swing = measure.peak_from_rms(table["time"], table["pre"], stop - window, stop)
-        print(f"lo{tag}_mv = {swing * 1e3:.1f}")
+    folder = Path(env["SIGNOFF_DIR"])
+    for tag, amplitude, hold, window in (("step", "20m", 1.5e-6, 0.4e-6), ("step10", "10m", 0.5e-6, 0.2e-6)):
+        points = [(0.0, 0.0), (hold, 2 * math.pi * F0 * hold), (2 * hold, 2 * math.pi * (F0 + F1) * hold)]
+        extra = "\n".join([f".param trim={code}", f".param amplitude={amplitude}", f".param tstop={2 * hold:.4e}",
+                           phase_source(points)])
+        simulate(env, tag, f"ophfsk {tag}", deck_body("step").replace("step.txt", f"{tag}.txt"), extra=extra)
+        table = measure.read_table((folder / f"{tag}.txt").read_text(), ["mix", "bb", "pre"])
+        swings = [measure.peak_from_rms(table["time"], table["pre"], stop - window, stop) for stop in (hold, 2 * hold)]
+        if tag == "step10":
+            # lo swing only: the baseband has not settled in this short run
+            print(f"lo60_10mv_mv = {swings[0] * 1e3:.1f}")
+            print(f"lo100_10mv_mv = {swings[1] * 1e3:.1f}")
+            continue
+        low = measure.average(table["time"], table["mix"], hold - window, hold)
+        high = measure.average(table["time"], table["mix"], 2 * hold - window, 2 * hold)
+        print(f"mix60_mv = {low * 1e3:.2f}")
+        print(f"mix100_mv = {high * 1e3:.2f}")
+        print(f"step_mv = {(low - high) * 1e3:.2f}")
+        print(f"lo60_mv = {swings[0] * 1e3:.1f}")
+        print(f"lo100_mv = {swings[1] * 1e3:.1f}")
 
 
 def stream(corrupt):
@@ -157,16 +163,18 @@ def bench_prbs(env, amplitude, corrupt=False):
     for tag, held in runs:
         body = deck_body("prbs").replace("prbs.txt", f"{tag}.txt")
         simulate(env, tag, f"ophfsk {tag}", body, extra=stream_source(bits, code, amplitude, held))
-        table = measure.read_table((folder / f"{tag}.txt").read_text(), ["data", "pass", "supply"])
+        table = measure.read_table((folder / f"{tag}.txt").read_text(), ["data", "pass", "supply", "bb"])
         flag = 1 if table["pass"][-1] > vdd / 2 else 0
         if tag == "held":
             print(f"flag_held = {flag}")
             continue
         received = measure.sample_bits(table["time"], table["data"], vdd / 2, first, count, CHECKER_SAMPLE_NS)
+        eye = measure.eye_margin(table["time"], table["bb"], sent[first:first + count], first, measure.CLOCK_RISE_NS)
         start, stop = first * measure.BIT_NS * 1e-9, (first + count) * measure.BIT_NS * 1e-9
         supply = -measure.average(table["time"], table["supply"], start, stop)
         print(f"errors = {measure.count_errors(sent[first:first + count], received)}")
         print(f"supply_ma = {supply * 1e3:.4f}")
+        print(f"eye_mv = {eye * 1e3:.2f}")
         print(f"flag = {flag}")
 
 

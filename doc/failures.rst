@@ -42,3 +42,18 @@ Checker silent after an ngspice reset
 -------------------------------------
 
 A transient, an ngspice ``reset`` and a second transient in one process left the checker's outputs low in the second run, and d_cosim reported that Icarus offered none of its ports. Icarus under d_cosim does not restart in the same ngspice process. Every bench therefore runs the trim search in a first ngspice process of its own and the transient with the checker in a second one.
+
+No spare trim code at the slow and fast corners
+-----------------------------------------------
+
+With six fixed units of 2 x 2 um per cross arm, bench phase chose code 0 at the slow corner (89.8 degrees at 1.8 V and 27 C) and code 7 at the fast corner (91.3 degrees), so nothing was left at either end for the lag that the drawn core's wiring adds. The corners need cross-arm capacitances in a ratio of about 2.1 when counted in units, because the 2 x 2 um unit follows the MIM's edge term (0.03 to 0.35 fF/um) as well as its area term, and 3-bit binary steps cannot span that ratio with a code to spare at each end. The fixed part of each arm is now two 3.4 um square units, whose edge share is smaller, and the bit units are 2 x 2.4 um, so a step is about 9 degrees at the slow end and 4 degrees at the fast end. Bench phase (``signoff sim signoff/ophfsk.toml phase --corner typical,slow,fast -j 3``) now chooses codes 1, 3 and 6 on the schematic. This is the third arrangement of the arm, after eight and six fixed units of 2 x 2 um.
+
+Lattice magnitude below its floor at the slow corner
+----------------------------------------------------
+
+The RF pair (20/0.15) and the level-shift sinks loaded each lattice output with about 40 fF against a cross arm of about 83 fF, and bench phase gave a lattice magnitude of 0.724 at 100 MHz at the slow corner, against the architecture's 0.75. The RF pair was narrowed to 12/0.15, which the step did not notice (238, 273 and 167 mV at typical, slow and fast), and the magnitude at the slow corner rose to 0.783 (same run as above).
+
+LO swing short of its floor at the fast corner
+----------------------------------------------
+
+Bench step gave an LO swing of 245.8 mV with the 100 MHz tone at 20 mV input at the fast corner, against the architecture's 250 mV floor, because the preamplifier's gain there (14.4 V/V) sat on its own floor. The second-stage loads were lengthened from 17 to 18 um (about 2.1 kohm), which gives 254 mV at the fast corner and leaves the multiplier's tail node at about 0.15 V at the slow corner (design-time runs of bench step at the three corners and an operating point of the receive chain at the slow corner). A length of 19 um gave 262 mV but left the tail node at 0.13 V, deeper in triode at the slow corner, so it was not taken.

@@ -151,3 +151,54 @@ def test_read_table_refuses_bad_files(case):
 def test_parse_figures_takes_the_last_value():
     text = "phase_code0 = -72.1\nnoise\nphase_code0 = -73.5\nmag80 = 0.83\n"
     assert measure.parse_figures(text) == {"phase_code0": -73.5, "mag80": 0.83}
+
+
+def eye_waveform(levels):
+    """A slicer input that holds each bit's level from 50 ns to 90 ns of that bit, and 0 elsewhere."""
+    times, values = [0.0], [0.0]
+    for index, level in enumerate(levels):
+        start = index * 100e-9
+        times += [start + 50e-9, start + 50.1e-9, start + 90e-9, start + 90.1e-9]
+        values += [0.0, level, level, 0.0]
+    times.append(len(levels) * 100e-9)
+    values.append(0.0)
+    return times, values
+
+
+def test_eye_margin_is_the_smallest_signed_input():
+    times, values = eye_waveform([0.08, -0.03, 0.05, -0.12])
+    assert measure.eye_margin(times, values, [1, 0, 1, 0], 0, 70.0) == pytest.approx(0.03)
+    times, values = eye_waveform([-0.5, -0.03, 0.05, -0.12])
+    assert measure.eye_margin(times, values, [0, 1, 0], 1, 70.0) == pytest.approx(0.03)
+    times, values = eye_waveform([0.03, -0.08, 0.12, -0.05])
+    assert measure.eye_margin(times, values, [1, 0, 1, 0], 0, 70.0) == pytest.approx(0.03)
+    times, values = eye_waveform([0.12, -0.05, 0.03, -0.08])
+    assert measure.eye_margin(times, values, [1, 0, 1, 0], 0, 70.0) == pytest.approx(0.03)
+
+
+def test_eye_margin_is_negative_for_a_wrong_decision():
+    times, values = eye_waveform([0.08, 0.02, 0.05])
+    assert measure.eye_margin(times, values, [1, 0, 1], 0, 70.0) == pytest.approx(-0.02)
+    times, values = eye_waveform([-0.08, -0.02, -0.05])
+    assert measure.eye_margin(times, values, [1, 0, 1], 0, 70.0) == pytest.approx(-0.08)
+
+
+def test_eye_margin_refuses_empty_or_garbled_bits():
+    times, values = eye_waveform([0.08, -0.03])
+    with pytest.raises(measure.MeasureError):
+        measure.eye_margin(times, values, [], 0, 70.0)
+    with pytest.raises(measure.MeasureError):
+        measure.eye_margin(times, values, [1, 2], 0, 70.0)
+    with pytest.raises(measure.MeasureError):
+        measure.eye_margin(times, values, [1, 0, 1], 0, 70.0)
+
+
+def test_log_faults_catches_a_redefined_subcircuit():
+    faults = measure.log_faults((CASES / "ngspice_redefinition.log").read_text())
+    assert faults == ["Warning: redefinition of .subckt disc_core, ignored"]
+
+
+def test_log_faults_passes_a_clean_log_and_catches_errors():
+    assert measure.log_faults((CASES / "ngspice_clean.log").read_text()) == []
+    assert measure.log_faults("Error: no such vector v(xdut.xcore.app)\n") != []
+    assert measure.log_faults("doAnalyses: TRAN:  Timestep too small\n") != []

@@ -1,0 +1,29 @@
+"""Draws a layout to a small PNG with the kit's layer colours (KLayout's Python module)."""
+
+import os
+import sys
+
+import klayout.lay as lay
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise SystemExit("usage: plot_layout.py LAYOUT.gds PICTURE.png")
+    layout, picture = argv[1], argv[2]
+    if not os.path.exists(layout):
+        raise SystemExit(f"no layout at {layout}: run make layout")
+    colours = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
+
+    view = lay.LayoutView()
+    view.load_layout(layout, True)
+    view.load_layer_props(colours)
+    view.max_hier()
+    view.zoom_fit()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.save_image(picture, 900, 700)
+
+
+if __name__ == "__main__":
+    main(sys.argv)
