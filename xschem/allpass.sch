@@ -40,11 +40,11 @@ C {lab_pin.sym} 1220 -430 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} 1220 -460 0 1 {name=l14 lab=VSS}
 T {10 uA: half the 4/1 bias diode} 1160 -415 0 0 0.12 0.12 {}
 T {cross arm INP to OUTN: 2 fixed units, trim 1, 2, 4 bit units} 0 -300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=C1 W=3.4 L=3.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=C1 W=3.4 L=2.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 -230 0 1 {name=l15 lab=OUTN}
 C {lab_pin.sym} 0 -170 0 1 {name=l16 lab=INP}
 T {3.4 um square: 25.7 fF, less edge spread} -40 -155 0 0 0.12 0.12 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -200 0 0 {name=C2 W=3.4 L=3.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -200 0 0 {name=C2 W=3.4 L=2.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {second fixed unit, own instance} 180 -155 0 0 0.12 0.12 {}
 C {lab_pin.sym} 220 -230 0 1 {name=l17 lab=OUTN}
 C {lab_pin.sym} 220 -170 0 1 {name=l18 lab=INP}
@@ -95,11 +95,11 @@ C {lab_pin.sym} 1300 -50 0 0 {name=l51 lab=TRIMB2}
 C {lab_pin.sym} 1340 -50 0 1 {name=l52 lab=VDD}
 T {2 um per unit: omega ron c 0.04 at slow} 1280 -5 0 0 0.12 0.12 {}
 T {cross arm INN to OUTP: 2 fixed units, trim 1, 2, 4 bit units} 0 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C14 W=3.4 L=3.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C14 W=3.4 L=2.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 1 {name=l53 lab=OUTP}
 C {lab_pin.sym} 0 330 0 1 {name=l54 lab=INN}
 T {3.4 um square: 25.7 fF, less edge spread} -40 345 0 0 0.12 0.12 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 220 300 0 0 {name=C15 W=3.4 L=3.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 300 0 0 {name=C15 W=3.4 L=2.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {second fixed unit, own instance} 180 345 0 0 0.12 0.12 {}
 C {lab_pin.sym} 220 270 0 1 {name=l55 lab=OUTP}
 C {lab_pin.sym} 220 330 0 1 {name=l56 lab=INN}
