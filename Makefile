@@ -5,9 +5,9 @@ CONFIG := signoff/ophfsk.toml
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: all netlists core rtl lock test unit signoff check demo sim crossings clean
+.PHONY: all netlists core layout picture rtl lock test unit signoff check demo sim crossings clean
 
-all: netlists core rtl
+all: netlists core layout rtl
 
 netlists: $(NETLISTS)
 
@@ -23,6 +23,20 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# the drawn core; magic reads no terminal, so a script error ends the run
+layout: build/layout/disc_core.gds
+
+build/layout/disc_core.gds: layout/disc_core.tcl layout/allpass.tcl layout/gilbert.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/disc_core.log 2>&1
+	@if grep -q '^Error' build/layout/disc_core.log || [ ! -s $@ ]; then \
+	    cat build/layout/disc_core.log; rm -f $@; echo "magic did not finish $@"; exit 1; fi
+
+# layout picture for the documents, generated
+picture: build/layout/disc_core.gds
+	$(PYTHON) layout/plot_layout.py $< doc/disc_core_layout.png
 
 rtl: build/rtl/ophfsk_check.vvp
 
