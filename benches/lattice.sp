@@ -7,8 +7,8 @@ ib vdd nbias 20u
 xdiode nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * second-stage loads and currents of the preamplifier, ac on the current
-xloadp vdd inp 0 sky130_fd_pr__res_high_po w=2.85 l=18
-xloadn vdd inn 0 sky130_fd_pr__res_high_po w=2.85 l=18
+xloadp vdd inp 0 sky130_fd_pr__res_high_po w=2.85 l=18.5
+xloadn vdd inn 0 sky130_fd_pr__res_high_po w=2.85 l=18.5
 itailp inp 0 dc 150u ac 0.5m
 itailn inn 0 dc 150u ac -0.5m
 

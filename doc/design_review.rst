@@ -16,7 +16,7 @@ The plan was reviewed against the specification before design work began. Each f
      - One resistively loaded pair at the fast corner gives about 4 V/V, an LO swing near 65 mV and a step near 50 mV against the 100 mV row.
      - high
      - Two cascaded pairs, AC-coupled between them, second-stage loads 2 kohm, 20 kohm lattice arms with 10 uA sinks.
-     - Bench ``phase`` prints the preamplifier gain at 60, 80 and 100 MHz loaded by the real core at every corner. Bench ``step`` prints the LO swing at 20 mV input (``lo60_mv``, ``lo100_mv``). Row ``step`` at every corner.
+     - Bench ``phase`` prints the preamplifier gain at 60, 80 and 100 MHz loaded by the real core at every corner. Bench ``step`` prints the LO swing at 20 mV input (``lo60_mv``, ``lo100_mv``) and at 10 mV input (``lo60_10mv_mv``, ``lo100_10mv_mv``). Row ``step`` at every corner.
    * - D2
      - 4 um2 quad devices with a 120 mV LO give 9.7 MHz of offset at 3 sigma.
      - high
@@ -35,8 +35,8 @@ The plan was reviewed against the specification before design work began. Each f
    * - D5
      - Code 4 nominal with steps under 8% cannot reach the fast corner.
      - medium
-     - Code 3 nominal. The unit MIM's edge term spreads it by about 20% over the corners, so the arm is 6 fixed units plus binary bits of 1, 2 and 4 units (0.67 to 1.44 of nominal in 11% steps).
-     - Bench ``phase`` prints the chosen code and lag at every corner. The passive crossing runs outside CI are not done yet and are listed in signoff/pending.
+     - Code 3 nominal. The small MIM unit's edge term spreads it by about 20% over the corners, so each arm is two fixed units of 3.4 x 2.8 um, whose edge share is smaller, and binary bits of one, two and four units of 2 x 2.4 um (see R1 below).
+     - Bench ``phase`` and bench ``lattice`` print the chosen code and lag at every corner. Both passive crossings are run by ``make crossings`` and recorded in doc/crossings.rst.
    * - D6
      - A pfet_01v8 switch on the lattice output side at the slow corner stays below threshold, so a bit vanishes.
      - medium
@@ -47,3 +47,58 @@ The plan was reviewed against the specification before design work began. Each f
      - medium
      - The code is chosen once per corner without mismatch. Every bench runs that search in a first ngspice process with mismatch off, at 1.8 V and 27 C.
      - Bench ``offset`` prints ``trim_code``, which must equal the code that bench ``phase`` prints at the slow corner.
+
+Drawn core
+----------
+
+The plan for drawing the discriminator core, with the first-cut netlists and their measured figures, was reviewed in the same way before the layout was started. Runs named here use ``signoff/disc_core.toml`` or ``signoff/ophfsk.toml`` on the extracted core unless stated otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The extracted core is flat, so a bench that reaches a device inside the hierarchy (quadvos, bitcap) stops with an ngspice error, and a deck that still includes the SPICE level of the core only draws a redefinition warning.
+     - high
+     - Benches quadvos and bitcap run as design-time runs with ``--schematic``. No deck includes the core's SPICE level, and the bench driver voids a run whose log redefines a subcircuit.
+     - ``signoff run signoff/ophfsk.toml`` on the extracted core. Unit tests ``test_log_faults_catches_a_redefined_subcircuit`` and ``test_log_faults_passes_a_clean_log_and_catches_errors``.
+   * - L2
+     - Under a layout fault only nets labelled in the top cell can be probed, so a bench that reads unlabelled lattice outputs crashes and a crash is no catch.
+     - high
+     - APP and APN are labelled as internal nets on metal in the top cell. One layout fault is aimed at the lag figure.
+     - Fault ``trim_switch_bypass`` in ``signoff/disc_core.toml`` fails row ``phase_lag`` (109 degrees at the slow corner). Fault ``trim_pins_swapped`` fails LVS.
+   * - L3
+     - The analog configuration of the core had no locked limits of its own, so its lock check fails.
+     - medium
+     - The core's limits are locked and included by ``signoff/disc_core.toml``.
+     - ``signoff run signoff/disc_core.toml`` passes its lock check.
+   * - L4
+     - At the slow corner each fF on a lattice output costs about 0.22 degrees that no code takes back, and 5 fF of coupling between APP and APN counts twice on each side.
+     - medium
+     - A VSS shield runs between APP and APN from the lattice to the RF pair, each bit's units sit at their own switch, and the lattice outputs run straight to the RF pair. The arm was resized once the extracted lag was known (R1).
+     - Row ``phase_lag`` of ``signoff/disc_core.toml`` on the extraction at every corner. The README lists the extracted capacitance of APP, APN and the switch nodes.
+   * - L5
+     - CI time grows with the second configuration's DRC, LVS and extraction, the layout faults and the core-alone row.
+     - low
+     - Faults aim at the short phase, step and lattice benches, and the design-time benches (quadvos, bitcap, slicer_offset) stay out of CI.
+     - ``.ci/run`` prints its wall time.
+   * - R1
+     - With six fixed 2 x 2 um units per arm the slow and fast corners chose the end codes 0 and 7, so the lag that the wiring adds could not be taken back.
+     - high
+     - Two fixed units of 3.4 x 2.8 um and bit units of 2 x 2.4 um per arm. The fixed units were sized on the extracted core.
+     - Bench ``lattice`` of ``signoff/disc_core.toml`` and bench ``phase`` print the chosen code at every corner (3, 1 and 6 at typical, slow and fast on the extracted core).
+   * - R2
+     - The RF pair and the sinks loaded each lattice output with about 40 fF against an 83 fF cross arm, for a lattice magnitude of 0.72 at 100 MHz at the slow corner.
+     - medium
+     - The RF pair was narrowed from 20 to 12 um. On the schematic the magnitude rose to 0.78, and on the extracted core it is 0.74, still under the 0.75 budget, which is listed in signoff/pending.
+     - Bench ``phase`` prints ``mag60``, ``mag80`` and ``mag100`` at every corner.
+   * - R3
+     - At the fast corner a 10 mV input reaches the slicer as about 30 mV, which the error count alone hides.
+     - medium
+     - Benches ``prbs`` and ``prbs_5mv`` print ``eye_mv``, the smallest slicer input at the decision instants over the compared bits, signed so that a right decision is positive. Bench ``step`` prints the LO swing at 10 mV input.
+     - Unit tests of ``eye_margin`` with known answers, both signs and garbled inputs. The README gives the eye at every corner.

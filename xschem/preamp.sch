@@ -96,12 +96,12 @@ C {lab_pin.sym} 950 -130 0 0 {name=l45 sig_type=std_logic lab=G2N}
 C {lab_pin.sym} 930 -160 0 0 {name=l46 sig_type=std_logic lab=VSS}
 T {40 kohm: 2 MHz high-pass} 990 -125 0 0 0.15 0.15 {}
 T {second stage, 300 uA} 1200 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 -340 0 0 {name=R4a W=2.85 L=18 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 -340 0 0 {name=R4a W=2.85 L=18.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -370 0 0 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1200 -310 0 0 {name=l48 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1180 -340 0 0 {name=l49 sig_type=std_logic lab=VSS}
-T {2.1 kohm: lo 250 mV at fast, pre 1.21 V slow} 1240 -305 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1350 -340 0 0 {name=R4b W=2.85 L=18 model=res_high_po spiceprefix=X mult=1}
+T {2.1 kohm: lo 250 mV at fast, pre 1.2 V slow} 1240 -305 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1350 -340 0 0 {name=R4b W=2.85 L=18.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1350 -370 0 0 {name=l50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1350 -310 0 0 {name=l51 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1330 -340 0 0 {name=l52 sig_type=std_logic lab=VSS}
