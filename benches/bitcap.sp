@@ -16,6 +16,8 @@ vtrim2 trim2 0 {vdd*(floor(trim/4)-2*floor(trim/8))}
 vtrim1 trim1 0 {vdd*(floor(trim/2)-2*floor(trim/4))}
 vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
 
+* the lattice cell alone, from its own netlist, because the drawn core lists only disc_core
+.include $ROOT/build/xschem/allpass.spice
 xlattice vdd 0 inp inn trim2 trim1 trim0 nbias outp outn allpass
 
 * outputs held at ac ground, cross-arm current read in vsense
