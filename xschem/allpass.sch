@@ -43,7 +43,7 @@ T {cross arm INP to OUTN: 2 fixed units, trim 1, 2, 4 bit units} 0 -300 0 0 0.2 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=C1 W=3.4 L=2.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 -230 0 1 {name=l15 lab=OUTN}
 C {lab_pin.sym} 0 -170 0 1 {name=l16 lab=INP}
-T {3.4 um square: 25.7 fF, less edge spread} -40 -155 0 0 0.12 0.12 {}
+T {3.4 x 2.8 um: 21.4 fF, sized on the extracted lag} -40 -155 0 0 0.12 0.12 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -200 0 0 {name=C2 W=3.4 L=2.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {second fixed unit, own instance} 180 -155 0 0 0.12 0.12 {}
 C {lab_pin.sym} 220 -230 0 1 {name=l17 lab=OUTN}
@@ -98,7 +98,7 @@ T {cross arm INN to OUTP: 2 fixed units, trim 1, 2, 4 bit units} 0 200 0 0 0.2 0
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=C14 W=3.4 L=2.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 1 {name=l53 lab=OUTP}
 C {lab_pin.sym} 0 330 0 1 {name=l54 lab=INN}
-T {3.4 um square: 25.7 fF, less edge spread} -40 345 0 0 0.12 0.12 {}
+T {3.4 x 2.8 um: 21.4 fF, sized on the extracted lag} -40 345 0 0 0.12 0.12 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 300 0 0 {name=C15 W=3.4 L=2.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 T {second fixed unit, own instance} 180 345 0 0 0.12 0.12 {}
 C {lab_pin.sym} 220 270 0 1 {name=l55 lab=OUTP}
