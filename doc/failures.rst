@@ -58,4 +58,4 @@ The RF pair (20/0.15) and the level-shift sinks loaded each lattice output with 
 LO swing short of its floor at the fast corner
 ----------------------------------------------
 
-Bench step gave an LO swing of 245.8 mV with the 100 MHz tone at 20 mV input at the fast corner, against the architecture's 250 mV floor, because the preamplifier's gain there (14.4 V/V) sat on its own floor. The second-stage loads were lengthened from 17 to 18 um, which gave 254 mV on the schematic and left the multiplier's tail node at about 0.15 V at the slow corner (design-time runs of bench step at the three corners and an operating point of the receive chain at the slow corner). On the extracted core the same loads gave 248.4 mV (``signoff run signoff/ophfsk.toml``), because the core's own wiring adds about 23 fF to each preamplifier output. The loads are now 18.5 um (about 2.1 kohm), which gives 252.2 mV at the fast corner on the extracted core (``signoff sim signoff/ophfsk.toml step --corner fast``). A length of 19 um gave 262 mV on the schematic but left the tail node at 0.13 V, deeper in triode at the slow corner, so it was not taken.
+Bench step gave an LO swing of 245.8 mV with the 100 MHz tone at 20 mV input at the fast corner, against the architecture's 250 mV floor, because the preamplifier's gain there (14.4 V/V) sat on its own floor. The second-stage loads were lengthened from 17 to 18 um, which gave 254 mV on the schematic and left the multiplier's tail node at about 0.15 V at the slow corner (design-time runs of bench step at the three corners and an operating point of the receive chain at the slow corner). On the extracted core the same loads gave 248.4 mV (``signoff run signoff/ophfsk.toml``), because the core's own wiring adds about 23 fF to each preamplifier output. The loads are now 18.5 um (about 2.1 kohm), which gives 252.2 mV at the fast corner on the extracted core (``signoff sim signoff/ophfsk.toml step --corner fast``) and leaves the tail node at 0.127 V at the slow corner, against the 0.28 V of the architecture's headroom table. That budget is listed in signoff/pending. A length of 19 um gave 262 mV on the schematic but left the tail node at 0.13 V, deeper in triode at the slow corner, so it was not taken.
