@@ -17,8 +17,10 @@ vt1 t1 0 {vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
 vt0 t0 0 {vdd * (trim - 2 * floor(trim / 2))}
 
 xdut vdd 0 inp inn t2 t1 t0 nbias outp outn disc_core
-rloadp outp 0 100meg
-rloadn outn 0 100meg
+
+* the baseband filter loads the multiplier as in the macro
+.include $ROOT/build/xschem/bbfilter.spice
+xfilter 0 outp outn bbp bbn bbfilter
 
 btemp tsense 0 v=temper
 

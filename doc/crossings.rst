@@ -139,4 +139,4 @@ The slicer offset is the bench's staircase result without mismatch, so it only s
 
 Every row of the specification holds at every crossing: no PRBS errors, PASS raised after the clean stream, a step of at least 162 mV, and a lag between 86.9 and 92.4 degrees. The passive crossings choose codes 6 and 1, so the trim range still has a code to spare at each end.
 
-Two architecture budgets are missed at crossings, and both are recorded here rather than as rows. At fast_hot_low the LO swing with the 100 MHz tone is 245 mV against the 250 mV floor, because the preamplifier's gain is lowest there (14.4 V/V). At both ff_passives_high crossings the lattice magnitude at 100 MHz is 0.73 against the 0.75 floor, because high resistors and MIM with fast transistors choose code 1, which leaves the smallest cross arm against the same gate and wiring load. The same magnitude budget is already missed at the slow corner and is listed in signoff/pending.
+Two architecture budgets are missed at crossings, and both are listed in signoff/pending. At fast_hot_low the LO swing with the 100 MHz tone is 245 mV against the 250 mV floor, because the preamplifier's gain is lowest there (14.4 V/V). At both ff_passives_high crossings the lattice magnitude at 100 MHz is 0.73 against the 0.75 floor, because high resistors and MIM with fast transistors choose code 1, which leaves the smallest cross arm against the same gate and wiring load. The same magnitude budget is also missed at the slow corner.

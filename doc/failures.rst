@@ -48,14 +48,24 @@ No spare trim code at the slow and fast corners
 
 With six fixed units of 2 x 2 um per cross arm, bench phase chose code 0 at the slow corner (89.8 degrees at 1.8 V and 27 C) and code 7 at the fast corner (91.3 degrees), so nothing was left at either end for the lag that the drawn core's wiring adds. The corners need cross-arm capacitances in a ratio of about 2.1 when counted in units, because the 2 x 2 um unit follows the MIM's edge term (0.03 to 0.35 fF/um) as well as its area term, and 3-bit binary steps cannot span that ratio with a code to spare at each end. The fixed part of each arm was made two 3.4 um square units, whose edge share is smaller, and the bit units 2 x 2.4 um, so a step is about 9 degrees at the slow end and 4 degrees at the fast end. Bench phase (``signoff sim signoff/ophfsk.toml phase --corner typical,slow,fast -j 3``) then chose codes 1, 3 and 6 on the schematic. This was the third arrangement of the arm, after eight and six fixed units of 2 x 2 um.
 
-The drawn core then added 6 to 8 degrees at every code, mostly from the MIM cells' own plate-to-plate capacitance in the extraction, the top-plate spines and the coupling of each output to the other side's input, and the slow corner fell back to code 0 (87.2 degrees at code 0, bench lattice of ``signoff run signoff/disc_core.toml``). The fixed units were shortened to 3.4 x 2.8 um on the extracted core, after a try at 3.4 x 2.6 um that chose the same codes but left the slow corner at 86.7 degrees. The extracted core now chooses codes 3, 1 and 6 at 90.0, 89.0 and 89.8 degrees at 1.8 V and 27 C. On the schematic the same arm chooses code 7 at the fast corner, which is expected because the schematic lacks the wiring load.
+The drawn core then added 6 to 8 degrees at every code, mostly from the MIM cells' own plate-to-plate capacitance in the extraction, the top-plate spines and the coupling of each output to the other side's input, and the slow corner fell back to code 0 (87.2 degrees at code 0, bench lattice of ``signoff run signoff/disc_core.toml``). A first try at 3.0 x 3.0 um fixed units broke the drawn core, because the lattice cell places the top-plate tabs and the dummy straps from the unit's edges, and DRC and LVS failed. Only the unit's height is now changed, and the tabs start 1.0 um from the unit's centre, inside any height down to 2.6 um. The fixed units were shortened to 3.4 x 2.8 um on the extracted core, after a try at 3.4 x 2.6 um that chose the same codes but left the slow corner at 86.7 degrees. The extracted core now chooses codes 3, 1 and 6 at 90.0, 89.0 and 89.8 degrees at 1.8 V and 27 C. On the schematic the same arm chooses code 7 at the fast corner, which is expected because the schematic lacks the wiring load.
 
 Lattice magnitude below its floor at the slow corner
 ----------------------------------------------------
 
-The RF pair (20/0.15) and the level-shift sinks loaded each lattice output with about 40 fF against a cross arm of about 83 fF, and bench phase gave a lattice magnitude of 0.724 at 100 MHz at the slow corner, against the architecture's 0.75. The RF pair was narrowed to 12/0.15, which the step did not notice (238, 273 and 167 mV at typical, slow and fast), and the magnitude at the slow corner rose to 0.783 on the schematic (same run as above). On the extracted core it fell back to 0.738 (``signoff run signoff/ophfsk.toml``), because the wiring and the MIM cells' own plate capacitance add about 20 fF to each output, of which 8 fF goes to VSS. An RF pair of 8/0.15 left the step unchanged on the schematic but lowered the multiplier's tail node at the slow corner from 0.14 to 0.12 V, so it was not taken, and the budget stays open.
+The RF pair (20/0.15) and the level-shift sinks loaded each lattice output with about 40 fF against a cross arm of about 83 fF, and bench phase gave a lattice magnitude of 0.724 at 100 MHz at the slow corner, against the architecture's 0.75. The RF pair was narrowed to 12/0.15, which the step did not notice (238, 273 and 167 mV at typical, slow and fast), and the magnitude at the slow corner rose to 0.783 on the schematic (same run as above). On the extracted core it fell back to 0.738 (``signoff run signoff/ophfsk.toml``), because the wiring and the MIM cells' own plate capacitance add about 20 fF to each output, of which 8 fF goes to VSS. An RF pair of 8/0.15 left the step unchanged on the schematic (design-time run of bench step with ``--schematic`` at the three corners) but lowered the multiplier's tail node at the slow corner from 0.14 to 0.12 V (design-time operating point of the receive chain), so it was not taken, and the budget stays open.
 
 LO swing short of its floor at the fast corner
 ----------------------------------------------
 
 Bench step gave an LO swing of 245.8 mV with the 100 MHz tone at 20 mV input at the fast corner, against the architecture's 250 mV floor, because the preamplifier's gain there (14.4 V/V) sat on its own floor. The second-stage loads were lengthened from 17 to 18 um, which gave 254 mV on the schematic and left the multiplier's tail node at about 0.15 V at the slow corner (design-time runs of bench step at the three corners and an operating point of the receive chain at the slow corner). On the extracted core the same loads gave 248.4 mV (``signoff run signoff/ophfsk.toml``), because the core's own wiring adds about 23 fF to each preamplifier output. The loads are now 18.5 um (about 2.1 kohm), which gives 252.2 mV at the fast corner on the extracted core (``signoff sim signoff/ophfsk.toml step --corner fast``) and leaves the tail node at 0.127 V at the slow corner, against the 0.28 V of the architecture's headroom table. That budget is listed in signoff/pending. A length of 19 um gave 262 mV on the schematic but left the tail node at 0.13 V, deeper in triode at the slow corner, so it was not taken.
+
+Bench bitcap lost its lattice cell
+----------------------------------
+
+Once the core was listed as one cell, bench bitcap stopped with "unknown subckt" for allpass, because signoff supplies only listed cells and allpass is no longer one (``signoff sim signoff/ophfsk.toml bitcap --corner typical --schematic``). The deck now includes the lattice's own netlist from the build, and the same run gives the bit capacitances listed in the README.
+
+Offset run four times longer on the extracted core
+--------------------------------------------------
+
+The first ``signoff run signoff/ophfsk.toml`` on the extracted core took 38 minutes, of which each of the 40 offset samples took about 350 s on a loaded machine. The offset and PRBS transients limited the time step to 50 ps. A two-sample offset run at the slow corner with a 100 ps limit gave identical flips, slopes and offsets in half the time (``signoff sim signoff/ophfsk.toml offset --corner slow --samples 2``), so both decks now use 100 ps, and CI took 1283 s.

@@ -168,16 +168,8 @@ proc draw_gilbert {} {
     set device(B) {SN RFN TAIL}
     set rf_pitch 1.1
     set rf_first [expr {$ring_inner_left + 0.6 + 0.365}]
-    foreach row {upper lower} order {{D A B B A D} {D B A A B D}} {
-        if {$row eq "upper"} {
-            set y [expr {$rf_y + 2.935}]
-            set orientation v
-            set side 1
-        } else {
-            set y [expr {$rf_y - 2.935}]
-            set orientation 0
-            set side -1
-        }
+    foreach row {upper lower} side {1 -1} orientation {v 0} order {{D A B B A D} {D B A A B D}} {
+        set y [expr {$rf_y + $side * 2.935}]
         # tracks over the diffusion, top to bottom SP TAIL SN in both rows
         set centre [expr {$y + $side * 0.155}]
         set track(SP,rf_$row) [expr {$centre + 0.9}]
@@ -256,17 +248,9 @@ proc draw_gilbert {} {
     set device(M6) {OUTP LOP SN}
     set quad_pitch 2.7
     set quad_first [expr {$ring_inner_left + 0.6 + 0.935}]
-    foreach row {upper lower} order {{D M3 M4 M6 M5 D} {D M5 M6 M4 M3 D}} \
+    foreach row {upper lower} side {1 -1} orientation {v 0} order {{D M3 M4 M6 M5 D} {D M5 M6 M4 M3 D}} \
             nets {{SP OUTP OUTN SN} {SP OUTN OUTP SN}} {
-        if {$row eq "upper"} {
-            set y [expr {$quad_y + 3.235}]
-            set orientation v
-            set side 1
-        } else {
-            set y [expr {$quad_y - 3.235}]
-            set orientation 0
-            set side -1
-        }
+        set y [expr {$quad_y + $side * 3.235}]
         set centre [expr {$y + $side * 0.155}]
         foreach net $nets offset {1.5 0.5 -0.5 -1.5} {
             set track($net,quad_$row) [expr {$centre + $offset}]

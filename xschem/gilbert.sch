@@ -64,13 +64,13 @@ C {lab_pin.sym} 20 110 0 1 {name=l27 lab=SP}
 C {lab_pin.sym} -20 140 0 0 {name=l28 lab=RFP}
 C {lab_pin.sym} 20 170 0 1 {name=l29 lab=TAIL}
 C {lab_pin.sym} 20 140 0 1 {name=l30 lab=VSS}
-T {short and 12 um: low vgs for the tail, gate load a third of the cross arm} -40 185 0 0 0.12 0.12 {}
+T {short and 12 um: low vgs for the tail, about 17 fF of gate on the lattice} -40 185 0 0 0.12 0.12 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 140 0 0 {name=M2 L=0.15 W=12 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 110 0 1 {name=l31 lab=SN}
 C {lab_pin.sym} 380 140 0 0 {name=l32 lab=RFN}
 C {lab_pin.sym} 420 170 0 1 {name=l33 lab=TAIL}
 C {lab_pin.sym} 420 140 0 1 {name=l34 lab=VSS}
-T {short and 12 um: low vgs for the tail, gate load a third of the cross arm} 360 185 0 0 0.12 0.12 {}
+T {short and 12 um: low vgs for the tail, about 17 fF of gate on the lattice} 360 185 0 0 0.12 0.12 {}
 T {tail} 0 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 340 0 0 {name=M7 L=1 W=52 nf=13 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 310 0 1 {name=l35 lab=TAIL}

@@ -43,7 +43,7 @@ The lattice all-pass with its trim array and the Gilbert multiplier are drawn as
 Runs:
 
 - A: `signoff run signoff/ophfsk.toml` (every bench at the three corners, and the offset bench on 40 fixed-seed mismatch samples at the slow corner, each of which finds the trim code and the centre without mismatch in its own run).
-- B: `signoff run signoff/disc_core.toml`, the core alone driven from resistors equal to the preamplifier's second-stage loads. It chooses the same codes and gives the same lags as bench phase in run A.
+- B: `signoff run signoff/disc_core.toml`, the core alone driven from resistors equal to the preamplifier's second-stage loads and loaded by the baseband filter. It chooses the same codes and gives the same lags as bench phase in run A.
 - C: `signoff sim signoff/ophfsk.toml quadvos --corner typical --schematic` (code 4 on the schematic core, LO swing 393 mV).
 - D: `signoff sim signoff/ophfsk.toml bitcap --corner typical,slow --schematic`, the lattice cell alone. At the slow corner the bits measure 13.23, 26.46 and 52.93 fF at 1.8 V and 27 C and 13.23, 26.45 and 52.91 fF at 1.6 V and -20 C, with omega R_on C at most 0.036.
 - E: `signoff sim signoff/ophfsk.toml slicer_offset --corner typical --samples 16`, run before the core was drawn. The slicer and filter have not changed since.
