@@ -85,7 +85,7 @@ make crossings   # the shortest benches at the crossings of the corners, outside
 bash .ci/run     # the tests as CI runs them: build, unit tests, signoff run on each configuration, open items
 ```
 
-`make check` is the test command that `.ci/run` calls after installing what it needs. CI prints its own wall time at the end, and a clean clone with an empty HOME took 1283 s on 8 cores. `make sim BENCH=step CORNER=slow` runs one bench at one corner. `make layout` draws the core into build/layout/disc_core.gds, and `make picture` renders it to doc/disc_core_layout.png.
+`make check` is the test command that `.ci/run` calls after installing what it needs. CI prints its own wall time at the end, and a clean clone with an empty HOME took 1283 s and 1503 s on 8 cores in two runs. `make sim BENCH=step CORNER=slow` runs one bench at one corner. `make layout` draws the core into build/layout/disc_core.gds, and `make picture` renders it to doc/disc_core_layout.png.
 
 ## Layout of the repository
 
