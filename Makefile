@@ -5,7 +5,7 @@ CONFIG := signoff/ophfsk.toml
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: all netlists core layout picture rtl lock test unit signoff check demo sim crossings clean
+.PHONY: all netlists core layout picture rtl logic lock test unit signoff check demo sim crossings plots clean
 
 all: netlists core layout rtl
 
@@ -44,6 +44,10 @@ build/rtl/ophfsk_check.vvp: rtl/ophfsk_check.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# the checker's testbench around the model and its reset test
+logic:
+	bash tb/run.sh
+
 lock:
 	@test -d ../shared/lock || { echo "no ../shared/lock beside the project"; exit 1; }
 	rsync -rl --exclude pending ../shared/lock/ .
@@ -73,6 +77,12 @@ sim: all
 # crossings of the corners, outside CI
 crossings: all
 	bash crossings/run.sh
+
+# datasheet curves from design-time runs and the model's long runs, outside CI
+plots: all
+	signoff sim $(CONFIG) lag_sweep --corner typical --out build/plots/lag
+	signoff sim $(CONFIG) supply_sweep --corner typical,slow,fast --at vdd=1.6,1.7,1.8,1.9,1.98 -j 3 --out build/plots/supply
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -125,6 +125,12 @@ def bench_step(env):
         print(f"lo60_mv = {swings[0] * 1e3:.1f}")
         print(f"lo100_mv = {swings[1] * 1e3:.1f}")
 
+        # 2f ripple at the slicer against half the step there
+        settled = [measure.average(table["time"], table["bb"], stop - window, stop) for stop in (hold, 2 * hold)]
+        ripples = [measure.peak_from_rms(table["time"], table["bb"], stop - window, stop) for stop in (hold, 2 * hold)]
+        print(f"bb_step_mv = {(settled[0] - settled[1]) * 1e3:.2f}")
+        print(f"ripple_pct = {100 * max(ripples) / (abs(settled[0] - settled[1]) / 2):.2f}")
+
 
 def stream(corrupt):
     """The bits sent, and two more of the same sequence so that the input runs on past the last decision."""
@@ -244,9 +250,35 @@ def bench_slicer_offset(env):
     print(f"offset_mv = {measure.flip_point(levels, decisions) * 1e3:.3f}")
 
 
+def bench_lag_sweep(env):
+    """Design-time: the lattice lag from 40 to 120 MHz for every code, at the corner's supply and temperature."""
+    code = trim_search(env)
+    simulate(env, "lag_sweep", "ophfsk lag sweep", deck_body("lag_sweep"), extra=f".param trim={code}")
+    folder = Path(env["SIGNOFF_DIR"])
+    for each in range(8):
+        table = measure.read_table((folder / f"lag_code{each}").read_text(), ["lag"])
+        if len(table["time"]) != 33:
+            raise measure.MeasureError(f"lag_code{each} does not hold 33 frequencies")
+        lags = [measure.lag_degrees(-value) for value in table["lag"]]
+        print(f"lag80_code{each}_deg = {lags[16]:.3f}")
+
+
+def bench_supply_sweep(env):
+    """Design-time: average supply current over 16 bits of alternating tones at 10 mV."""
+    code = trim_search(env)
+    bits = [0, 1] * 8
+    stop = len(bits) * measure.BIT_NS * 1e-9
+    points = measure.fsk_phase_points(bits, F0, F1)
+    extra = "\n".join([f".param trim={code}", ".param amplitude=10m", f".param tstop={stop:.4e}", phase_source(points)])
+    simulate(env, "supply_sweep", "ophfsk supply current", deck_body("supply_sweep"), extra=extra)
+    table = measure.read_table((Path(env["SIGNOFF_DIR"]) / "supply.txt").read_text(), ["supply"])
+    supply = -measure.average(table["time"], table["supply"], 4 * measure.BIT_NS * 1e-9, (len(bits) - 1) * measure.BIT_NS * 1e-9)
+    print(f"supply_ma = {supply * 1e3:.4f}")
+
+
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: run_bench.py phase|step|prbs|prbs_5mv|corrupt|offset|quadvos|slicer_offset")
+        raise SystemExit("usage: run_bench.py phase|step|prbs|prbs_5mv|corrupt|offset|quadvos|slicer_offset|lag_sweep|supply_sweep")
     env = environment()
     benches = {
         "phase": lambda: bench_phase(env),
@@ -257,6 +289,8 @@ def main(argv):
         "offset": lambda: bench_offset(env),
         "quadvos": lambda: bench_quadvos(env),
         "slicer_offset": lambda: bench_slicer_offset(env),
+        "lag_sweep": lambda: bench_lag_sweep(env),
+        "supply_sweep": lambda: bench_supply_sweep(env),
     }
     if argv[1] not in benches:
         raise SystemExit(f"unknown bench {argv[1]}")

@@ -25,8 +25,9 @@ module ophfsk_check (
     assign mismatch = (DATA != predicted) || (history == 7'd0);
 
     // DATA is taken on the falling edge, half a period after the slicer decides.
-    // The received bit is shifted in even on a mismatch, so one flipped bit
-    // costs exactly three errors (n, n+6, n+7) and the register resynchronises.
+    // The received bit is shifted in even on a mismatch, so one flipped bit costs three
+    // errors (n, n+6, n+7) and the register resynchronises. Flipping the 1 that ends the
+    // run of six zeros costs eight, because the all-zero register then fails five compares.
     always_ff @(negedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             history  <= 7'd0;
