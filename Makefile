@@ -5,7 +5,7 @@ CONFIG := signoff/ophfsk.toml
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: all netlists core layout picture rtl logic lock test unit signoff check demo sim crossings plots clean
+.PHONY: all netlists core layout picture rtl logic flow lock test unit signoff check demo sim crossings plots clean
 
 all: netlists core layout rtl
 
@@ -47,6 +47,10 @@ build/rtl/ophfsk_check.vvp: rtl/ophfsk_check.sv
 # the checker's testbench around the model and its reset test
 logic:
 	bash tb/run.sh
+
+# the checker through the stock OpenROAD flow
+flow:
+	bash flow/run.sh
 
 lock:
 	@test -d ../shared/lock || { echo "no ../shared/lock beside the project"; exit 1; }

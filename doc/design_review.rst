@@ -26,12 +26,12 @@ The plan was reviewed against the specification before design work began. Each f
      - DATA stuck low fills the register with zeros, every prediction agrees and PASS rises on a dead chain.
      - high
      - A compare made while the register holds seven zeros counts as an error. The zero-error rows come from the bench's own comparison with the bits sent.
-     - Bench ``corrupt`` prints ``flag_held``, a transistor run with the input held at the 60 MHz tone. The logic bench cases (held low, held high, inverted) belong to the logic bench, which is not built yet and is listed in signoff/pending.
+     - Bench ``corrupt`` prints ``flag_held``, a transistor run with the input held at the 60 MHz tone. The checker's testbench around the model (bench ``logic``, row ``logic_bench``) holds the input at the 60 MHz tone, at the 100 MHz tone and inverts every bit, and expects PASS 0 with 64, 255 and 64 errors.
    * - D4
      - With PASS as 48 clean compares in a row, a flip at bit 5 lets PASS recover. A 42-bit corrupt run ends before PASS can rise.
      - medium
      - PASS stays low from the first error until RST_N or TEST falls. Streams carry 8 settling bits, 7 fill bits and 64 compared bits. The corrupted stream flips compared bits 20 and 58.
-     - Row ``flag_corrupted`` (bench ``corrupt``) at every corner. The logic fault and the logic bench cases are listed in signoff/pending.
+     - Row ``flag_corrupted`` (bench ``corrupt``) at every corner. Bench ``logic`` flips a fill bit (1 error), the last fill bit (2), the first compare (3), one mid-stream bit (exactly 3) and a bit after PASS has risen (PASS falls and stays low through 48 clean compares). The planted fault ``checker_pass_recovers`` (PASS from 48 clean compares in a row) fails row ``logic_bench``.
    * - D5
      - Code 4 nominal with steps under 8% cannot reach the fast corner.
      - medium
