@@ -5,7 +5,7 @@ CONFIG := signoff/ophfsk.toml
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: all netlists core layout picture rtl logic flow lock test unit signoff check demo sim crossings plots clean
+.PHONY: all netlists core layout picture rtl logic flow lock test unit signoff check demo sim crossings plots model-ber model-sweep clean
 
 all: netlists core layout rtl
 
@@ -81,6 +81,13 @@ sim: all
 # crossings of the corners, outside CI
 crossings: all
 	bash crossings/run.sh
+
+# long runs of the real-number model at each corner, outside CI
+model-ber: all
+	$(PYTHON) model/long_runs.py ber
+
+model-sweep: all
+	$(PYTHON) model/long_runs.py sweep
 
 # datasheet curves from design-time runs and the model's long runs, outside CI
 plots: all

@@ -102,3 +102,38 @@ The plan for drawing the discriminator core, with the first-cut netlists and the
      - medium
      - Benches ``prbs`` and ``prbs_5mv`` print ``eye_mv``, the smallest slicer input at the decision instants over the compared bits, signed so that a right decision is positive. Bench ``step`` prints the LO swing at 10 mV input.
      - Unit tests of ``eye_margin`` with known answers, both signs and garbled inputs. The README gives the eye at every corner.
+
+Test mode and flow
+------------------
+
+The checker's testbench, its reset test and its flow were reviewed in the same way once they ran. Runs named here are ``signoff sim signoff/ophfsk.toml logic`` and ``signoff sim signoff/ophfsk.toml flow``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - Flipping the 1 that ends the PRBS7's run of six zeros leaves the register all zeros for five compares, and the seven-zeros rule counts each of them, so that one flip costs eight errors, not three. It is the only one of the 127 positions that does.
+     - low
+     - None in the logic, because the seven-zeros rule is what stops a dead DATA from passing. The checker's comments and the datasheet give the exception.
+     - Bench ``logic`` flips that bit and expects 8 errors, and flips a bit elsewhere and expects exactly 3.
+   * - T2
+     - In simulation an unknown DATA makes every compare unknown, no error is counted and PASS rises after 55 bits.
+     - medium
+     - The testbench checks every bit that DATA delivers against the bit sent, and an unknown bit counts as a failure.
+     - Bench ``logic`` (58 failures in a trial run with DATA left unknown, not kept).
+   * - T3
+     - TEST low clears the count at the next falling CLK edge, while RST_N clears it at once, so a tester that reads ERRORS right after TEST falls reads the old count.
+     - low
+     - The datasheet gives both behaviours. PASS is gated by TEST and falls at once.
+     - Bench ``logic`` checks PASS 1 ns after TEST falls and ERRORS after the next falling edge.
+   * - T4
+     - The stock flow repairs one corner, and its final report gives only the worst slack over both.
+     - medium
+     - CORNERS = slow fast with the kit's -40 C slow and fast views, which time worse than the 100 C ones, a hold margin of 0.1 ns, and OpenSTA on the routed netlist with one corner loaded at a time. The script fails when the worst of its two figures and the flow's own differ by more than 25 ps.
+     - Bench ``flow``, rows ``flow_violations`` and the four slack rows.
