@@ -64,11 +64,19 @@ test: all unit
 signoff: all
 	signoff run $(CONFIG)
 
-# every configuration in signoff/, then the open items
+# every configuration in signoff/ at once, each logged apart, then the open items
 check: test
-	@status=0; for config in signoff/*.toml; do \
+	@mkdir -p build/check; rm -f build/check/*; \
+	for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    echo "== signoff run $$config"; signoff run $$config || status=1; \
+	    name=$$(basename $$config .toml); \
+	    { signoff run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; } & \
+	done; wait; \
+	status=0; for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; cat build/check/$$name.log; \
+	    [ "$$(cat build/check/$$name.status 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed"; status=1; }; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -137,3 +137,43 @@ The checker's testbench, its reset test and its flow were reviewed in the same w
      - medium
      - CORNERS = slow fast with the kit's -40 C slow and fast views, which time worse than the 100 C ones, a hold margin of 0.1 ns, and OpenSTA on the routed netlist with one corner loaded at a time. The script fails when the worst of its two figures and the flow's own differ by more than 25 ps.
      - Bench ``flow``, rows ``flow_violations`` and the four slack rows.
+
+Real-number model
+-----------------
+
+The model, its fit and its long runs were reviewed in the same way once they ran. Runs named here are ``signoff sim signoff/ophfsk.toml model`` at the corners given, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - A fit that reads the transistor step it is then compared with holds the agreement row by construction, whatever the model's equations.
+     - high
+     - Every parameter comes from a block run (loaded preamplifier AC and limiting, core DC sweep and tone runs, AC of the core and filter, slicer staircase, .noise). The transistor step runs in its own ngspice process and nothing is taken from it for the fit.
+     - Bench ``model``, row ``model_agreement`` at every corner (0.80, 0.84 and 2.07%). Unit tests of every fit with known answers and with missing or garbled inputs.
+   * - M2
+     - With the preamplifier's pole ahead of its tanh, the model's 60 MHz level at the typical corner is 128.6 mV against 119.4 mV, and a roll-off ahead of an all-pass misplaces the tone lags by 3.7 and 4.9 degrees.
+     - medium
+     - The tanh comes first, and the lattice is k(1 - s a)/(1 + s b) from its three measured points.
+     - Bench ``model`` prints each tone's level for the model and the transistors (``model_mix60_mv``, ``mix60_mv`` and the 100 MHz pair).
+   * - M3
+     - A circuit fault that leaves the preamplifier linear stops the limit fit, and a bench that stops is no catch.
+     - medium
+     - The fit still stops on a preamplifier that does not limit, because its limit is then unknown. The planted fault narrows the second stage's tail, so the stage still limits and the model's step falls.
+     - Fault ``preamp_tail_width`` fails row ``model_step``.
+   * - M4
+     - .noise refers no noise of the multiplier or the slicer to the input, because the multiplier has no small-signal gain at balance and the slicer is clocked, so the model's bit errors understate the chain's.
+     - medium
+     - The noise is stated as an estimate of the preamplifier and source alone, in the model, the model reference and the datasheet. The bit-error curves are read as bounds, and the 10 mV row stands on the transistors.
+     - Bench ``model`` prints ``input_noise_nv_per_rthz`` and checks that the poly resistors make noise (``resistor_noise_ratio``). ``make model-ber`` records the curves.
+   * - M5
+     - A normal draw at every 0.25 ns step costs about a third of the model's time in Icarus, and 1e5 bits a point then take minutes each.
+     - low
+     - The long runs step at 0.5 ns and hold each draw for 1 ns, which is flat within 1 dB to 260 MHz.
+     - Bench ``model`` runs the model at 0.5 ns too (``step_error_coarse_pct``, at most 1.12%).

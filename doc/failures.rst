@@ -69,3 +69,18 @@ Offset run four times longer on the extracted core
 --------------------------------------------------
 
 The first ``signoff run signoff/ophfsk.toml`` on the extracted core took 38 minutes, of which each of the 40 offset samples took about 350 s on a loaded machine. The offset and PRBS transients limited the time step to 50 ps. A two-sample offset run at the slow corner with a 100 ps limit gave identical flips, slopes and offsets in half the time (``signoff sim signoff/ophfsk.toml offset --corner slow --samples 2``), so both decks now use 100 ps, and CI took 1283 s.
+
+Model levels off at the tones
+-----------------------------
+
+The first cut of the real-number model took the preamplifier's pole ahead of its tanh, and the lattice as its own roll-off followed by an all-pass. At the typical corner it gave 128.6 mV for the 60 MHz tone against 119.4 mV on the transistors, and the lattice form put the tone lags at 70.3 and 107.4 degrees against 73.96 and 102.52 degrees from the phase deck. The second-stage pair limits ahead of its load pole, which then removes the limiter's third harmonic, so the tanh now comes first. The lattice is now k(1 - s a)/(1 + s b), solved from the 80 MHz lag and the two magnitudes, which gives 74.03 and 102.44 degrees. A lumped delay of the multiplier's RF path (63 to 70 ps) was added to fit the core's tone runs. The model then agrees with the transistor step within 2.1% at every corner (bench model).
+
+Circuit fault stopped the model's fit
+-------------------------------------
+
+The first circuit fault aimed at the model drew the preamplifier's input coupling capacitors 2.2 x 2.2 um instead of 22 x 22 um. At the fast corner the preamplifier's swing no longer compressed over the fit's input levels, the limit fit stopped, and bench model exited with an error, which would count as a crash and not as a catch. The fault now narrows the second stage's tail instead, which leaves the stage limiting at a tenth of its level, so the fit runs and the model's step fails its row at every corner tried (12.0 and 5.5 mV at typical and fast). The fit still stops on a preamplifier that does not limit, because the model's limit is then unknown.
+
+Model bench over its time budget
+--------------------------------
+
+The plan gave the model bench 90 s a corner. It takes 116 to 125 s, because the transistor step of bench step alone takes about 120 s at the typical corner, with the block runs in a second process beside it.

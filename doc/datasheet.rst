@@ -1,0 +1,455 @@
+ophfsk datasheet
+================
+
+ophfsk is a 10 Mb/s FSK demodulator macro for the body-channel receiver of a wearable sensor chip, on SKY130 1.8 V devices. It recovers data carried on a 60 MHz tone (logical 0) and a 100 MHz tone (logical 1). It is a fixed-delay quadrature discriminator. A two-stage limiting preamplifier drives both a passive RC lattice all-pass and the switching quad of a Gilbert multiplier. The all-pass lags the signal by 90 degrees at the 80 MHz centre, so the multiplier's mean output is positive for the 60 MHz tone and negative for the 100 MHz tone. A two-pole RC low-pass removes the 2f products and a clocked StrongARM latch slices the result on the rising edge of CLK. A test-mode PRBS7 checker counts errors in the sliced bits and raises a pass flag for the production tester.
+
+.. code-block:: text
+
+    INP/INN ─Cc─ stage 1 ─Cc─ stage 2 ──pre──┬──────────────────────── LO ┐
+             VCMI         VCMI               └─ lattice all-pass ──ap── RF ┴ Gilbert ─mix─ RC filter ─bb─ slicer ─ DATA ─ checker ─ ERRORS, PASS
+                                                 TRIM[2:0]                                                    CLK ┘          CLK, TEST, RST_N
+    IBIAS ─ bias ─ NBIAS, VCMI to every block
+
+The lattice all-pass with its trim array and the multiplier form the drawn core (disc_core, 10,259 um2). The bias, preamplifier, filter and slicer are xschem schematics, and the checker is synthesisable SystemVerilog.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.6 V to 1.98 V
+   * - INP, INN
+     - input
+     - FSK signal, AC-coupled inside, 5 mV to 20 mV peak differential (the source's open-circuit voltage) from 200 ohms in each leg
+   * - IBIAS
+     - input
+     - 20 uA into the pin from a source at VDD
+   * - CLK
+     - input
+     - 10 MHz bit clock; the slicer decides on the rising edge and the checker samples on the falling edge
+   * - TRIM2, TRIM1, TRIM0
+     - input
+     - static all-pass trim code, CMOS levels, chosen once per part (see Trim)
+   * - DATA
+     - output
+     - sliced bit, 1 for the 100 MHz tone, valid 5 ns after the rising CLK edge until the next one
+   * - TEST
+     - input
+     - checker enable, active high
+   * - RST_N
+     - input
+     - checker reset, active low, asynchronous
+   * - ERRORS[7:0]
+     - output
+     - checker error count, saturating at 255
+   * - PASS
+     - output
+     - checker pass flag
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Range
+     - Note
+   * - supply
+     - 1.6 V to 1.98 V
+     -
+   * - temperature
+     - -20 C to 85 C
+     -
+   * - input amplitude
+     - 10 mV to 20 mV peak differential
+     - 5 mV is a stretch goal, met in the 64-bit runs below
+   * - source impedance
+     - 200 ohms in each leg
+     -
+   * - data rate
+     - 10 Mb/s, continuous-phase FSK
+     -
+   * - CLK
+     - 10 MHz, rising 70 ns after each bit boundary at the input
+     - the instant at which every bench and the eye figures decide
+   * - IBIAS
+     - 20 uA
+     -
+
+The corners of every figure below are typical (tt, 1.8 V, 27 C), slow (ss, resistors and MIM high, 1.6 V, -20 C) and fast (ff, resistors and MIM low, 1.98 V, 85 C).
+
+Performance
+-----------
+
+Every row of the specification is listed with its limit and its figure at each corner. The source column says whether a figure comes from the extracted core (disc_core as Magic extracts it, capacitance only, with the other analog blocks as schematics with junction areas), from the schematic alone, from the real-number model, or from the checker's RTL and flow. A row taken at one corner shows its figure in that corner's column only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 10 8 8 8 14 14
+
+   * - Row
+     - Figure
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Source
+     - Run
+   * - prbs_errors
+     - bit errors, 64-bit PRBS7 at 10 mV (bits)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core
+     - A, bench prbs
+   * - prbs_errors_typical
+     - bit errors at the typical corner (bits)
+     - 0
+     - 0
+     -
+     -
+     - extracted core
+     - A, bench prbs
+   * - step
+     - discriminator step at 20 mV (mV)
+     - at least 100
+     - 238.3
+     - 268.4
+     - 171.9
+     - extracted core
+     - A, bench step
+   * - phase_lag
+     - all-pass lag at 80 MHz after the trim (deg)
+     - 82 to 98
+     - 90.0
+     - 87.9
+     - 91.7
+     - extracted core
+     - A, bench phase; B, bench lattice
+   * - offset
+     - offset at the slow corner, mean -/+ 3 sigma of 40 samples (MHz)
+     - within -5 and 5
+     -
+     - -0.96 to 0.92
+     -
+     - extracted core
+     - A, bench offset
+   * - supply_current
+     - supply current over the PRBS run (mA)
+     - under 1.2
+     - 0.687
+     -
+     -
+     - extracted core
+     - A, bench prbs
+   * - flag_clean
+     - PASS after a clean PRBS stream
+     - 1
+     - 1
+     - 1
+     - 1
+     - extracted core with the checker RTL
+     - A, bench prbs
+   * - flag_corrupted
+     - PASS after a stream with flipped bits
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core with the checker RTL
+     - A, bench corrupt
+   * - model_agreement
+     - model step against the transistors' (%)
+     - at most 15
+     - 0.80
+     - 0.84
+     - 2.07
+     - model against extracted core
+     - A, bench model
+   * - model_step
+     - model step at 20 mV (mV), a row of the project
+     - at least 100
+     - 236.4
+     - 266.2
+     - 168.3
+     - model
+     - A, bench model
+   * - prbs_errors_5mv
+     - bit errors at 5 mV, stretch (bits)
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core
+     - A, bench prbs_5mv
+   * - supply_current_stretch
+     - supply current, stretch (mA)
+     - under 0.8
+     - 0.687
+     -
+     -
+     - extracted core
+     - A, bench prbs
+   * - logic_bench
+     - failed checks of the checker's testbench (of 146)
+     - 0
+     - 0
+     -
+     -
+     - checker RTL with the model, Icarus
+     - A, bench logic
+   * - logic_reset
+     - output bits unknown after reset
+     - 0
+     - 0
+     -
+     -
+     - checker RTL, Icarus
+     - A, bench logic
+   * - flow_violations
+     - routing violations after the stock flow
+     - 0
+     - 0
+     -
+     -
+     - checker, routed
+     - A, bench flow
+   * - setup_slack_slow
+     - setup slack, slow Liberty corner, 5% derate (ns)
+     - at least 0
+     - 41.49
+     -
+     -
+     - checker, routed
+     - A, bench flow
+   * - hold_slack_slow
+     - hold slack, slow Liberty corner (ns)
+     - at least 0
+     - 0.833
+     -
+     -
+     - checker, routed
+     - A, bench flow
+   * - setup_slack_fast
+     - setup slack, fast Liberty corner (ns)
+     - at least 0
+     - 44.20
+     -
+     -
+     - checker, routed
+     - A, bench flow
+   * - hold_slack_fast
+     - hold slack, fast Liberty corner (ns)
+     - at least 0
+     - 0.258
+     -
+     -
+     - checker, routed
+     - A, bench flow
+
+Runs:
+
+- A: ``signoff run signoff/ophfsk.toml``. Every bench of the rows runs at the three corners, except bench offset (40 fixed-seed mismatch samples at the slow corner) and benches logic and flow (once). Each bench chooses the trim code for its corner in its own run. The rows taken at one corner are those that the specification names at one corner. signoff's own table labels the transistor rows "met on the schematic" because the bias, preamplifier, filter and slicer are schematics; the core in every one of them is the extracted layout.
+- B: ``signoff run signoff/disc_core.toml``, the core alone driven from resistors equal to the preamplifier's second-stage loads and loaded by the baseband filter, with DRC, LVS and extraction. It chooses the same codes and gives the same lags as bench phase in run A.
+
+Other figures
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 8 8 8 12 14
+
+   * - Figure
+     - Budget
+     - Typical
+     - Slow
+     - Fast
+     - Source
+     - Run
+   * - eye at the slicer, 10 mV input (mV)
+     -
+     - 60.9
+     - 67.5
+     - 31.3
+     - extracted core
+     - A, bench prbs
+   * - eye at the slicer, 5 mV input (mV)
+     -
+     - 17.8
+     - 25.0
+     - 8.1
+     - extracted core
+     - A, bench prbs_5mv
+   * - preamplifier gain at 80 MHz, loaded by the core (V/V)
+     - 14 at least
+     - 22.0
+     - 29.7
+     - 14.9
+     - extracted core
+     - A, bench phase
+   * - LO swing at 20 mV, 60 / 100 MHz tone (mV peak differential)
+     - 250 at least
+     - 429 / 356
+     - 550 / 458
+     - 302 / 252
+     - extracted core
+     - A, bench step
+   * - LO swing at 10 mV, 60 / 100 MHz tone (mV peak differential)
+     - 120 at least
+     - 239 / 193
+     - 320 / 255
+     - 161 / 133
+     - extracted core
+     - A, bench step
+   * - lattice magnitude at 60 / 100 MHz
+     - 0.75 at least
+     - 0.857 / 0.778
+     - 0.832 / 0.738
+     - 0.882 / 0.817
+     - extracted core
+     - A, bench phase
+   * - 2f ripple at the slicer, share of half the step (%)
+     - 12 at most
+     - 7.56
+     - 6.02
+     - 10.14
+     - extracted core
+     - A, bench step
+   * - baseband -3 dB, multiplier load and filter poles (MHz)
+     - 5 to 10
+     - 8.0
+     - 6.5
+     - 10.1
+     - fit to the extracted core
+     - A, bench model
+   * - CLK to DATA (ns)
+     - 5 at most
+     - 1.37
+     - 1.93
+     - 1.22
+     - schematic
+     - A, bench model
+   * - slicer input offset, 1 sigma of 16 samples (mV)
+     - 2 at most
+     - 2.15
+     -
+     -
+     - schematic
+     - ``signoff sim signoff/ophfsk.toml slicer_offset --corner typical --samples 16``
+   * - input-referred noise density, 60 to 100 MHz (nV/rtHz, estimate)
+     -
+     - 10.0
+     - 8.8
+     - 11.7
+     - extracted core and schematics, .noise
+     - A, bench model
+
+The budgets are those of the architecture. The lattice magnitude at the slow corner, the slicer offset and the fast corner's baseband bandwidth miss theirs, and the reasons stand in the list of open items. None of them costs a row of the specification.
+
+Curves
+------
+
+.. figure:: discriminator_output.png
+
+   Settled output of the filter against input frequency at 20 mV, at the three corners, from the real-number model with each corner's fit. From ``make model-sweep``, which writes doc/model_sweep.csv. The output crosses zero at 76.6, 78.9 and 75.0 MHz at the typical, slow and fast corners, below 80 MHz because the multiplier's RF path adds about 2 degrees of lag to the lattice's.
+
+.. figure:: lattice_lag.png
+
+   Lag of the lattice inside the extracted core against frequency for each trim code, at the typical corner and 1.8 V, from ``signoff sim signoff/ophfsk.toml lag_sweep --corner typical``. Code 3 gives 90.0 degrees at 80 MHz.
+
+.. figure:: ber.png
+
+   Bit-error ratio against input amplitude from the real-number model with its noise estimate, at the three corners. From ``make model-ber``, which writes doc/model_ber.csv: a PRBS15 at 10 Mb/s with each corner's noise estimate, 1e5 bits a point at 0.6, 0.8 and 1.0 mV and 2e4 bits elsewhere. No error was counted in 1e5 bits at 0.8 mV at the typical and slow corners, nor at 1.0 mV at the fast corner. The model has no mismatch and none of the multiplier's or slicer's own noise, so these curves are bounds that the input noise estimate alone sets, more than a decade below the 10 mV of the specification.
+
+.. figure:: supply_current.png
+
+   Average supply current of the receive chain (bias current included, checker excluded) over 16 bits of alternating tones at 10 mV, against supply, at each corner's process and temperature, from ``signoff sim signoff/ophfsk.toml supply_sweep --corner typical,slow,fast --at vdd=1.6,1.7,1.8,1.9,1.98``. It stays between 0.66 mA and 0.70 mA.
+
+.. figure:: disc_core_layout.png
+
+   The drawn core, 165.2 x 62.1 um: the lattice with its MIM array and trim switches on the left, the multiplier with its quad, RF pair, loads and load MIMs on the right.
+
+The plots are generated by ``doc/plots.py`` (``make plots``) from the runs named above, and the layout picture by ``layout/plot_layout.py`` (``make picture``).
+
+Trim
+----
+
+The all-pass lag depends on the product of the res_high_po series arms and the MIM cross arms, which moves by about 0.7 to 1.4 times nominal over the process corners. The 3-bit code on TRIM2..TRIM0 switches binary-weighted MIM units into both cross arms, and each step moves the lag at 80 MHz by 4 to 8 degrees (the lattice lag figure). The code is chosen at 1.8 V and 27 C as the code whose lag at 80 MHz is nearest 90 degrees, and then held at every supply and temperature. In simulation every bench makes that choice itself on the corner's models without mismatch, and the table below gives the result. On a part the lag cannot be measured directly, so the code is found from DATA. For each code an input tone at 20 mV is swept from 72 MHz to 88 MHz, and the code is kept whose decision changes nearest the frequency at which the chosen code's decision changes in simulation. That frequency is taken from the transistors. The run without mismatch in bench offset gives 80.6 MHz at the slow corner. The model sweep gives 76.6, 78.9 and 75.0 MHz at the typical, slow and fast corners, but it reads 7 to 9 mV low at the slow corner, which is about 1.2 MHz there, so it only shows the trend. The sweep is the one that the offset bench runs at one code. It has not been simulated across the codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Item
+     - Typical
+     - Slow
+     - Fast
+   * - code chosen at 1.8 V, 27 C (extracted core)
+     - 3
+     - 1
+     - 6
+   * - lag at 80 MHz at 1.8 V, 27 C (deg)
+     - 90.0
+     - 89.0
+     - 89.8
+   * - lag at 80 MHz at the corner's supply and temperature (deg)
+     - 90.0
+     - 87.9
+     - 91.7
+
+No chosen code is an end code, so one code is left at each end for wiring and mismatch.
+
+Test mode
+---------
+
+With TEST and RST_N high, the checker takes DATA on the falling edge of CLK, half a period after the slicer decides. The first seven bits fill its register, and every later bit is compared with the x^7 + x^6 + 1 prediction from the seven before it. A compare made while the register holds seven zeros counts as an error, because a PRBS7 never holds seven zeros, so a DATA stuck low cannot pass. The received bit is shifted in even when it is wrong, so one channel error counts as three (at the bit and six and seven bits later) and the register resynchronises by itself. The one exception is an error on the 1 that ends the sequence's run of six zeros, which leaves the register all zeros for five compares and counts as eight.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Output
+     - Behaviour
+   * - ERRORS[7:0]
+     - number of failed compares since RST_N or TEST last fell, saturating at 255
+   * - PASS
+     - rises once 48 bits have been compared with none wrong, stays low from the first error until RST_N or TEST falls, and is low while either is low
+
+The tester sends the PRBS7 at 10 Mb/s, releases RST_N with TEST high between two falling CLK edges, and reads PASS and ERRORS after at least 55 bits.
+
+The checker is routed by the stock OpenROAD flow for sky130hd (bench flow in run A).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Item
+     - Value
+   * - standard cells (registers)
+     - 155 (24), 1,329 um2, with 27 tap cells
+   * - die
+     - 47.55 x 47.55 um
+   * - power at OpenSTA's default activity, slow / fast Liberty corner
+     - 14.8 / 22.0 uW
+
+The checker's power is not part of the supply current rows, which are taken on the analog chain with the checker as RTL.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the transistor runs above carry no noise and their zero-error rows say nothing about the bit-error ratio. The noise of the receive chain is an estimate. The input-referred noise density of the preamplifier, loaded by the core and driven from 200 ohms in each leg, is taken from a small-signal ``.noise`` run at each corner and added to the real-number model's input as a seeded white sequence. The estimate leaves out the multiplier's and slicer's own noise after the gain of the preamplifier, and the noise that the switching quad folds down. The density is 10.0, 8.8 and 11.7 nV/rtHz at the typical, slow and fast corners, or 78, 68 and 90 uV rms over 50 to 110 MHz, and includes the 200 ohm source resistors (2.57 nV/rtHz). Those figures come from bench model in run A (input_noise_nv_per_rthz, input_noise_50_110mhz_uv).
+
+Real-number model
+-----------------
+
+The SystemVerilog model (model/ophfsk_model.sv) follows the chain's equations: a one-pole preamplifier with tanh limiting, the lattice's roll-off and all-pass lag, the multiplier as the product of two tanh ports, the multiplier load and filter poles, and the slicer's offset and decision on CLK. Its parameters are fitted at each corner by the model bench from block simulations of the transistors, and its step is compared with that of the transistors in the same run (row model_agreement). The model reference page gives its equations, parameters and long runs.

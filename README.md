@@ -9,7 +9,7 @@ ophfsk is a 10 Mb/s FSK demodulator macro for the body-channel receiver of a wea
  IBIAS ─ bias ─ NBIAS, VCMI to every block
 ```
 
-A logical 1 is the 100 MHz tone. The all-pass has a 3-bit trim, chosen once per process corner at 1.8 V and 27 C and then held. With TEST high, a PRBS7 checker counts errors in the sliced bits and raises PASS.
+A logical 1 is the 100 MHz tone. The all-pass has a 3-bit trim, chosen once per process corner at 1.8 V and 27 C and then held. With TEST high, a PRBS7 checker counts errors in the sliced bits and raises PASS. A real-number SystemVerilog model of the chain, fitted at each corner to block simulations of the transistors, carries the long bit-error runs. The datasheet (doc/datasheet.rst) gives the pins, operating conditions, every row of the specification and the main curves.
 
 ## Results
 
@@ -37,12 +37,20 @@ The lattice all-pass with its trim array and the Gilbert multiplier are drawn as
 | quad offset check, 1 mV on one quad device, shift over I_T R_L/(pi A_LO) | 0.7 to 1.3 | 1.13 | | | schematic | C, bench quadvos |
 | trim bit capacitance at 80 MHz, bits 0, 1, 2 (fF) | | 10.96, 21.92, 43.85 | 13.23, 26.46, 52.93 | | schematic | D, bench bitcap |
 | slicer input offset behind the filter, 1 sigma over 16 samples (mV) | 2 (architecture budget) | 2.15 | | | schematic | E, bench slicer_offset |
-| real-number model against transistors (%) | within 15 | not built | | | | listed in signoff/pending |
-| logic bench, reset test, flow | | not built | | | | listed in signoff/pending |
+| 2f ripple at the slicer, share of half the step (%) | 12 (architecture budget) | 7.56 | 6.02 | 10.14 | extracted core | A, bench step |
+| real-number model against transistors, step at 20 mV (%) | within 15 | 0.80 | 0.84 | 2.07 | model against extracted core | A, bench model |
+| step of the real-number model at 20 mV (mV), a row of the project | at least 100 | 236.4 | 266.2 | 168.3 | model | A, bench model |
+| baseband -3 dB of the fitted poles (MHz) | 5 to 10 (architecture budget) | 8.0 | 6.5 | 10.1 | fit to the extracted core | A, bench model |
+| input-referred noise density, 60 to 100 MHz (nV/rtHz, estimate) | | 10.0 | 8.8 | 11.7 | .noise, extracted core and schematics | A, bench model |
+| failed checks of the checker's testbench, of 146 | 0 | 0 | | | checker RTL with the model | A, bench logic |
+| output bits unknown after reset | 0 | 0 | | | checker RTL | A, bench logic |
+| routing violations of the checker | 0 | 0 | | | stock OpenROAD flow, sky130hd | A, bench flow |
+| setup / hold slack, slow Liberty corner, 5% derate (ns) | at least 0 | 41.49 / 0.833 | | | stock OpenROAD flow | A, bench flow |
+| setup / hold slack, fast Liberty corner, 5% derate (ns) | at least 0 | 44.20 / 0.258 | | | stock OpenROAD flow | A, bench flow |
 
 Runs:
 
-- A: `signoff run signoff/ophfsk.toml` (every bench at the three corners, and the offset bench on 40 fixed-seed mismatch samples at the slow corner, each of which finds the trim code and the centre without mismatch in its own run).
+- A: `signoff run signoff/ophfsk.toml` (every bench at the three corners, the offset bench on 40 fixed-seed mismatch samples at the slow corner, each of which finds the trim code and the centre without mismatch in its own run, and the logic and flow benches once).
 - B: `signoff run signoff/disc_core.toml`, the core alone driven from resistors equal to the preamplifier's second-stage loads and loaded by the baseband filter. It chooses the same codes and gives the same lags as bench phase in run A.
 - C: `signoff sim signoff/ophfsk.toml quadvos --corner typical --schematic` (code 4 on the schematic core, LO swing 393 mV).
 - D: `signoff sim signoff/ophfsk.toml bitcap --corner typical,slow --schematic`, the lattice cell alone. At the slow corner the bits measure 13.23, 26.46 and 52.93 fF at 1.8 V and 27 C and 13.23, 26.45 and 52.91 fF at 1.6 V and -20 C, with omega R_on C at most 0.036.
@@ -54,7 +62,11 @@ The offset bench finds, in each sample, the input frequency at which the slicer'
 
 The runs outside CI at the crossings of the corners (slow transistors with typical or low passives, fast transistors with high passives, fast and hot at 1.6 V) are recorded in doc/crossings.rst. Every row holds there.
 
-Rows not met, architecture budgets not met, and every part of the specification not built yet are listed in `signoff/pending`, which CI prints.
+The model bench fits the model's parameters at each corner to block runs of the transistors (the loaded preamplifier's gain and limiting, the lattice's lag and magnitude, the core's DC transfer and tone conversion, the baseband poles, the slicer's offset and delay, and the input noise from .noise), runs the model on the step stimulus in Icarus, and runs the same step on the transistors in the same command. Its equations, fitted values and long runs are in doc/model.rst. The model's noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. With that estimate alone, the model counts no error in 1e5 bits at 0.8 mV at the typical and slow corners and at 1.0 mV at the fast corner (`make model-ber`).
+
+The 2f ripple is the sine-equivalent peak of the slicer input over the last 0.4 us of each tone, against half the settled step there. The baseband -3 dB frequency is that of the two poles (multiplier load and filter) that bench model fits to an AC run of the core and filter.
+
+Rows not met and architecture budgets not met are listed in `signoff/pending`, which CI prints.
 
 ## Drawn core
 
@@ -81,11 +93,16 @@ The tools are those of the `chip` machine: ngspice 45 with d_cosim and Icarus Ve
 
 ```
 make demo        # the PRBS bench at the typical corner
+make logic       # the checker's testbench around the model and its reset test
+make flow        # the checker through the stock OpenROAD flow
+make model-ber   # bit errors against amplitude on the model, outside CI
+make model-sweep # discriminator output against frequency on the model, outside CI
+make plots       # the datasheet's curves (needs matplotlib), outside CI
 make crossings   # the shortest benches at the crossings of the corners, outside CI
 bash .ci/run     # the tests as CI runs them: build, unit tests, signoff run on each configuration, open items
 ```
 
-`make check` is the test command that `.ci/run` calls after installing what it needs. CI prints its own wall time at the end, and a clean clone with an empty HOME took 1283 s and 1503 s on 8 cores in two runs. `make sim BENCH=step CORNER=slow` runs one bench at one corner. `make layout` draws the core into build/layout/disc_core.gds, and `make picture` renders it to doc/disc_core_layout.png.
+`make check` is the test command that `.ci/run` calls after installing what it needs. It runs the configurations in signoff/ at the same time, each into its own log, and prints the logs in turn. CI prints its own wall time at the end. Before the model, logic and flow benches were added, a clean clone with an empty HOME took 1283 s and 1503 s on 8 cores. With them, `signoff run signoff/ophfsk.toml` alone took about 27 minutes on 8 cores (run A), most of it in the 40 offset samples. `make sim BENCH=step CORNER=slow` runs one bench at one corner. `make layout` draws the core into build/layout/disc_core.gds, and `make picture` renders it to doc/disc_core_layout.png.
 
 ## Layout of the repository
 
@@ -95,11 +112,14 @@ bash .ci/run     # the tests as CI runs them: build, unit tests, signoff run on 
 | spice/ | disc_core.spice (all-pass and multiplier), ophfsk.spice (the macro, with the checker through d_cosim) |
 | layout/ | the drawn core in Magic Tcl: allpass.tcl and gilbert.tcl (one cell each), disc_core.tcl (the top level), and plot_layout.py for the picture |
 | rtl/ | ophfsk_check.sv, the PRBS7 checker |
+| tb/ | the checker's testbench around the model, its reset test, and run.sh (bench logic) |
+| flow/ | the checker's ORFS configuration, SDC and run.sh (bench flow) |
+| model/ | the real-number model, its FSK source, the fit, the model bench, its testbenches and the long runs |
 | benches/ | ngspice decks, the bench driver and its measurements |
-| tests/ | unit tests of the measurements, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| tests/ | unit tests of the measurements and the model's fit, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | configurations of the macro (kind models) and of the drawn core (kind analog), the locked limits and the list of open items |
 | crossings/ | the configuration and script of the crossing runs |
-| doc/ | design review, design failures, crossing runs and the layout picture |
+| doc/ | datasheet, model reference, design review, design failures, crossing runs, the long runs' CSV files, and the curves with their generator plots.py |
 
 The netlists, the layout, the compiled checker and every run are written under build/, which is not committed.
 
@@ -111,4 +131,7 @@ The netlists, the layout, the compiled checker and every run are written under b
 | trim_switch_bypass | the source strap of each trim switch drawn from the device centre, which ties bit 2's units to the input | row phase_lag (signoff/disc_core.toml) |
 | trim_pins_swapped | the TRIM1 and TRIM0 pin stubs of the core swapped | LVS (signoff/disc_core.toml) |
 
-Each is a patch in tests/faults/ that signoff applies to a copy of the project. The circuit fault that must move a figure of the model and the logic fault are listed in signoff/pending.
+| preamp_tail_width | the preamplifier's second-stage tail drawn 6 um wide instead of 60 um | row model_step (signoff/ophfsk.toml); the fitted limit falls from 0.75 V to 0.057 V and the model's step to 12 mV at typical |
+| checker_pass_recovers | PASS from 48 clean compares in a row, without the sticky error | row logic_bench (signoff/ophfsk.toml) |
+
+Each is a patch in tests/faults/ that signoff applies to a copy of the project. The effect of preamp_tail_width on the fit comes from `signoff sim signoff/ophfsk.toml model --corner typical,fast` on a patched copy (limit 0.057 and 0.052 V, model step 12.0 and 5.5 mV, transistor step 8.5 and 3.9 mV at typical and fast).
