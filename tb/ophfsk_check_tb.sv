@@ -215,21 +215,26 @@ module ophfsk_check_tb;
         step(1'b1, 1'b1);
     endtask
 
+    task automatic restart();
+        hold_reset();
+        release_checker();
+    endtask
+
+    task automatic expect_after(input int bit_index, input int errors, input logic pass);
+        run_to(bit_index);
+        check_outputs(errors, pass);
+    endtask
+
     initial begin
         #30;
 
         begin_case("clean");
         load_prbs(0, SETTLE_BITS + 71);
-        hold_reset();
-        release_checker();
-        run_to(6);
-        check_outputs(0, 1'b0);
-        run_to(53);
-        check_outputs(0, 1'b0);
-        run_to(54);
-        check_outputs(0, 1'b1);
-        run_to(70);
-        check_outputs(0, 1'b1);
+        restart();
+        expect_after(6, 0, 1'b0);
+        expect_after(53, 0, 1'b0);
+        expect_after(54, 0, 1'b1);
+        expect_after(70, 0, 1'b1);
         end_case();
 
         // errors at 27, 33, 34 and at 66, 72, 73
@@ -237,135 +242,96 @@ module ophfsk_check_tb;
         load_prbs(0, SETTLE_BITS + 74);
         flip(SETTLE_BITS + 27, 1'b0);
         flip(SETTLE_BITS + 66, 1'b0);
-        hold_reset();
-        release_checker();
-        run_to(34);
-        check_outputs(3, 1'b0);
-        run_to(54);
-        check_outputs(3, 1'b0);
-        run_to(73);
-        check_outputs(6, 1'b0);
+        restart();
+        expect_after(34, 3, 1'b0);
+        expect_after(54, 3, 1'b0);
+        expect_after(73, 6, 1'b0);
         end_case();
 
         // errors at 60, 66, 67, then 48 clean compares to bit 115
         begin_case("flip after PASS");
         load_prbs(0, SETTLE_BITS + 120);
         flip(SETTLE_BITS + 60, 1'b0);
-        hold_reset();
-        release_checker();
-        run_to(59);
-        check_outputs(0, 1'b1);
-        run_to(60);
-        check_outputs(1, 1'b0);
-        run_to(67);
-        check_outputs(3, 1'b0);
-        run_to(115);
-        check_outputs(3, 1'b0);
-        run_to(119);
-        check_outputs(3, 1'b0);
+        restart();
+        expect_after(59, 0, 1'b1);
+        expect_after(60, 1, 1'b0);
+        expect_after(67, 3, 1'b0);
+        expect_after(115, 3, 1'b0);
+        expect_after(119, 3, 1'b0);
         end_case();
 
         // the register holds seven zeros at every compare
         begin_case("held low");
         load_held(1'b0, SETTLE_BITS + 71);
-        hold_reset();
-        release_checker();
-        run_to(7);
-        check_outputs(1, 1'b0);
-        run_to(70);
-        check_outputs(64, 1'b0);
+        restart();
+        expect_after(7, 1, 1'b0);
+        expect_after(70, 64, 1'b0);
         end_case();
 
         // every prediction is 0 and every bit is 1, and 262 compares saturate the count
         begin_case("held high");
         load_held(1'b1, SETTLE_BITS + 269);
-        hold_reset();
-        release_checker();
-        run_to(7);
-        check_outputs(1, 1'b0);
-        run_to(260);
-        check_outputs(254, 1'b0);
-        run_to(261);
-        check_outputs(255, 1'b0);
-        run_to(268);
-        check_outputs(255, 1'b0);
+        restart();
+        expect_after(7, 1, 1'b0);
+        expect_after(260, 254, 1'b0);
+        expect_after(261, 255, 1'b0);
+        expect_after(268, 255, 1'b0);
         end_case();
 
         // follows the saturated count of the previous case
         begin_case("restart after reset");
         load_prbs(0, SETTLE_BITS + 71);
-        hold_reset();
-        release_checker();
-        run_to(54);
-        check_outputs(0, 1'b1);
-        run_to(70);
-        check_outputs(0, 1'b1);
+        restart();
+        expect_after(54, 0, 1'b1);
+        expect_after(70, 0, 1'b1);
         end_case();
 
         // the xor of two inverted bits is the bit itself, so every compare fails
         begin_case("inverted");
         load_prbs(0, SETTLE_BITS + 71);
         invert_stream();
-        hold_reset();
-        release_checker();
-        run_to(7);
-        check_outputs(1, 1'b0);
-        run_to(70);
-        check_outputs(64, 1'b0);
+        restart();
+        expect_after(7, 1, 1'b0);
+        expect_after(70, 64, 1'b0);
         end_case();
 
         // bit 0 only enters the prediction at bit 7
         begin_case("first fill bit flipped");
         load_prbs(0, SETTLE_BITS + 71);
         flip(SETTLE_BITS + 0, 1'b0);
-        hold_reset();
-        release_checker();
-        run_to(7);
-        check_outputs(1, 1'b0);
-        run_to(70);
-        check_outputs(1, 1'b0);
+        restart();
+        expect_after(7, 1, 1'b0);
+        expect_after(70, 1, 1'b0);
         end_case();
 
         // errors at 12 and 13
         begin_case("last fill bit flipped");
         load_prbs(0, SETTLE_BITS + 71);
         flip(SETTLE_BITS + 6, 1'b0);
-        hold_reset();
-        release_checker();
-        run_to(11);
-        check_outputs(0, 1'b0);
-        run_to(13);
-        check_outputs(2, 1'b0);
-        run_to(70);
-        check_outputs(2, 1'b0);
+        restart();
+        expect_after(11, 0, 1'b0);
+        expect_after(13, 2, 1'b0);
+        expect_after(70, 2, 1'b0);
         end_case();
 
         // errors at 7, 13, 14
         begin_case("first compare flipped");
         load_prbs(0, SETTLE_BITS + 71);
         flip(SETTLE_BITS + 7, 1'b0);
-        hold_reset();
-        release_checker();
-        run_to(7);
-        check_outputs(1, 1'b0);
-        run_to(14);
-        check_outputs(3, 1'b0);
-        run_to(70);
-        check_outputs(3, 1'b0);
+        restart();
+        expect_after(7, 1, 1'b0);
+        expect_after(14, 3, 1'b0);
+        expect_after(70, 3, 1'b0);
         end_case();
 
         // errors at 30, 36, 37
         begin_case("one flip mid-stream");
         load_prbs(0, SETTLE_BITS + 71);
         flip(SETTLE_BITS + 30, 1'b0);
-        hold_reset();
-        release_checker();
-        run_to(29);
-        check_outputs(0, 1'b0);
-        run_to(37);
-        check_outputs(3, 1'b0);
-        run_to(70);
-        check_outputs(3, 1'b0);
+        restart();
+        expect_after(29, 0, 1'b0);
+        expect_after(37, 3, 1'b0);
+        expect_after(70, 3, 1'b0);
         end_case();
 
         // bits 19 to 24 are the run of six zeros and bit 25 is the 1 after it. clearing that 1
@@ -374,24 +340,18 @@ module ophfsk_check_tb;
         begin_case("flip at the end of the zero run");
         load_prbs(100, SETTLE_BITS + 71);
         flip(SETTLE_BITS + 25, 1'b1);
-        hold_reset();
-        release_checker();
-        run_to(24);
-        check_outputs(0, 1'b0);
-        run_to(32);
-        check_outputs(8, 1'b0);
-        run_to(70);
-        check_outputs(8, 1'b0);
+        restart();
+        expect_after(24, 0, 1'b0);
+        expect_after(32, 8, 1'b0);
+        expect_after(70, 8, 1'b0);
         end_case();
 
         // TEST restarts the checker at stream bits 69 and 92, errors at 10, 16, 17 of the second run
         begin_case("TEST falling");
         load_prbs(0, 150);
         flip(69 + 10, 1'b0);
-        hold_reset();
-        release_checker();
-        run_to(57);
-        check_outputs(0, 1'b1);
+        restart();
+        expect_after(57, 0, 1'b1);
         drive(1'b1, 1'b0);
         check_pass_at_once("TEST falls after PASS");
         finish_bit();
@@ -400,10 +360,8 @@ module ophfsk_check_tb;
         step(1'b1, 1'b0);
         check_outputs(0, 1'b0);
         release_checker();
-        run_to(9);
-        check_outputs(0, 1'b0);
-        run_to(17);
-        check_outputs(3, 1'b0);
+        expect_after(9, 0, 1'b0);
+        expect_after(17, 3, 1'b0);
         run_to(19);
         drive(1'b1, 1'b0);
         check_pass_at_once("TEST falls after errors");
@@ -412,22 +370,17 @@ module ophfsk_check_tb;
         step(1'b1, 1'b0);
         step(1'b1, 1'b0);
         release_checker();
-        run_to(53);
-        check_outputs(0, 1'b0);
-        run_to(54);
-        check_outputs(0, 1'b1);
-        run_to(56);
-        check_outputs(0, 1'b1);
+        expect_after(53, 0, 1'b0);
+        expect_after(54, 0, 1'b1);
+        expect_after(56, 0, 1'b1);
         end_case();
 
         // the same with RST_N, which clears at once
         begin_case("RST_N falling");
         load_prbs(0, 150);
         flip(69 + 10, 1'b0);
-        hold_reset();
-        release_checker();
-        run_to(57);
-        check_outputs(0, 1'b1);
+        restart();
+        expect_after(57, 0, 1'b1);
         drive(1'b0, 1'b1);
         check_at_once("RST_N falls after PASS", 0, 1'b0);
         finish_bit();
@@ -435,10 +388,8 @@ module ophfsk_check_tb;
         step(1'b0, 1'b1);
         check_outputs(0, 1'b0);
         release_checker();
-        run_to(9);
-        check_outputs(0, 1'b0);
-        run_to(17);
-        check_outputs(3, 1'b0);
+        expect_after(9, 0, 1'b0);
+        expect_after(17, 3, 1'b0);
         run_to(19);
         drive(1'b0, 1'b1);
         check_at_once("RST_N falls after errors", 0, 1'b0);
@@ -446,12 +397,9 @@ module ophfsk_check_tb;
         step(1'b0, 1'b1);
         step(1'b0, 1'b1);
         release_checker();
-        run_to(53);
-        check_outputs(0, 1'b0);
-        run_to(54);
-        check_outputs(0, 1'b1);
-        run_to(56);
-        check_outputs(0, 1'b1);
+        expect_after(53, 0, 1'b0);
+        expect_after(54, 0, 1'b1);
+        expect_after(56, 0, 1'b1);
         end_case();
 
         summary();
