@@ -126,7 +126,7 @@ The checker's testbench, its reset test and its flow were reviewed in the same w
      - In simulation an unknown DATA makes every compare unknown, no error is counted and PASS rises after 55 bits.
      - medium
      - The testbench checks every bit that DATA delivers against the bit sent, and an unknown bit counts as a failure.
-     - Bench ``logic`` (58 failures in a trial run with DATA left unknown, not kept).
+     - Bench ``logic``, whose delivery check counts every unknown or wrong DATA bit as a failure.
    * - T3
      - TEST low clears the count at the next falling CLK edge, while RST_N clears it at once, so a tester that reads ERRORS right after TEST falls reads the old count.
      - low
@@ -156,7 +156,7 @@ The model, its fit and its long runs were reviewed in the same way once they ran
      - A fit that reads the transistor step it is then compared with holds the agreement row by construction, whatever the model's equations.
      - high
      - Every parameter comes from a block run (loaded preamplifier AC and limiting, core DC sweep and tone runs, AC of the core and filter, slicer staircase, .noise). The transistor step runs in its own ngspice process and nothing is taken from it for the fit.
-     - Bench ``model``, row ``model_agreement`` at every corner (0.80, 0.84 and 2.07%). Unit tests of every fit with known answers and with missing or garbled inputs.
+     - Bench ``model``, row ``model_agreement`` at every corner (0.86, 0.98 and 2.10%). Unit tests of every fit with known answers and with missing or garbled inputs.
    * - M2
      - With the preamplifier's pole ahead of its tanh, the model's 60 MHz level at the typical corner is 128.6 mV against 119.4 mV, and a roll-off ahead of an all-pass misplaces the tone lags by 3.7 and 4.9 degrees.
      - medium
@@ -176,4 +176,4 @@ The model, its fit and its long runs were reviewed in the same way once they ran
      - A normal draw at every 0.25 ns step costs about a third of the model's time in Icarus, and 1e5 bits a point then take minutes each.
      - low
      - The long runs step at 0.5 ns and hold each draw for 1 ns, which is flat within 1 dB to 260 MHz.
-     - Bench ``model`` runs the model at 0.5 ns too (``step_error_coarse_pct``, at most 1.12%).
+     - Bench ``model`` runs the model at 0.5 ns too (``step_error_coarse_pct``, at most 1.14%).

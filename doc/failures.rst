@@ -73,7 +73,7 @@ The first ``signoff run signoff/ophfsk.toml`` on the extracted core took 38 minu
 Model levels off at the tones
 -----------------------------
 
-The first cut of the real-number model took the preamplifier's pole ahead of its tanh, and the lattice as its own roll-off followed by an all-pass. At the typical corner it gave 128.6 mV for the 60 MHz tone against 119.4 mV on the transistors, and the lattice form put the tone lags at 70.3 and 107.4 degrees against 73.96 and 102.52 degrees from the phase deck. The second-stage pair limits ahead of its load pole, which then removes the limiter's third harmonic, so the tanh now comes first. The lattice is now k(1 - s a)/(1 + s b), solved from the 80 MHz lag and the two magnitudes, which gives 74.03 and 102.44 degrees. A lumped delay of the multiplier's RF path (63 to 70 ps) was added to fit the core's tone runs. The model then agrees with the transistor step within 2.1% at every corner (bench model).
+The first cut of the real-number model took the preamplifier's pole ahead of its tanh, and the lattice as its own roll-off followed by an all-pass. At the typical corner it gave 128.6 mV for the 60 MHz tone against 119.4 mV on the transistors, and the lattice form put the tone lags at 70.3 and 107.4 degrees against 73.96 and 102.52 degrees from the phase deck. The second-stage pair limits ahead of its load pole, which then removes the limiter's third harmonic, so the tanh now comes first. The lattice is now k(1 - s a)/(1 + s b), solved from the 80 MHz lag and the two magnitudes, which gives 74.03 and 102.44 degrees. A lumped delay of the multiplier's RF path (about 70 ps) was added to fit the core's tone runs. The model then agrees with the transistor step within 2.1% at every corner (bench model).
 
 Circuit fault stopped the model's fit
 -------------------------------------
@@ -83,4 +83,9 @@ The first circuit fault aimed at the model drew the preamplifier's input couplin
 Model bench over its time budget
 --------------------------------
 
-The plan gave the model bench 90 s a corner. It takes 116 to 125 s, because the transistor step of bench step alone takes about 120 s at the typical corner, with the block runs in a second process beside it.
+The plan gave the model bench 90 s a corner. It takes 116 to 131 s, because the transistor step of bench step alone takes about 120 s at the typical corner, with the block runs in a second process beside it.
+
+Slicer clock left floating in the model's block decks
+-----------------------------------------------------
+
+The model bench's core and preamplifier decks loaded the filter with the slicer but drove no CLK, so the slicer's clock gate floated. ngspice warned of a singular matrix at node clk and fell back on gmin stepping, and the filter pole fitted from the AC run read 13.3 MHz at the typical corner. Both decks now hold CLK low, as bench phase does. The filter pole reads 14.5 MHz, the baseband -3 dB frequency rises from 8.0 to 8.3 MHz at typical and from 10.1 to 10.6 MHz at fast, and the model's step error moves from 0.80, 0.84 and 2.07% to 0.86, 0.98 and 2.10% (``signoff sim signoff/ophfsk.toml model --corner typical,slow,fast -j 3``).

@@ -30,11 +30,11 @@ The real-number model (module ophfsk_model in model/ophfsk_model.sv) carries the
 Equations
 ---------
 
-The preamplifier's second-stage pair limits before its load pole, so the model takes the input through a tanh and then one pole, x = V_L tanh(A_0 vin / V_L) and pre = x / (1 + s / w_p). The pole w_p and the low-frequency gain A_0 are those of a single pole through the loaded gains at 60 and 100 MHz. The order matters, because the pole attenuates the limiter's third harmonic, which otherwise reaches the multiplier through the lattice. With the pole ahead of the tanh, the model gave 128.6 mV for the 60 MHz tone at the typical corner against 119.4 mV on the transistors (``signoff sim signoff/ophfsk.toml model --corner typical``, run with that order before it was changed), and it gives 118.4 mV in the present order.
+The preamplifier's second-stage pair limits before its load pole, so the model takes the input through a tanh and then one pole, x = V_L tanh(A_0 vin / V_L) and pre = x / (1 + s / w_p). The pole w_p and the low-frequency gain A_0 are those of a single pole through the loaded gains at 60 and 100 MHz. The order matters, because the pole attenuates the limiter's third harmonic, which otherwise reaches the multiplier through the lattice. With the pole ahead of the tanh, the model gave 128.6 mV for the 60 MHz tone at the typical corner against 119.4 mV on the transistors (``signoff sim signoff/ophfsk.toml model --corner typical``, run with that order before it was changed), and it gives 118.1 mV in the present order.
 
 The lattice, loaded by the RF pair's gate and the level-shift sink, is k (1 - s a) / (1 + s b) from its own input. The lag at 80 MHz and the ratio of the magnitudes at 60 and 100 MHz fix a and b, and the magnitude at 60 MHz fixes k. Fitted to the typical corner's three points (run of the table below), this form gives lags of 74.03 and 102.44 degrees at 60 and 100 MHz, where the phase deck gives 73.96 and 102.52 degrees. A single pole followed by an all-pass, fitted to the same points, would give 70.3 and 107.4 degrees.
 
-The multiplier output is mix = G tanh(pre / V_LO) tanh(ap' / V_RF), where ap' is the lattice output delayed by tau. The delay lumps whatever lags the RF path inside the multiplier behind the LO path (the quad's source nodes are a likely part, but the parts were not separated), and the tone runs of the core put it at 63 to 70 ps. The delay is a first-order Pade all-pass. Two poles follow it, the multiplier's load (f_load) and the RC filter (f_filter). On the rising CLK edge the slicer sets DATA to 1 when -baseband exceeds V_os, clk_to_data_ns later.
+The multiplier output is mix = G tanh(pre / V_LO) tanh(ap' / V_RF), where ap' is the lattice output delayed by tau. The delay lumps whatever lags the RF path inside the multiplier behind the LO path (the quad's source nodes are a likely part, but the parts were not separated), and the tone runs of the core put it at 69 to 71 ps. The delay is a first-order Pade all-pass. Two poles follow it, the multiplier's load (f_load) and the RC filter (f_filter). On the rising CLK edge the slicer sets DATA to 1 when -baseband exceeds V_os, clk_to_data_ns later.
 
 The preamplifier and baseband poles are discretised by impulse invariance, and the lattice and the delay by the bilinear transform, which is prewarped at 80 MHz for the lattice so that its lag there is exact.
 
@@ -107,14 +107,14 @@ The fitted values below come from ``signoff sim signoff/ophfsk.toml model --corn
      - 0.882, 0.817
    * - multiplier_gain_v
      - multiplier output with both ports switched (V)
-     - 0.776
-     - 0.818
-     - 0.718
+     - 0.775
+     - 0.815
+     - 0.717
    * - multiplier_delay_ns
      - delay of the RF path inside the multiplier (ns)
-     - 0.070
-     - 0.063
-     - 0.068
+     - 0.071
+     - 0.069
+     - 0.069
    * - lo_port_v, rf_port_v
      - tanh scales of the quad and the RF pair (V)
      - 0.157, 0.166
@@ -122,14 +122,14 @@ The fitted values below come from ``signoff sim signoff/ophfsk.toml model --corn
      - 0.175, 0.186
    * - load_pole_mhz
      - multiplier load pole (MHz)
-     - 11.78
-     - 9.52
-     - 14.80
+     - 11.76
+     - 9.64
+     - 14.78
    * - filter_pole_mhz
      - RC filter pole (MHz)
-     - 13.31
-     - 10.81
-     - 16.79
+     - 14.52
+     - 11.67
+     - 18.54
    * - slicer_offset_v
      - slicer offset without mismatch (mV)
      - -0.015
@@ -162,30 +162,30 @@ Agreement
      - 100 MHz tone, transistors / model (mV)
    * - typical
      - 238.33
-     - 236.42
-     - 0.80
-     - 238.55
-     - 0.09
-     - 119.42 / 118.43
-     - -118.91 / -117.99
+     - 236.27
+     - 0.86
+     - 238.40
+     - 0.03
+     - 119.42 / 118.13
+     - -118.91 / -118.14
    * - slow
      - 268.41
-     - 266.16
-     - 0.84
-     - 268.54
-     - 0.05
-     - 155.25 / 146.05
-     - -113.16 / -120.10
+     - 265.77
+     - 0.98
+     - 268.15
+     - 0.10
+     - 155.25 / 144.31
+     - -113.16 / -121.47
    * - fast
      - 171.86
-     - 168.31
-     - 2.07
-     - 169.94
-     - 1.12
-     - 84.03 / 81.86
-     - -87.83 / -86.45
+     - 168.26
+     - 2.10
+     - 169.89
+     - 1.14
+     - 84.03 / 81.68
+     - -87.83 / -86.58
 
-The figures come from the same run as the parameters, in which each corner took 116 to 125 s of wall time. The transistor step took 122 s of that at the typical corner, and the block decks beside it took 47 s. The row model_agreement holds the error at the 0.25 ns step within 15% at every corner. The bench also runs the model at 0.5 ns (model_step_coarse_mv, step_error_coarse_pct), the step of the long runs. The step agrees within 2.1% at every corner, but the level of each tone is less exact. At the slow corner the model's output is 7 to 9 mV lower than the transistors' for both tones, which is about 1.2 MHz of centre at that corner's slope of 6.7 mV/MHz.
+The figures come from the same run as the parameters, in which each corner took 123 to 131 s of wall time, most of it the transistor step, with the block decks running beside it. The row model_agreement holds the error at the 0.25 ns step within 15% at every corner. The bench also runs the model at 0.5 ns (model_step_coarse_mv, step_error_coarse_pct), the step of the long runs. The step agrees within 2.1% at every corner, but the level of each tone is less exact. At the slow corner the model's output is 8 to 11 mV lower than the transistors' for both tones, which is about 1.4 MHz of centre at that corner's slope of 6.7 mV/MHz.
 
 Noise estimate
 --------------
@@ -220,7 +220,7 @@ The long runs are make targets outside CI. Each first runs the model bench at ev
 Discriminator output against frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make model-sweep`` holds a tone at 20 mV for 1.5 us at each frequency from 50 to 110 MHz in 2.5 MHz steps, with the noise off, and averages the baseband over the last 0.4 us. The run took 324 s, of which 323 s were the three model benches.
+``make model-sweep`` holds a tone at 20 mV for 1.5 us at each frequency from 50 to 110 MHz in 2.5 MHz steps, with the noise off, and averages the baseband over the last 0.4 us. The run took 329 s, of which 328 s were the three model benches.
 
 .. list-table:: Settled baseband at 20 mV, model (mV)
    :header-rows: 1
@@ -230,59 +230,59 @@ Discriminator output against frequency
      - Slow
      - Fast
    * - 50
-     - 204.89
-     - 238.62
-     - 150.21
+     - 204.53
+     - 236.69
+     - 150.02
    * - 55
-     - 160.84
-     - 191.61
-     - 115.17
+     - 160.52
+     - 189.77
+     - 114.98
    * - 60
-     - 119.24
-     - 146.92
-     - 82.51
+     - 118.94
+     - 145.17
+     - 82.33
    * - 65
-     - 80.20
-     - 104.64
-     - 52.40
+     - 79.93
+     - 102.97
+     - 52.23
    * - 70
-     - 43.80
-     - 64.85
-     - 24.93
+     - 43.55
+     - 63.24
+     - 24.76
    * - 75
-     - 10.08
-     - 27.57
-     - 0.09
+     - 9.85
+     - 26.01
+     - -0.07
    * - 80
-     - -20.97
-     - -7.19
-     - -22.15
+     - -21.18
+     - -8.69
+     - -22.30
    * - 85
-     - -49.36
-     - -39.43
-     - -41.89
+     - -49.55
+     - -40.89
+     - -42.04
    * - 90
-     - -75.16
-     - -69.20
-     - -59.25
+     - -75.33
+     - -70.63
+     - -59.39
    * - 95
-     - -98.44
-     - -96.57
-     - -74.37
+     - -98.60
+     - -97.96
+     - -74.51
    * - 100
-     - -119.31
-     - -121.62
-     - -87.43
+     - -119.46
+     - -122.98
+     - -87.56
    * - 105
-     - -137.88
-     - -144.37
-     - -98.58
+     - -138.01
+     - -145.71
+     - -98.71
    * - 110
-     - -154.26
-     - -164.97
-     - -108.00
+     - -154.39
+     - -166.30
+     - -108.12
 
-The CSV holds every 2.5 MHz step. The output crosses zero at 76.6, 78.9 and 75.0 MHz at the typical, slow and fast corners, below 80 MHz although the trim puts the lattice's lag within 2.2 degrees of 90 there. The multiplier's RF-path delay adds about 2 degrees at 80 MHz, and the lattice's lag falls by about 0.6 degrees per MHz, so the crossing moves down by about 3 MHz besides each corner's trim residue.
+The CSV holds every 2.5 MHz step. The output crosses zero at 76.6, 78.7 and 75.0 MHz at the typical, slow and fast corners, below 80 MHz although the trim puts the lattice's lag within 2.2 degrees of 90 there. The multiplier's RF-path delay adds about 2 degrees at 80 MHz, and the lattice's lag falls by about 0.6 degrees per MHz, so the crossing moves down by about 3 MHz besides each corner's trim residue.
 
 Bit errors against amplitude
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -299,34 +299,34 @@ Bit errors against amplitude
      - Fast, errors (BER)
    * - 0.2
      - 20,000
-     - 3449 (1.7e-01)
-     - 4698 (2.3e-01)
-     - 5186 (2.6e-01)
+     - 3480 (1.7e-01)
+     - 4533 (2.3e-01)
+     - 5192 (2.6e-01)
    * - 0.3
      - 20,000
-     - 1225 (6.1e-02)
-     - 2094 (1.0e-01)
-     - 2277 (1.1e-01)
+     - 1228 (6.1e-02)
+     - 1967 (9.8e-02)
+     - 2306 (1.2e-01)
    * - 0.4
      - 20,000
-     - 313 (1.6e-02)
-     - 610 (3.0e-02)
-     - 763 (3.8e-02)
+     - 325 (1.6e-02)
+     - 566 (2.8e-02)
+     - 790 (4.0e-02)
    * - 0.5
      - 20,000
-     - 59 (2.9e-03)
-     - 127 (6.3e-03)
-     - 177 (8.9e-03)
+     - 66 (3.3e-03)
+     - 108 (5.4e-03)
+     - 187 (9.4e-03)
    * - 0.6
      - 100,000
-     - 33 (3.3e-04)
-     - 69 (6.9e-04)
-     - 158 (1.6e-03)
+     - 39 (3.9e-04)
+     - 55 (5.5e-04)
+     - 174 (1.7e-03)
    * - 0.8
      - 100,000
      - 0
      - 0
-     - 2 (2.0e-05)
+     - 3 (3.0e-05)
    * - 1
      - 100,000
      - 0
@@ -338,7 +338,7 @@ Bit errors against amplitude
      - 0
      - 0
 
-The noise densities are those of the table above (10.02, 8.78 and 11.65 nV/rtHz). The run took 1329 s, of which 324 s were the three model benches, on 8 cores shared with other work. No error was counted in 100,000 bits at 0.8 mV at the typical and slow corners and at 1.0 mV at the fast corner, which bounds the BER there below 3e-5 at 95% confidence. The slow corner has less noise than the typical one but more errors at the same amplitude. Its baseband poles are the lowest (9.5 and 10.8 MHz), but the cause was not looked into. These limits are those that the input noise estimate alone sets. The slicer's offset with mismatch (2.15 mV at 1 sigma in bench slicer_offset) and its own noise are not in the model.
+The noise densities are those of the table above (10.02, 8.78 and 11.65 nV/rtHz). The run took 1437 s, of which 375 s were the three model benches. No error was counted in 100,000 bits at 0.8 mV at the typical and slow corners and at 1.0 mV at the fast corner, which bounds the BER there below 3e-5 at 95% confidence. The slow corner has less noise than the typical one but more errors at the same amplitude. Its baseband poles are the lowest (9.6 and 11.7 MHz), but the cause was not looked into. These limits are those that the input noise estimate alone sets. The slicer's offset with mismatch (2.15 mV at 1 sigma in bench slicer_offset) and its own noise are not in the model.
 
 Limits of the model
 -------------------

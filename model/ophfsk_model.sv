@@ -22,14 +22,14 @@ module ophfsk_model #(
     parameter real lattice_magnitude100 = 0.7775,
 
     // multiplier: output at full switching, delay of its rf path, and each port's tanh scale
-    parameter real multiplier_gain_v = 0.7761,
-    parameter real multiplier_delay_ns = 0.070,
+    parameter real multiplier_gain_v = 0.7753,
+    parameter real multiplier_delay_ns = 0.071,
     parameter real lo_port_v = 0.1568,
     parameter real rf_port_v = 0.1662,
 
     // baseband poles: multiplier load and RC filter
-    parameter real load_pole_mhz = 11.78,
-    parameter real filter_pole_mhz = 13.31,
+    parameter real load_pole_mhz = 11.76,
+    parameter real filter_pole_mhz = 14.52,
 
     // slicer
     parameter real slicer_offset_v = -15e-6,

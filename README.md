@@ -38,9 +38,9 @@ The lattice all-pass with its trim array and the Gilbert multiplier are drawn as
 | trim bit capacitance at 80 MHz, bits 0, 1, 2 (fF) | | 10.96, 21.92, 43.85 | 13.23, 26.46, 52.93 | | schematic | D, bench bitcap |
 | slicer input offset behind the filter, 1 sigma over 16 samples (mV) | 2 (architecture budget) | 2.15 | | | schematic | E, bench slicer_offset |
 | 2f ripple at the slicer, share of half the step (%) | 12 (architecture budget) | 7.56 | 6.02 | 10.14 | extracted core | A, bench step |
-| real-number model against transistors, step at 20 mV (%) | within 15 | 0.80 | 0.84 | 2.07 | model against extracted core | A, bench model |
-| step of the real-number model at 20 mV (mV), a row of the project | at least 100 | 236.4 | 266.2 | 168.3 | model | A, bench model |
-| baseband -3 dB of the fitted poles (MHz) | 5 to 10 (architecture budget) | 8.0 | 6.5 | 10.1 | fit to the extracted core | A, bench model |
+| real-number model against transistors, step at 20 mV (%) | within 15 | 0.86 | 0.98 | 2.10 | model against extracted core | A, bench model |
+| step of the real-number model at 20 mV (mV), a row of the project | at least 100 | 236.3 | 265.8 | 168.3 | model | A, bench model |
+| baseband -3 dB of the fitted poles (MHz) | 5 to 10 (architecture budget) | 8.3 | 6.8 | 10.6 | fit to the extracted core | A, bench model |
 | input-referred noise density, 60 to 100 MHz (nV/rtHz, estimate) | | 10.0 | 8.8 | 11.7 | .noise, extracted core and schematics | A, bench model |
 | failed checks of the checker's testbench, of 146 | 0 | 0 | | | checker RTL with the model | A, bench logic |
 | output bits unknown after reset | 0 | 0 | | | checker RTL | A, bench logic |
