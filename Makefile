@@ -5,7 +5,7 @@ CONFIG := signoff/ophfsk.toml
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: all netlists core layout picture rtl logic flow lock test unit signoff check demo sim crossings plots model-ber model-sweep clean
+.PHONY: all netlists core layout picture rtl logic flow lock test unit signoff check demo sim crossings plots model-ber model-sweep mismatch clean
 
 all: netlists core layout rtl
 
@@ -24,19 +24,25 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-# the drawn core; magic reads no terminal, so a script error ends the run
-layout: build/layout/disc_core.gds
+# every drawn cell, one magic script each; magic reads no terminal, so a script error ends the run
+LAYOUTS := disc_core bias preamp bbfilter slicer
 
-build/layout/disc_core.gds: layout/disc_core.tcl layout/allpass.tcl layout/gilbert.tcl
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/disc_core.gds: layout/allpass.tcl layout/gilbert.tcl
+
+build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/disc_core.log 2>&1
-	@if grep -q '^Error' build/layout/disc_core.log || [ ! -s $@ ]; then \
-	    cat build/layout/disc_core.log; rm -f $@; echo "magic did not finish $@"; exit 1; fi
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/$*.log 2>&1
+	@if grep -q '^Error' build/layout/$*.log || [ ! -s $@ ]; then \
+	    cat build/layout/$*.log; rm -f $@; echo "magic did not finish $@"; exit 1; fi
 
-# layout picture for the documents, generated
-picture: build/layout/disc_core.gds
-	$(PYTHON) layout/plot_layout.py $< doc/disc_core_layout.png
+# layout pictures for the documents, generated
+picture: $(LAYOUTS:%=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py $< $@
 
 rtl: build/rtl/ophfsk_check.vvp
 
@@ -89,6 +95,12 @@ sim: all
 # crossings of the corners, outside CI
 crossings: all
 	bash crossings/run.sh
+
+# prbs at 10 and 5 mV on 16 fixed-seed mismatch samples at the slow and fast corners, outside CI
+JOBS ?= 4
+mismatch: all
+	signoff sim $(CONFIG) prbs --corner slow,fast --samples 16 -j $(JOBS) --out build/mismatch/prbs
+	signoff sim $(CONFIG) prbs_5mv --corner slow,fast --samples 16 -j $(JOBS) --out build/mismatch/prbs_5mv
 
 # long runs of the real-number model at each corner, outside CI
 model-ber: all

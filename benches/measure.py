@@ -172,6 +172,13 @@ def slope_per_hz(frequencies, levels):
     return sum((f - mean_f) * (v - mean_v) for f, v in zip(frequencies, levels)) / spread
 
 
+def spread_percent(first, second):
+    """Difference of two levels of the same sign as a share of the larger; a level of the wrong sign is an error."""
+    if first <= 0 or second <= 0:
+        raise MeasureError(f"levels {first} and {second} are not both on their own side of the threshold")
+    return 100.0 * abs(first - second) / max(first, second)
+
+
 def eye_margin(times, values, sent, first_bit, offset_ns):
     """Smallest slicer input at the decision instants, signed so that a right decision is positive."""
     if not sent:

@@ -132,6 +132,25 @@ def bench_step(env):
         print(f"ripple_pct = {100 * max(ripples) / (abs(settled[0] - settled[1]) / 2):.2f}")
 
 
+def bench_tones(env):
+    """Design-time: settled slicer input for each tone at 10 mV, and their spread."""
+    code = trim_search(env)
+    folder = Path(env["SIGNOFF_DIR"])
+    hold, window = 1.2e-6, 0.4e-6
+    points = [(0.0, 0.0), (hold, 2 * math.pi * F0 * hold), (2 * hold, 2 * math.pi * (F0 + F1) * hold)]
+    extra = "\n".join([f".param trim={code}", ".param amplitude=10m", f".param tstop={2 * hold:.4e}",
+                       phase_source(points)])
+    simulate(env, "tones", "ophfsk tones", deck_body("step").replace("step.txt", "tones.txt"), extra=extra)
+    table = measure.read_table((folder / "tones.txt").read_text(), ["mix", "bb", "pre"])
+    levels = [measure.average(table["time"], table["bb"], stop - window, stop) for stop in (hold, 2 * hold)]
+    swings = [measure.peak_from_rms(table["time"], table["pre"], stop - window, stop) for stop in (hold, 2 * hold)]
+    print(f"bb60_10mv_mv = {levels[0] * 1e3:.2f}")
+    print(f"bb100_10mv_mv = {levels[1] * 1e3:.2f}")
+    print(f"lo60_10mv_mv = {swings[0] * 1e3:.1f}")
+    print(f"lo100_10mv_mv = {swings[1] * 1e3:.1f}")
+    print(f"tone_spread_pct = {measure.spread_percent(levels[0], -levels[1]):.2f}")
+
+
 def stream(corrupt):
     """The bits sent, and two more of the same sequence so that the input runs on past the last decision."""
     bits = measure.prbs7(SETTLE_BITS + FILL_BITS + COMPARED_BITS + 2)
@@ -186,8 +205,10 @@ def bench_prbs(env, amplitude, corrupt=False):
 
 def bench_offset(env):
     code = trim_search(env)
-    steps, settle = 41, 1.0e-6
-    points, frequencies = measure.chirp_phase_points(72e6, 88e6, steps, settle)
+    # the centre sits near 80.6 MHz and the samples within 1 MHz of it at 3 sigma, so the chirp
+    # covers 78.6 to 82.6 MHz; a flip outside that window fails the sample in flip_point
+    steps, settle = 11, 0.5e-6
+    points, frequencies = measure.chirp_phase_points(78.6e6, 82.6e6, steps, settle)
     tstop = points[-1][0] + 0.2e-6
     extra = "\n".join([f".param trim={code}", ".param amplitude=20m", f".param tstop={tstop:.4e}", phase_source(points)])
     folder = Path(env["SIGNOFF_DIR"])
@@ -250,6 +271,19 @@ def bench_slicer_offset(env):
     print(f"offset_mv = {measure.flip_point(levels, decisions) * 1e3:.3f}")
 
 
+def bench_headroom(env):
+    """Design-time, with --schematic: operating point of the chain's stacked nodes with the corner's code."""
+    code = trim_search(env)
+    text = simulate(env, "headroom", "ophfsk headroom", deck_body("headroom"), extra=f".param trim={code}")
+    figures = measure.parse_figures(text)
+    for name in ("pre_v", "rf_port_v", "quad_source_v", "tail_v", "mix_v", "vcmi_v", "rf_vdsat_v", "tail_vdsat_v"):
+        if name not in figures:
+            raise measure.MeasureError(f"{name} missing from the operating point")
+        print(f"{name} = {figures[name]:.4f}")
+    print(f"rf_margin_v = {figures['quad_source_v'] - figures['tail_v'] - figures['rf_vdsat_v']:.4f}")
+    print(f"tail_margin_v = {figures['tail_v'] - figures['tail_vdsat_v']:.4f}")
+
+
 def bench_lag_sweep(env):
     """Design-time: the lattice lag from 40 to 120 MHz for every code, at the corner's supply and temperature."""
     code = trim_search(env)
@@ -278,7 +312,7 @@ def bench_supply_sweep(env):
 
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: run_bench.py phase|step|prbs|prbs_5mv|corrupt|offset|quadvos|slicer_offset|lag_sweep|supply_sweep")
+        raise SystemExit("usage: run_bench.py phase|step|prbs|prbs_5mv|corrupt|offset|quadvos|slicer_offset|lag_sweep|supply_sweep|tones|headroom")
     env = environment()
     benches = {
         "phase": lambda: bench_phase(env),
@@ -291,6 +325,8 @@ def main(argv):
         "slicer_offset": lambda: bench_slicer_offset(env),
         "lag_sweep": lambda: bench_lag_sweep(env),
         "supply_sweep": lambda: bench_supply_sweep(env),
+        "tones": lambda: bench_tones(env),
+        "headroom": lambda: bench_headroom(env),
     }
     if argv[1] not in benches:
         raise SystemExit(f"unknown bench {argv[1]}")

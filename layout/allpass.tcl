@@ -8,7 +8,7 @@ proc draw_allpass {} {
     # device cells
     set devices {
         res   sky130_fd_pr__res_high_po_0p69 {w 0.69 l 42 nx 5 guard 1}
-        sink  sky130_fd_pr__nfet_01v8        {w 2 l 1 nf 1 guard 1 topc 0 botc 1}
+        sink  sky130_fd_pr__nfet_01v8        {w 2 l 2 nf 1 guard 1 topc 0 botc 1}
         sw1   sky130_fd_pr__pfet_01v8_lvt    {w 2 l 0.35 nf 1 guard 1 topc 0 botc 1}
         sw2   sky130_fd_pr__pfet_01v8_lvt    {w 2 l 0.35 nf 2 guard 1 topc 0 botc 1}
         sw4   sky130_fd_pr__pfet_01v8_lvt    {w 2 l 0.35 nf 4 guard 1 topc 0 botc 1}
@@ -103,7 +103,7 @@ proc draw_allpass {} {
 
     # output ends and level-shift sinks, mirrored about the axis
     set xo 48.8
-    set xm [expr {$xo - 0.645}]
+    set xm [expr {$xo - 1.145}]
     set ym 5.4
     set yspine 3.25
     apply $place allpass_sink allpass_m1 $xm $ym
@@ -114,8 +114,8 @@ proc draw_allpass {} {
         apply $rect m2 [expr {$xo - 0.15}] [expr {$s * 1.01}] [expr {$xo + 0.15}] [expr {$s * ($ym + 0.315)}]
         apply $via via2 $xo [expr {$s * $yspine}]
         apply $via via3 $xo [expr {$s * $yspine}]
-        apply $rect li 47.0 [expr {$s * ($ring - 0.05)}] 47.3 [expr {$s * ($ym - 1.7)}]
-        apply $rect li 46.855 [expr {$s * ($ym - 0.5)}] 47.595 [expr {$s * ($ym + 0.5)}]
+        apply $rect li 46.0 [expr {$s * ($ring - 0.05)}] 46.3 [expr {$s * ($ym - 1.7)}]
+        apply $rect li 45.855 [expr {$s * ($ym - 0.5)}] 46.595 [expr {$s * ($ym + 0.5)}]
     }
 
     # middle dummy to the capacitor ring

@@ -27,18 +27,18 @@ C {lab_pin.sym} 400 -430 0 1 {name=l5 lab=OUTN}
 C {lab_pin.sym} 380 -460 0 0 {name=l6 lab=VSS}
 T {29 um2: 20 kohm, 90 deg at code 3, 0.4% match} 360 -415 0 0 0.12 0.12 {}
 T {level-shift sinks} 800 -560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -460 0 0 {name=M1 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -460 0 0 {name=M1 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -490 0 1 {name=l7 lab=OUTP}
 C {lab_pin.sym} 780 -460 0 0 {name=l8 lab=NBIAS}
 C {lab_pin.sym} 820 -430 0 1 {name=l9 lab=VSS}
 C {lab_pin.sym} 820 -460 0 1 {name=l10 lab=VSS}
-T {10 uA: half the 4/1 bias diode} 760 -415 0 0 0.12 0.12 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -460 0 0 {name=M2 L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {5 uA: 0.1 V shift, tail in saturation at slow} 760 -415 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -460 0 0 {name=M2 L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -490 0 1 {name=l11 lab=OUTN}
 C {lab_pin.sym} 1180 -460 0 0 {name=l12 lab=NBIAS}
 C {lab_pin.sym} 1220 -430 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} 1220 -460 0 1 {name=l14 lab=VSS}
-T {10 uA: half the 4/1 bias diode} 1160 -415 0 0 0.12 0.12 {}
+T {5 uA: 0.1 V shift, tail in saturation at slow} 1160 -415 0 0 0.12 0.12 {}
 T {cross arm INP to OUTN: 2 fixed units, trim 1, 2, 4 bit units} 0 -300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -200 0 0 {name=C1 W=3.4 L=2.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 -230 0 1 {name=l15 lab=OUTN}

@@ -39,35 +39,35 @@ C {lab_pin.sym} 150 -190 0 0 {name=l12 sig_type=std_logic lab=VCMI}
 C {lab_pin.sym} 150 -130 0 0 {name=l13 sig_type=std_logic lab=G1N}
 C {lab_pin.sym} 130 -160 0 0 {name=l14 sig_type=std_logic lab=VSS}
 T {40 kohm: 2 MHz high-pass} 190 -125 0 0 0.15 0.15 {}
-T {first stage, 100 uA} 400 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 400 -340 0 0 {name=R2a W=1.41 L=50 model=res_high_po spiceprefix=X mult=1}
+T {first stage, 200 uA} 400 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 400 -340 0 0 {name=R2a W=1.41 L=25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -370 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 -310 0 0 {name=l16 sig_type=std_logic lab=O1N}
 C {lab_pin.sym} 380 -340 0 0 {name=l17 sig_type=std_logic lab=VSS}
-T {12 kohm: stage gain 9} 440 -305 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 550 -340 0 0 {name=R2b W=1.41 L=50 model=res_high_po spiceprefix=X mult=1}
+T {5.8 kohm: same drop at twice the current, pole above 150 MHz} 440 -305 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 550 -340 0 0 {name=R2b W=1.41 L=25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 550 -370 0 0 {name=l18 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 550 -310 0 0 {name=l19 sig_type=std_logic lab=O1P}
 C {lab_pin.sym} 530 -340 0 0 {name=l20 sig_type=std_logic lab=VSS}
 T {matches r2a} 590 -305 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -220 0 0 {name=M1a L=0.3 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -220 0 0 {name=M1a L=0.3 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -250 0 0 {name=l21 sig_type=std_logic lab=O1N}
 C {lab_pin.sym} 380 -220 0 0 {name=l22 sig_type=std_logic lab=G1P}
 C {lab_pin.sym} 420 -190 0 0 {name=l23 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 420 -220 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {gm/id near 19 at 50 uA} 440 -185 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 550 -220 0 0 {name=M1b L=0.3 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {gm/id near 19 at 100 uA} 440 -185 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 550 -220 0 0 {name=M1b L=0.3 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 570 -250 0 0 {name=l25 sig_type=std_logic lab=O1P}
 C {lab_pin.sym} 530 -220 0 0 {name=l26 sig_type=std_logic lab=G1N}
 C {lab_pin.sym} 570 -190 0 0 {name=l27 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 570 -220 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {matches m1a, own instance for mismatch} 590 -185 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 475 -100 0 0 {name=M1t L=1 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 475 -100 0 0 {name=M1t L=1 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 495 -130 0 0 {name=l29 sig_type=std_logic lab=T1}
 C {lab_pin.sym} 455 -100 0 0 {name=l30 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 495 -70 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 495 -100 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {5 units: 100 uA} 515 -65 0 0 0.15 0.15 {}
+T {10 units: 200 uA} 515 -65 0 0 0.15 0.15 {}
 T {interstage coupling} 800 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -340 0 0 {name=C3a W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 800 -370 0 0 {name=l33 sig_type=std_logic lab=O1P}
@@ -106,13 +106,13 @@ C {lab_pin.sym} 1350 -370 0 0 {name=l50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1350 -310 0 0 {name=l51 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1330 -340 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {matches r4a} 1390 -305 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -220 0 0 {name=M2a L=0.3 W=45 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -220 0 0 {name=M2a L=0.15 W=45 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -250 0 0 {name=l53 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1180 -220 0 0 {name=l54 sig_type=std_logic lab=G2P}
 C {lab_pin.sym} 1220 -190 0 0 {name=l55 sig_type=std_logic lab=T2}
 C {lab_pin.sym} 1220 -220 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {gm/id near 17, 13 um2} 1240 -185 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1350 -220 0 0 {name=M2b L=0.3 W=45 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
+T {short l: half the gate load on stage 1, 6.8 um2} 1240 -185 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1350 -220 0 0 {name=M2b L=0.15 W=45 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1370 -250 0 0 {name=l57 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1330 -220 0 0 {name=l58 sig_type=std_logic lab=G2N}
 C {lab_pin.sym} 1370 -190 0 0 {name=l59 sig_type=std_logic lab=T2}

@@ -34,14 +34,14 @@ C {lab_pin.sym} 1500 -30 0 0 {name=l17 lab=TAIL}
 C {lab_pin.sym} 1460 0 0 0 {name=l18 lab=CK}
 C {lab_pin.sym} 1500 30 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 1500 0 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M6 L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-T {8 um2, short l: high gm/id for integration gain} 1760 45 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M6 L=0.5 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+T {12 um2: offset 1.8 mV, short l for integration gain} 1760 45 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1820 -30 0 0 {name=l21 lab=DP}
 C {lab_pin.sym} 1780 0 0 0 {name=l22 lab=INP}
 C {lab_pin.sym} 1820 30 0 0 {name=l23 lab=TAIL}
 C {lab_pin.sym} 1820 0 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M7 L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
-T {8 um2, short l: high gm/id for integration gain} 160 245 0 0 0.12 0.12 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M7 L=0.5 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+T {12 um2: offset 1.8 mV, short l for integration gain} 160 245 0 0 0.12 0.12 {}
 C {lab_pin.sym} 220 170 0 0 {name=l25 lab=DN}
 C {lab_pin.sym} 180 200 0 0 {name=l26 lab=INN}
 C {lab_pin.sym} 220 230 0 0 {name=l27 lab=TAIL}

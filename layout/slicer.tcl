@@ -1,0 +1,415 @@
+# input pair, per device: fingers (even) and finger width in um
+set pair_fingers 6
+set pair_finger_width 4
+
+proc draw_slicer {} {
+    global pair_fingers pair_finger_width
+    if {[cellname list exists slicer]} {
+        error "cell slicer already exists in this session"
+    }
+    if {$pair_fingers % 2 != 0 || $pair_fingers < 2} {
+        error "pair_fingers must be even, got $pair_fingers"
+    }
+
+    set rect {{layer x1 y1 x2 y2} {
+        set corners [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+        box values {*}[lmap value $corners {format %.3fum $value}]
+        paint $layer
+    }}
+
+    # the same shape and its mirror image about the axis
+    set both {{layer x1 y1 x2 y2} {
+        upvar rect rect
+        apply $rect $layer $x1 $y1 $x2 $y2
+        apply $rect $layer [expr {-$x1}] $y1 [expr {-$x2}] $y2
+    }}
+
+    # pads first, then the cut, so that the via type wins
+    set via {{kind x y} {
+        switch $kind {
+            via1 { set pads {metal1 0.13 0.16 metal2 0.16 0.13}; set cut 0.13 }
+            via2 { set pads {metal2 0.2 0.2 metal3 0.2 0.2}; set cut 0.14 }
+            via3 { set pads {metal3 0.25 0.25 metal4 0.25 0.25}; set cut 0.16 }
+        }
+        foreach {layer half_x half_y} [concat $pads [list $kind $cut $cut]] {
+            box values [format %.3fum [expr {$x - $half_x}]] [format %.3fum [expr {$y - $half_y}]] \
+                [format %.3fum [expr {$x + $half_x}]] [format %.3fum [expr {$y + $half_y}]]
+            paint $layer
+        }
+    }}
+
+    set stack {{x y} {
+        upvar via via
+        apply $via via1 $x $y
+        apply $via via2 $x $y
+    }}
+
+    # each device cell is renamed after generation, or copied when another script made the
+    # same device first, so that neither script's cells change name under it
+    set generate {{name device parameters} {
+        set before [cellname list allcells]
+        box values 0 0 0 0
+        magic::gencell sky130::sky130_fd_pr__$device slicer_new {*}$parameters
+        select cell slicer_new
+        set generated [instance list celldef slicer_new]
+        delete
+        if {$generated in $before} {
+            load $generated
+            flatten $name
+            load slicer
+        } else {
+            cellname rename $generated $name
+        }
+    }}
+
+    set place {{cell name x y orientation} {
+        box values 0 0 0 0
+        getcell $cell $orientation child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+        identify $name
+    }}
+
+    # tap strip, contacts kept clear of the ends
+    set tap {{kind x1 y1 x2 y2} {
+        lassign [expr {$kind eq "n" ? {nsubdiff nsc} : {psubdiff psc}}] diffusion contact
+        foreach layer [list $diffusion locali metal1] {
+            box values {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum $value}]
+            paint $layer
+        }
+        if {$x2 - $x1 > $y2 - $y1} {
+            set middle [expr {($y1 + $y2) / 2.0}]
+            set contacts [list $contact [expr {$x1 + 0.3}] [expr {$middle - 0.085}] [expr {$x2 - 0.3}] [expr {$middle + 0.085}] \
+                mcon [expr {$x1 + 0.3}] [expr {$middle - 0.085}] [expr {$x2 - 0.3}] [expr {$middle + 0.085}]]
+        } else {
+            set middle [expr {($x1 + $x2) / 2.0}]
+            set contacts [list $contact [expr {$middle - 0.085}] [expr {$y1 + 0.3}] [expr {$middle + 0.085}] [expr {$y2 - 0.3}] \
+                mcon [expr {$middle - 0.085}] [expr {$y1 + 0.3}] [expr {$middle + 0.085}] [expr {$y2 - 0.3}]]
+        }
+        foreach {layer a b c d} $contacts {
+            box values {*}[lmap value [list $a $b $c $d] {format %.3fum $value}]
+            paint $layer
+        }
+    }}
+
+    box values 0 0 0 0
+    cellname create slicer
+    load slicer
+
+    # device cells
+    set w $pair_finger_width
+    set n $pair_fingers
+    apply $generate slicer_pair_row nfet_01v8 [list w $w l 0.5 nf $n guard 0 topc 1 botc 0]
+    apply $generate slicer_pair_dummy nfet_01v8 [list w $w l 0.5 nf 1 guard 0 topc 1 botc 0]
+    apply $generate slicer_tail nfet_01v8 {w 1 l 0.5 nf 1 guard 0 topc 1 botc 1}
+    apply $generate slicer_latch_n nfet_01v8 {w 4 l 0.5 nf 1 guard 0 topc 1 botc 0}
+    apply $generate slicer_latch_p pfet_01v8 {w 2 l 0.5 nf 1 guard 0 topc 1 botc 0}
+    apply $generate slicer_n042 nfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0}
+    apply $generate slicer_n084 nfet_01v8 {w 0.84 l 0.15 nf 1 guard 0 topc 1 botc 0}
+    apply $generate slicer_p042 pfet_01v8 {w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0}
+    apply $generate slicer_p084 pfet_01v8 {w 0.84 l 0.15 nf 1 guard 0 topc 1 botc 0}
+    apply $generate slicer_p168 pfet_01v8 {w 1.68 l 0.15 nf 1 guard 0 topc 1 botc 0}
+
+    # floorplan in um, x from the axis, y from the bottom edge; the generated devices put
+    # the diffusion of an nfet 0.155 um and of a pfet 0.18 um below the cell origin, and the
+    # gate pad 0.275 um (nfet) or 0.32 um (pfet) beyond the diffusion
+    set pitch 0.79
+    set row_half [expr {$pitch * $n / 2.0 + 0.145}]
+    set last_finger [expr {$pitch * ($n - 1) / 2.0}]
+    set dummy_x [expr {$row_half + 0.3 + 0.54}]
+    set tap_inner [expr {$dummy_x + 0.54 + 0.35}]
+    set tap_outer [expr {$tap_inner + 0.5}]
+    set half [expr {max($tap_outer + 0.7, 4.8)}]
+    set edge_strap [expr {$half - 0.3}]
+    set rail 0.9
+    set track [expr {0.3 * $w}]
+    set line_end [expr {max(2.6, $last_finger + 0.3)}]
+    set strap(CK) 0
+    set strap(DP) -0.8
+    set strap(TAIL) -1.6
+    set strap(INP) -2.4
+    set strap(SN) -1.59
+    set latch_x -1.195
+
+    # vertical stack, bottom to top
+    set tail_y 1.85
+    set row_bottom(1) [expr {$tail_y + 1.14}]
+    set pad(1) [expr {$row_bottom(1) + $w + 0.275}]
+    set pad(2) [expr {$pad(1) + 2.5}]
+    set row_bottom(2) [expr {$pad(2) + 0.275}]
+    set latch_bottom [expr {$row_bottom(2) + $w + 0.6}]
+    set latch_pad [expr {$latch_bottom + 4.275}]
+    set line(SN) [expr {$latch_pad + 0.5}]
+    set line(RN) [expr {$latch_pad + 1.0}]
+    set reset_pad [expr {$latch_pad + 1.5}]
+    set reset_bottom [expr {$reset_pad + 0.32}]
+    set reset_top [expr {$reset_bottom + 0.42}]
+    set load_pad [expr {$reset_top + 0.45}]
+    set load_bottom [expr {$load_pad + 0.32}]
+    set load_top [expr {$load_bottom + 2.0}]
+    set vdd_bottom [expr {$load_top + 0.45}]
+    set vdd_top [expr {$vdd_bottom + $rail}]
+    set upper_p_top [expr {$vdd_top + 0.45 + 1.68}]
+    set upper_p_pad [expr {$upper_p_top + 0.32}]
+    for {set level 1} {$level <= 5} {incr level} {
+        set channel($level) [expr {$upper_p_pad + 0.5 * $level}]
+    }
+    set upper_n_pad [expr {$channel(5) + 0.5}]
+    set upper_n_bottom [expr {$upper_n_pad + 0.275}]
+    set vss_bottom [expr {$upper_n_bottom + 0.84 + 0.45}]
+    set height [expr {$vss_bottom + $rail}]
+    set upper_p_via [expr {$upper_p_top - 0.21}]
+    set upper_n_via [expr {$upper_n_bottom + 0.21}]
+
+    # rails and taps
+    apply $rect metal1 -$half 0 $half $rail
+    apply $tap p [expr {0.2 - $half}] 0.1 [expr {$half - 0.2}] [expr {$rail - 0.1}]
+    apply $rect metal1 -$half $vss_bottom $half $height
+    apply $tap p [expr {0.2 - $half}] [expr {$vss_bottom + 0.1}] [expr {$half - 0.2}] [expr {$height - 0.1}]
+    apply $rect metal1 -$half $vdd_bottom $half $vdd_top
+    apply $tap n [expr {0.2 - $half}] [expr {$vdd_bottom + 0.1}] [expr {$half - 0.2}] [expr {$vdd_top - 0.1}]
+    apply $rect nwell -$half [expr {$reset_bottom - 0.6}] $half [expr {$upper_p_top + 0.6}]
+    set side_tap_top [expr {$reset_bottom - 1.0}]
+    apply $tap p -$tap_outer 0.1 -$tap_inner $side_tap_top
+    apply $tap p $tap_inner 0.1 $tap_outer $side_tap_top
+    foreach x [list -$edge_strap $edge_strap] {
+        apply $rect metal2 [expr {$x - 0.2}] 0.1 [expr {$x + 0.2}] [expr {$height - 0.1}]
+        apply $via via1 $x [expr {$rail / 2.0}]
+        apply $via via1 $x [expr {$vss_bottom + $rail / 2.0}]
+    }
+
+    # tail on the axis, turned so that its source faces VSS and its drain the pair
+    apply $place slicer_tail slicer_tail 0 $tail_y 90
+    apply $rect metal1 -0.4 [expr {$rail - 0.1}] 0.4 [expr {$tail_y - 0.395}]
+    apply $rect metal1 -0.115 [expr {$tail_y + 0.395}] 0.115 $row_bottom(1)
+    apply $rect metal2 -0.935 [expr {$tail_y - 0.15}] 0.935 [expr {$tail_y + 0.15}]
+    apply $via via1 -0.775 $tail_y
+    apply $via via1 0.775 $tail_y
+    apply $via via2 0 $tail_y
+
+    # input pair in two rows, the upper one flipped and with the devices exchanged, so
+    # that the gate channel between them looks the same from INP and from INN; the centre
+    # diffusion of each row is a source, so the clock strap passes over the tail only
+    set line_y(INP,1) [expr {$pad(1) + 0.5}]
+    set line_y(INN,1) [expr {$pad(1) + 1.0}]
+    set line_y(INP,2) [expr {$pad(2) - 1.0}]
+    set line_y(INN,2) [expr {$pad(2) - 0.5}]
+    foreach name [array names line_y] {
+        apply $rect metal2 -$line_end [expr {$line_y($name) - 0.15}] $line_end [expr {$line_y($name) + 0.15}]
+    }
+    set track_end [expr {max($row_half, -$strap(TAIL) + 0.2)}]
+    foreach row {1 2} orientation {0 v} side {1 -1} drain_net {{DP DN} {DN DP}} gate_net {{INP INN} {INN INP}} \
+            order {{TAIL DP DN} {TAIL DN DP}} {
+        set bottom $row_bottom($row)
+        set centre [expr {$bottom + $w / 2.0}]
+        set origin [expr {$centre + $side * 0.155}]
+        apply $place slicer_pair_row slicer_pair_row$row 0 $origin $orientation
+        foreach x [list -$dummy_x $dummy_x] name {left right} {
+            apply $place slicer_pair_dummy slicer_pair_dummy${row}_$name $x $origin $orientation
+            apply $rect metal1 [expr {$x - 0.51}] [expr {$centre - $side * $w / 2.0}] \
+                [expr {$x + 0.51}] [expr {$pad($row) + $side * 0.115}]
+        }
+        foreach net $order offset {-1 0 1} {
+            set track_y($net,$row) [expr {$centre - $side * $offset * $track}]
+            apply $rect metal2 -$track_end [expr {$track_y($net,$row) - 0.15}] $track_end [expr {$track_y($net,$row) + 0.15}]
+        }
+        set drains 0
+        for {set stripe 0} {$stripe <= $n} {incr stripe} {
+            set x [expr {$pitch * ($stripe - $n / 2.0)}]
+            if {($stripe - $n / 2) % 2 == 0} {
+                set stripe_net($stripe) TAIL
+            } else {
+                set stripe_net($stripe) [lindex $drain_net [expr {$drains % 2}]]
+                incr drains
+            }
+            apply $via via1 $x $track_y($stripe_net($stripe),$row)
+        }
+        for {set finger 0} {$finger < $n} {incr finger} {
+            set x [expr {$pitch * ($finger - ($n - 1) / 2.0)}]
+            set left $stripe_net($finger)
+            set drain [expr {$left eq "TAIL" ? $stripe_net([expr {$finger + 1}]) : $left}]
+            set gate [lindex $gate_net [lsearch $drain_net $drain]]
+            apply $rect metal1 [expr {$x - 0.13}] [expr {$pad($row) - $side * 0.115}] [expr {$x + 0.13}] $line_y($gate,$row)
+            apply $via via1 $x $line_y($gate,$row)
+        }
+    }
+    foreach x [list -$dummy_x $dummy_x] {
+        apply $rect metal1 [expr {$x - 0.2}] [expr {$rail - 0.1}] [expr {$x + 0.2}] $row_bottom(1)
+        apply $rect metal1 [expr {$x - 0.2}] $pad(1) [expr {$x + 0.2}] $pad(2)
+    }
+
+    # straps over the pair
+    set input_top [expr {$line_y(INN,2) + 0.25}]
+    foreach {net x} [list INP $strap(INP) INN [expr {-$strap(INP)}]] {
+        apply $rect metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $input_top
+        apply $via via2 $x $line_y($net,1)
+        apply $via via2 $x $line_y($net,2)
+    }
+    foreach x [list $strap(TAIL) [expr {-$strap(TAIL)}]] {
+        apply $rect metal3 [expr {$x - 0.2}] [expr {$track_y(TAIL,1) - 0.2}] [expr {$x + 0.2}] [expr {$track_y(TAIL,2) + 0.2}]
+        apply $via via2 $x $track_y(TAIL,1)
+        apply $via via2 $x $track_y(TAIL,2)
+    }
+    set reset_via [expr {$reset_bottom + 0.21}]
+    foreach {net x} [list DP $strap(DP) DN [expr {-$strap(DP)}]] {
+        apply $rect metal3 [expr {$x - 0.2}] [expr {$track_y($net,1) - 0.2}] [expr {$x + 0.2}] [expr {$reset_via + 0.2}]
+        apply $via via2 $x $track_y($net,1)
+        apply $via via2 $x $track_y($net,2)
+        apply $stack $x [expr {$latch_bottom + 2.0}]
+        apply $stack $x $reset_via
+    }
+
+    # latch: nfets over the pair, reset pfets and the pfet loads above, mirrored
+    foreach side {-1 1} name {left right} {
+        set x [expr {$side * -$latch_x}]
+        apply $place slicer_latch_n slicer_latch_n_$name $x [expr {$latch_bottom + 2.155}] 0
+        apply $place slicer_latch_p slicer_latch_p_$name $x [expr {$load_pad + 1.14}] v
+        apply $place slicer_p042 slicer_reset_out_$name [expr {$side * 1.81}] [expr {$reset_pad + 0.35}] v
+        apply $place slicer_p042 slicer_reset_in_$name [expr {$side * 0.58}] [expr {$reset_pad + 0.35}] v
+        apply $rect metal1 [expr {$x - 0.085}] $latch_pad [expr {$x + 0.085}] $load_pad
+    }
+    foreach x {0.36 2.03} {
+        apply $both metal1 [expr {$x - 0.115}] $reset_top [expr {$x + 0.115}] $vdd_bottom
+    }
+    apply $both metal1 [expr {-$strap(DP) - 0.115}] $load_top [expr {-$strap(DP) + 0.115}] $vdd_bottom
+    apply $rect metal2 -2.01 [expr {$reset_pad - 0.15}] 2.01 [expr {$reset_pad + 0.15}]
+    foreach x {-1.81 -0.58 0.58 1.81} {
+        apply $via via1 $x $reset_pad
+    }
+    apply $via via2 0 $reset_pad
+
+    # cross-coupled gates; each line reaches the far gate strap
+    apply $rect metal2 [expr {$strap(SN) - 0.2}] [expr {$line(SN) - 0.15}] [expr {-$latch_x + 0.16}] [expr {$line(SN) + 0.15}]
+    apply $via via2 $strap(SN) $line(SN)
+    apply $via via1 [expr {-$latch_x}] $line(SN)
+    apply $rect metal2 [expr {$latch_x - 0.16}] [expr {$line(RN) - 0.15}] [expr {-$strap(SN) + 0.2}] [expr {$line(RN) + 0.15}]
+    apply $via via2 [expr {-$strap(SN)}] $line(RN)
+    apply $via via1 $latch_x $line(RN)
+
+    set load_via [expr {$load_bottom + 1.0}]
+    foreach x [list $strap(SN) [expr {-$strap(SN)}]] {
+        apply $rect metal3 [expr {$x - 0.2}] [expr {$latch_bottom + 1.8}] [expr {$x + 0.2}] [expr {$channel(1) + 0.2}]
+        apply $stack $x [expr {$latch_bottom + 2.0}]
+        apply $stack $x $reset_via
+        apply $stack $x $load_via
+        apply $stack $x $channel(1)
+    }
+
+    # clock on the axis, from the tail to the buffer
+    apply $rect metal3 -0.15 [expr {$tail_y - 0.2}] 0.15 [expr {$channel(2) + 0.2}]
+
+    # logic row: set-reset latch halves, clock buffer between them, output inverter
+    set column(QB_left) -2.62
+    set column(SN) -1.59
+    set column(CLK) -0.51
+    set column(CKB) 0.51
+    set column(RN) 1.59
+    set column(Q_right) 2.62
+    set column(DATA) 3.65
+    set upper_p {QB_left slicer_p042 M17 SN slicer_p042 M16 CLK slicer_p084 M2 CKB slicer_p168 M4 \
+        RN slicer_p042 M20 Q_right slicer_p042 M21 DATA slicer_p168 M25}
+    set upper_n {QB_left slicer_n042 M18 SN slicer_n042 M19 CLK slicer_n042 M1 CKB slicer_n084 M3 \
+        RN slicer_n042 M23 Q_right slicer_n042 M22 DATA slicer_n084 M24}
+    set width(slicer_p042) 0.42
+    set width(slicer_p084) 0.84
+    set width(slicer_p168) 1.68
+    set width(slicer_n042) 0.42
+    set width(slicer_n084) 0.84
+    foreach {key cell device} $upper_p {
+        set x $column($key)
+        set top_origin [expr {$upper_p_top - $width($cell) / 2.0 + 0.18}]
+        apply $place $cell slicer_$device $x $top_origin 0
+        set p_bottom($key) [expr {$upper_p_top - $width($cell)}]
+        apply $rect metal1 [expr {$x - 0.085}] $upper_p_pad [expr {$x + 0.085}] $upper_n_pad
+    }
+    foreach {key cell device} $upper_n {
+        set x $column($key)
+        apply $place $cell slicer_$device $x [expr {$upper_n_bottom + $width($cell) / 2.0 - 0.155}] v
+        set n_top($key) [expr {$upper_n_bottom + $width($cell)}]
+    }
+
+    # sources to the rails
+    foreach x {-2.84 -1.37 -0.29 0.29 1.37 2.84 3.43} {
+        set key [lindex [lsort -real -index 1 [lmap {k v} [array get column] {list $k [expr {abs($v - $x)}]}]] 0 0]
+        apply $rect metal1 [expr {$x - 0.115}] $vdd_top [expr {$x + 0.115}] $p_bottom($key)
+    }
+    foreach x {-1.37 -0.29 0.29 1.37 3.43} {
+        set key [lindex [lsort -real -index 1 [lmap {k v} [array get column] {list $k [expr {abs($v - $x)}]}]] 0 0]
+        apply $rect metal1 [expr {$x - 0.115}] $n_top($key) [expr {$x + 0.115}] $vss_bottom
+    }
+
+    # parallel pfets joined under the row, series nfets over it
+    set under [expr {$upper_p_top - 0.42 - 0.3}]
+    apply $both metal1 -2.515 [expr {$under - 0.115}] -1.695 [expr {$under + 0.115}]
+    apply $both metal1 -2.515 [expr {$under - 0.115}] -2.285 $upper_p_top
+    apply $both metal1 -1.925 [expr {$under - 0.115}] -1.695 $upper_p_top
+    set over [expr {$upper_n_bottom + 0.42 + 0.3}]
+    apply $both metal1 -2.515 [expr {$over - 0.115}] -1.695 [expr {$over + 0.115}]
+    apply $both metal1 -2.515 $upper_n_bottom -2.285 [expr {$over + 0.115}]
+    apply $both metal1 -1.925 $upper_n_bottom -1.695 [expr {$over + 0.115}]
+
+    # risers: outputs of the latch halves, the two inverters and DATA
+    foreach x {-2.84 2.84} {
+        apply $rect metal3 [expr {$x - 0.15}] [expr {$upper_p_via - 0.2}] [expr {$x + 0.15}] [expr {$upper_n_via + 0.2}]
+        apply $rect metal2 [expr {$x - 0.2}] [expr {$upper_p_via - 0.15}] [expr {$x > 0 ? 2.56 : -2.56}] [expr {$upper_p_via + 0.15}]
+        apply $via via1 [expr {$x > 0 ? 2.4 : -2.4}] $upper_p_via
+        apply $via via2 $x $upper_p_via
+        apply $stack $x $upper_n_via
+    }
+    foreach x {-0.73 0.73} {
+        apply $rect metal3 [expr {$x - 0.15}] [expr {$upper_p_via - 0.2}] [expr {$x + 0.15}] [expr {$upper_n_via + 0.2}]
+        apply $stack $x $upper_p_via
+        apply $stack $x $upper_n_via
+    }
+    apply $rect metal3 3.72 [expr {$upper_p_via - 0.2}] 4.02 $height
+    apply $stack 3.87 $upper_p_via
+    apply $stack 3.87 $upper_n_via
+
+    # channel lines: CKB, CK, Q, CLK, QB
+    apply $rect metal2 -0.93 [expr {$channel(1) - 0.15}] 0.67 [expr {$channel(1) + 0.15}]
+    apply $via via2 -0.73 $channel(1)
+    apply $via via1 0.51 $channel(1)
+    apply $rect metal2 -0.2 [expr {$channel(2) - 0.15}] 0.93 [expr {$channel(2) + 0.15}]
+    apply $via via2 0 $channel(2)
+    apply $via via2 0.73 $channel(2)
+    apply $rect metal2 -3.04 [expr {$channel(3) - 0.15}] 2.78 [expr {$channel(3) + 0.15}]
+    apply $via via2 -2.84 $channel(3)
+    apply $via via1 2.62 $channel(3)
+    apply $rect metal2 -0.67 [expr {$channel(4) - 0.15}] 0.25 [expr {$channel(4) + 0.15}]
+    apply $via via1 -0.51 $channel(4)
+    apply $via via2 0 $channel(4)
+    apply $via via3 0 $channel(4)
+    apply $rect metal4 -0.25 $channel(4) 0.25 $height
+    apply $rect metal2 -2.78 [expr {$channel(5) - 0.15}] 3.81 [expr {$channel(5) + 0.15}]
+    apply $via via1 -2.62 $channel(5)
+    apply $via via2 2.84 $channel(5)
+    apply $via via1 3.65 $channel(5)
+
+    # pins
+    set pins [list \
+        VDD metal1 -$half $vdd_bottom $half $vdd_top \
+        VSS metal1 -$half 0 $half $rail \
+        INP metal3 [expr {$strap(INP) - 0.2}] 0 [expr {$strap(INP) + 0.2}] 0.5 \
+        INN metal3 [expr {-$strap(INP) - 0.2}] 0 [expr {-$strap(INP) + 0.2}] 0.5 \
+        CLK metal4 -0.25 [expr {$height - 0.5}] 0.25 $height \
+        DATA metal3 3.72 [expr {$height - 0.5}] 4.02 $height \
+        VSS metal1 -$half $vss_bottom $half $height]
+    set order {VDD 1 VSS 2 INP 3 INN 4 CLK 5 DATA 6}
+    foreach {name layer x1 y1 x2 y2} $pins {
+        box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+        label $name c $layer
+        port make [dict get $order $name]
+    }
+
+    select clear
+    box values 0 0 0 0
+}
+
+if {![info exists ::slicer_standalone]} {
+    set ::slicer_standalone 1
+}
+if {$::slicer_standalone} {
+    drc off
+    draw_slicer
+    file mkdir build/layout
+    gds write build/layout/slicer.gds
+    quit -noprompt
+}
