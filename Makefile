@@ -31,7 +31,7 @@ layout: $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/disc_core.gds: layout/allpass.tcl layout/gilbert.tcl
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/$*.log 2>&1

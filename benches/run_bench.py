@@ -205,10 +205,10 @@ def bench_prbs(env, amplitude, corrupt=False):
 
 def bench_offset(env):
     code = trim_search(env)
-    # the centre sits near 80.6 MHz and the samples within 1 MHz of it at 3 sigma, so the chirp
-    # covers 78.6 to 82.6 MHz; a flip outside that window fails the sample in flip_point
-    steps, settle = 11, 0.5e-6
-    points, frequencies = measure.chirp_phase_points(78.6e6, 82.6e6, steps, settle)
+    # the centre sits near 81 MHz and the samples within 1.5 MHz of it, so the chirp covers
+    # 77.6 to 83.6 MHz; a flip outside that window fails the sample in flip_point
+    steps, settle = 16, 0.5e-6
+    points, frequencies = measure.chirp_phase_points(77.6e6, 83.6e6, steps, settle)
     tstop = points[-1][0] + 0.2e-6
     extra = "\n".join([f".param trim={code}", ".param amplitude=20m", f".param tstop={tstop:.4e}", phase_source(points)])
     folder = Path(env["SIGNOFF_DIR"])

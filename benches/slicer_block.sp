@@ -31,11 +31,12 @@ run
 meas tran supply find v(vdd) at=1n
 let threshold = supply / 2
 
-* DATA at each falling clock edge against the level the decision was made on;
-* delays only where DATA must change, the first decision leaving the start-up state
+* DATA at each falling clock edge against the level the decision was made on; the
+* delay is taken where DATA must change, and counts as a whole period where it did not
 let errors = 0
 let delay_max = 0
 let previous = 0
+let previous_out = 0
 let decision = 0
 while decision < 16
   let edge = 100n + decision * 100n
@@ -44,17 +45,20 @@ while decision < 16
   meas tran out find v(data) at=$&sample
   let wrong = abs((out gt threshold) - (level gt 0))
   let errors = errors + wrong
-  let before = edge - 5n
   if decision > 0
     if (level gt 0) ne (previous gt 0)
-      let delay = 1u
-      meas tran delay trig v(clk) val=$&threshold td=$&before rise=1 targ v(data) val=$&threshold td=$&before cross=1
+      let delay = 100n
+      if (out gt threshold) ne (previous_out gt threshold)
+        let before = edge - 5n
+        meas tran delay trig v(clk) val=$&threshold td=$&before rise=1 targ v(data) val=$&threshold td=$&before cross=1
+      end
       if delay > delay_max
         let delay_max = delay
       end
     end
   end
   let previous = level
+  let previous_out = out
   let decision = decision + 1
 end
 let delay_ns = delay_max * 1e9

@@ -89,3 +89,50 @@ Slicer clock left floating in the model's block decks
 -----------------------------------------------------
 
 The model bench's core and preamplifier decks loaded the filter with the slicer but drove no CLK, so the slicer's clock gate floated. ngspice warned of a singular matrix at node clk and fell back on gmin stepping, and the filter pole fitted from the AC run read 13.3 MHz at the typical corner. Both decks now hold CLK low, as bench phase does. The filter pole reads 14.5 MHz, the baseband -3 dB frequency rises from 8.0 to 8.3 MHz at typical and from 10.1 to 10.6 MHz at fast, and the model's step error moves from 0.80, 0.84 and 2.07% to 0.86, 0.98 and 2.10% (``signoff sim signoff/ophfsk.toml model --corner typical,slow,fast -j 3``).
+
+Long benches over the CI time
+-----------------------------
+
+A clean clone's CI took 1787 to 2638 s on 8 cores, about 330 core-minutes. Each bench was timed at one corner on a loaded machine (``signoff sim signoff/ophfsk.toml BENCH --corner typical``, CPU time from ``/usr/bin/time``): prbs 190 s, prbs_5mv 192 s, corrupt 372 s, step 174 s, model 169 s, phase 6 s, and offset 222 s a mismatch sample at the slow corner. The 40 offset samples alone came to about 150 core-minutes, because each sample ran the centre and the sample over a 41-step chirp from 72 to 88 MHz after a settling time of 1 us.
+
+The time step limits were the first cut. The step deck went from 50 to 100 ps, which moved the typical step from 238.33 to 238.37 mV and the ripple from 7.56 to 7.55% and took 76 s a corner (``signoff sim signoff/ophfsk.toml step --corner typical,fast -j 2``). The model bench's transistor step uses the same deck. The PRBS deck, which also serves prbs_5mv and corrupt, went from 100 to 200 ps: the eye at 5 mV moved from 17.75 to 17.79 mV at typical and from 8.10 to 8.16 mV at fast, with errors and flags unchanged, in 96 s a corner (``signoff sim signoff/ophfsk.toml prbs_5mv --corner typical,fast -j 2``).
+
+Bench offset now sweeps 16 steps from 77.6 to 83.6 MHz after 0.5 us, on the same 0.4 MHz grid, with a 200 ps limit, which takes 47 s a sample (``signoff sim signoff/ophfsk.toml offset --corner slow --samples 2 -j 2``). A flip that does not lie inside the window fails the sample. The same two samples gave offsets of 0 and -0.4 MHz with the old chirp and -1.2 and -0.4 MHz with the new one. A settling time of 1 us and a 100 ps limit left the new chirp's offsets at -1.2 and -0.4 MHz and moved the centre from 81.0 to 80.2 MHz, so the settling time shifts the centre and the sample alike. A single sample's figure depends on the chirp because the flip is placed by the count of zero decisions, and near the threshold the 2f ripple toggles decisions according to the tone's phase at each clock edge, which changes with the chirp's start. The row's 3-sigma figure therefore carries this measurement spread as well as the circuit's offset.
+
+Slicer offset above its budget
+------------------------------
+
+With the input pair at 16/0.5, bench slicer_offset gave 2.15 mV (1 sigma over 16 samples) against the architecture's 2 mV. The pair was widened to 24/0.5 in six fingers (12 um2 a device), and the same run gives 1.8 mV, with samples from -3.1 to 3.9 mV (``signoff sim signoff/ophfsk.toml slicer_offset --corner typical --samples 16 -j 2``).
+
+Baseband bandwidth above its band at the fast corner
+----------------------------------------------------
+
+The fitted baseband -3 dB frequency was 6.8 and 10.6 MHz at the slow and fast corners against the architecture's 5 to 10 MHz, because the resistors and MIMs are both low at the fast corner and both high at the slow one. The filter's shunt MIMs went from 16 x 16 to 19 x 19 um, which gives 5.8 and 9.1 MHz (``signoff sim signoff/ophfsk.toml model --corner slow,fast -j 2``), with the model's step error at 1.25 and 2.12%.
+
+The 100 MHz tone weak at 10 mV
+------------------------------
+
+Over the PRBS run at 10 mV, the slicer input settled near 90 mV for the 60 MHz tone and 65 mV for the 100 MHz tone at the typical corner, and that tone set the eye. Design-time bench tones holds each tone at 10 mV for 1.2 us and prints the settled slicer input and the spread between the two tones as a share of the larger (``signoff sim signoff/ophfsk.toml tones --corner typical,slow,fast -j 3``). With the new filter and slicer it gave 27.1% at typical and 19.0% at fast. The preamplifier's gain fell from 24.7 to 19.8 V/V between the tones, and stage 1 (12 kohm loads) was the larger part of the roll-off. The attempts, as typical and fast spreads:
+
+- Stage 1 at 150 uA with 30/0.3 devices and 7.7 kohm loads, the same drop: 18.9 and 11.6%.
+- Stage 2's pair shortened from 0.3 to 0.15 um, halving its gate load on stage 1: 21.6 and 11.8%; with the stage 1 change, 15.6 and 6.4%.
+- Stage 1 at 200 uA with 40/0.3 devices and 5.8 kohm loads, with the shorter stage 2 pair: 12.9 and 3.7%, and 26.7% at slow.
+- The same with the second-stage loads at 16 and 14 um: 14.8 and 16.4% at typical, 27.8 and 29.5% at slow, 3.6 and 3.1% at fast.
+
+The third was kept. With the lattice sinks at 5 uA (below) the spread is 11.0, 22.8 and 1.9% at the typical, slow and fast corners, and the preamplifier's gain at 60, 80 and 100 MHz is 28.3, 26.5 and 25.0 V/V at typical (bench phase). At the slow and typical corners the LO port limits at 10 mV (LO swings of 370 and 326 mV at slow), and the spread follows the RF port's amplitude, which falls between the tones by the preamplifier's roll-off (1.15 at slow) times the lattice's (1.13). A flat RF amplitude would need a preamplifier that rises by about 10% from 60 to 100 MHz. A source-degenerated peaking stage would give that, but a hand calculation puts its cost at about 30% of the stage's gain at 100 MHz, which the LO floor at the fast corner cannot spare within the supply current's stretch goal, so it was not simulated. The budget stays open in signoff/pending. The eye at 10 mV rose from 60.9, 67.5 and 31.3 mV to 75.4, 72.5 and 44.5 mV at the typical, slow and fast corners, and the eye at 5 mV from 17.8, 25.0 and 8.1 mV to 25.8, 35.0 and 12.2 mV (``signoff sim signoff/ophfsk.toml prbs --corner typical,slow,fast -j 3`` and the same for prbs_5mv, on the schematic leaves and the extracted core). The supply current at typical rose from 0.687 to 0.780 mA.
+
+Multiplier tail in triode at the slow corner
+--------------------------------------------
+
+The multiplier's tail node sat at 0.127 V at the slow corner on the extracted core, against the 0.28 V of the architecture's headroom table, and the tail device's Vdsat there is 0.153 V. Design-time bench headroom prints the chain's operating point with the corner's code, and the tail's margin over its Vdsat (``signoff sim signoff/ophfsk.toml headroom --corner slow,fast -j 2 --schematic``). With the new preamplifier it gave 0.146 V at slow, 7 mV below Vdsat. The attempts:
+
+- The lattice's level-shift sinks from 2/1 to 2/2, so 5 uA and a 0.1 V shift: 0.216 V, 63 mV above Vdsat. The RF pair keeps 0.19 V above its own Vdsat at slow and 0.135 V at fast, where the quad's Vgs is largest. From the kit's mismatch coefficient, the sinks' share of the RF port's DC offset falls from about 4.8 to 1.7 mV (1 sigma) with the larger device and the smaller current.
+- The same with the second-stage loads at 16 um instead of 18.5 um: 0.255 V, but the LO swing at 10 mV falls from 239 to 222 mV at typical.
+- The RF pair narrowed from 12 to 10 um: the tail falls to 0.204 V (0.187 V at 8 um).
+
+The first was kept. The drawn lattice's sink devices are 1 um longer and sit 0.5 um further from the outputs, and ``signoff run signoff/disc_core.toml`` still passes with both layout faults caught. The budget stays open in signoff/pending at 0.216 V on the schematic.
+
+Lattice magnitude at the slow corner
+------------------------------------
+
+With the sinks at 5 uA, bench phase gives a lattice magnitude of 0.740 at 100 MHz at the slow corner on the extracted core, against the 0.75 floor. An RF pair of 10/0.15 (units 2.5 um wide, drawn 0.25 um nearer the channel, DRC and LVS clean) gave 0.753, with codes 3, 1 and 6 and lags of 89.5, 87.4 and 91.2 degrees, and a step of 250, 281 and 193 mV (``signoff sim signoff/ophfsk.toml phase`` and ``step``, three corners). It also cut the 100 MHz tone at 10 mV from 89 to 83 mV at typical and raised the tone spread from 11.0 to 19.7% (bench tones), because the narrower pair is more linear and the RF port's amplitude then counts more. The 12 um pair was kept, since the eye is set by that tone, and the budget stays open. The earlier attempts are in the entry on the lattice magnitude above.

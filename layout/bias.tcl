@@ -1,61 +1,15 @@
+source layout/draw.tcl
+
 proc draw_bias {} {
     if {[cellname list exists bias]} {
         error "cell bias already exists in this session"
     }
 
-    set rect {{layer x1 y1 x2 y2} {
-        set corners [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
-        box values {*}[lmap value $corners {format %.3fum $value}]
-        paint $layer
-    }}
-
-    # pads first, then the cut, so that the via type wins
-    set via {{kind x y} {
-        switch $kind {
-            via1 { set pads {metal1 0.13 0.16 metal2 0.16 0.13}; set cut 0.13 }
-            via2 { set pads {metal2 0.2 0.2 metal3 0.2 0.2}; set cut 0.14 }
-            via3 { set pads {metal3 0.25 0.25 metal4 0.25 0.25}; set cut 0.16 }
-        }
-        foreach {layer half_x half_y} [concat $pads [list $kind $cut $cut]] {
-            box values [format %.3fum [expr {$x - $half_x}]] [format %.3fum [expr {$y - $half_y}]] \
-                [format %.3fum [expr {$x + $half_x}]] [format %.3fum [expr {$y + $half_y}]]
-            paint $layer
-        }
-    }}
-
-    set generate {{name device parameters} {
-        set before [cellname list allcells]
-        box values 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__$device bias_new {*}$parameters
-        select cell bias_new
-        set generated [instance list celldef bias_new]
-        delete
-        if {$generated in $before} {
-            load $generated
-            flatten $name
-            load bias
-        } else {
-            cellname rename $generated $name
-        }
-    }}
-
-    set place {{cell name x y orientation} {
-        box values 0 0 0 0
-        getcell $cell $orientation child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-        identify $name
-    }}
-
-    # half width and half height of a device cell, in um
-    set half_size {{cell} {
-        load $cell
-        select top cell
-        set saved [units]
-        units microns
-        lassign [select bbox] x1 y1 x2 y2
-        units {*}$saved
-        load bias
-        list [expr {($x2 - $x1) / 2.0}] [expr {($y2 - $y1) / 2.0}]
-    }}
+    set rect {args {draw_rect {*}$args}}
+    set via {args {draw_via {*}$args}}
+    set generate {{name device parameters} {draw_device bias $name $device $parameters}}
+    set place {args {draw_place {*}$args}}
+    set half_size {{cell} {draw_half_size bias $cell}}
 
     # tap strip along x, contacts kept clear of the ends
     set tap {{kind x1 y1 x2 y2} {
@@ -235,20 +189,10 @@ proc draw_bias {} {
         IBIAS metal2 0 [expr {$track(IBIAS) - 0.2}] 0.5 [expr {$track(IBIAS) + 0.2}] \
         NBIAS metal2 0 [expr {$track(NBIAS) - 0.2}] 0.5 [expr {$track(NBIAS) + 0.2}] \
         VCMI metal2 [expr {$width - 0.5}] [expr {$track(VCMI) - 0.2}] $width [expr {$track(VCMI) + 0.2}]]
-    set order 1
-    foreach {name layer x1 y1 x2 y2} $pins {
-        box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-        label $name c $layer
-        port make $order
-        incr order
-    }
+    draw_pins $pins
 
     select clear
     box values 0 0 0 0
 }
 
-drc off
-draw_bias
-file mkdir build/layout
-gds write build/layout/bias.gds
-quit -noprompt
+draw_standalone bias

@@ -1,74 +1,15 @@
+source layout/draw.tcl
+
 proc draw_gilbert {} {
     if {[cellname list exists gilbert]} {
         error "cell gilbert already exists in this session"
     }
 
-    set rect {{layer x1 y1 x2 y2} {
-        set corners [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
-        box values {*}[lmap value $corners {format %.3fum $value}]
-        paint $layer
-    }}
-
-    # pads first, then the cut, so that the via type wins
-    set via {{kind x y} {
-        switch $kind {
-            via1 { set pads {metal1 0.13 0.16 metal2 0.16 0.13}; set cut 0.13 }
-            via2 { set pads {metal2 0.2 0.2 metal3 0.2 0.2}; set cut 0.14 }
-            via3 { set pads {metal3 0.25 0.25 metal4 0.25 0.25}; set cut 0.16 }
-        }
-        foreach {layer half_x half_y} [concat $pads [list $kind $cut $cut]] {
-            box values [format %.3fum [expr {$x - $half_x}]] [format %.3fum [expr {$y - $half_y}]] \
-                [format %.3fum [expr {$x + $half_x}]] [format %.3fum [expr {$y + $half_y}]]
-            paint $layer
-        }
-    }}
-
-    # each device cell is renamed after generation, or copied when another script made the
-    # same device first, so that neither script's cells change name under it
-    set generate {{name device parameters} {
-        set before [cellname list allcells]
-        box values 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__$device gilbert_new {*}$parameters
-        select cell gilbert_new
-        set generated [instance list celldef gilbert_new]
-        delete
-        if {$generated in $before} {
-            load $generated
-            flatten $name
-            load gilbert
-        } else {
-            cellname rename $generated $name
-        }
-    }}
-
-    set place {{cell name x y orientation} {
-        box values 0 0 0 0
-        getcell $cell $orientation child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-        identify $name
-    }}
-
-    # ptap ring side, contacts kept clear of the corners
-    set tap {{x1 y1 x2 y2} {
-        foreach layer {psubdiff locali metal1} {
-            box values {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum $value}]
-            paint $layer
-        }
-        if {$x2 - $x1 > $y2 - $y1} {
-            set contacts [list psc $x1 [expr {$y1 + 0.12}] $x2 [expr {$y1 + 0.29}] \
-                mcon $x1 [expr {$y1 + 0.55}] $x2 [expr {$y1 + 0.72}]]
-            set inset {1.0 0}
-        } else {
-            set contacts [list psc [expr {$x1 + 0.12}] $y1 [expr {$x1 + 0.29}] $y2 \
-                mcon [expr {$x1 + 0.55}] $y1 [expr {$x1 + 0.72}] $y2]
-            set inset {0 1.0}
-        }
-        lassign $inset inset_x inset_y
-        foreach {layer a b c d} $contacts {
-            box values [format %.3fum [expr {$a + $inset_x}]] [format %.3fum [expr {$b + $inset_y}]] \
-                [format %.3fum [expr {$c - $inset_x}]] [format %.3fum [expr {$d - $inset_y}]]
-            paint $layer
-        }
-    }}
+    set rect {args {draw_rect {*}$args}}
+    set via {args {draw_via {*}$args}}
+    set generate {{name device parameters} {draw_device gilbert $name $device $parameters}}
+    set place {args {draw_place {*}$args}}
+    set tap {args {draw_tap {*}$args}}
 
     box values 0 0 0 0
     cellname create gilbert
@@ -366,12 +307,7 @@ proc draw_gilbert {} {
         OUTP metal4 [expr {$width - 0.5}] [expr {$route_low_y - 0.3}] $width [expr {$route_low_y + 0.3}] \
         OUTN metal4 [expr {$width - 0.5}] [expr {$route_high_y - 0.3}] $width [expr {$route_high_y + 0.3}] \
         VSS metal2 0 [expr {$channel(VSS) - 0.2}] 0.5 [expr {$channel(VSS) + 0.2}]]
-    set order {VDD 1 VSS 2 LOP 3 LON 4 RFP 5 RFN 6 NBIAS 7 OUTP 8 OUTN 9}
-    foreach {name layer x1 y1 x2 y2} $pins {
-        box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-        label $name c $layer
-        port make [dict get $order $name]
-    }
+    draw_pins $pins
 
     select clear
     box values 0 0 0 0

@@ -117,8 +117,8 @@ proc draw_slicer {} {
     set dummy_x [expr {$row_half + 0.3 + 0.54}]
     set tap_inner [expr {$dummy_x + 0.54 + 0.35}]
     set tap_outer [expr {$tap_inner + 0.5}]
-    set half [expr {max($tap_outer + 0.7, 4.8)}]
-    set edge_strap [expr {$half - 0.3}]
+    set edge_strap [expr {max(($tap_inner + $tap_outer) / 2.0, 4.5)}]
+    set half [expr {$edge_strap + 0.3}]
     set rail 0.9
     set track [expr {0.3 * $w}]
     set line_end [expr {max(2.6, $last_finger + 0.3)}]
@@ -137,9 +137,11 @@ proc draw_slicer {} {
     set row_bottom(2) [expr {$pad(2) + 0.275}]
     set latch_bottom [expr {$row_bottom(2) + $w + 0.6}]
     set latch_pad [expr {$latch_bottom + 4.275}]
-    set line(SN) [expr {$latch_pad + 0.5}]
-    set line(RN) [expr {$latch_pad + 1.0}]
-    set reset_pad [expr {$latch_pad + 1.5}]
+    set shield_low [expr {$latch_pad + 0.3}]
+    set line(SN) [expr {$latch_pad + 0.8}]
+    set line(RN) [expr {$latch_pad + 1.3}]
+    set shield_high [expr {$latch_pad + 1.8}]
+    set reset_pad [expr {$latch_pad + 2.3}]
     set reset_bottom [expr {$reset_pad + 0.32}]
     set reset_top [expr {$reset_bottom + 0.42}]
     set load_pad [expr {$reset_top + 0.45}]
@@ -161,15 +163,15 @@ proc draw_slicer {} {
 
     # rails and taps
     apply $rect metal1 -$half 0 $half $rail
-    apply $tap p [expr {0.2 - $half}] 0.1 [expr {$half - 0.2}] [expr {$rail - 0.1}]
+    apply $tap p [expr {0.2 - $half}] 0.15 [expr {$half - 0.2}] [expr {$rail - 0.1}]
     apply $rect metal1 -$half $vss_bottom $half $height
-    apply $tap p [expr {0.2 - $half}] [expr {$vss_bottom + 0.1}] [expr {$half - 0.2}] [expr {$height - 0.1}]
+    apply $tap p [expr {0.2 - $half}] [expr {$vss_bottom + 0.1}] [expr {$half - 0.2}] [expr {$height - 0.15}]
     apply $rect metal1 -$half $vdd_bottom $half $vdd_top
     apply $tap n [expr {0.2 - $half}] [expr {$vdd_bottom + 0.1}] [expr {$half - 0.2}] [expr {$vdd_top - 0.1}]
     apply $rect nwell -$half [expr {$reset_bottom - 0.6}] $half [expr {$upper_p_top + 0.6}]
     set side_tap_top [expr {$reset_bottom - 1.0}]
-    apply $tap p -$tap_outer 0.1 -$tap_inner $side_tap_top
-    apply $tap p $tap_inner 0.1 $tap_outer $side_tap_top
+    apply $tap p -$tap_outer [expr {$rail - 0.1}] -$tap_inner $side_tap_top
+    apply $tap p $tap_inner [expr {$rail - 0.1}] $tap_outer $side_tap_top
     foreach x [list -$edge_strap $edge_strap] {
         apply $rect metal2 [expr {$x - 0.2}] 0.1 [expr {$x + 0.2}] [expr {$height - 0.1}]
         apply $via via1 $x [expr {$rail / 2.0}]
@@ -208,7 +210,7 @@ proc draw_slicer {} {
                 [expr {$x + 0.51}] [expr {$pad($row) + $side * 0.115}]
         }
         foreach net $order offset {-1 0 1} {
-            set track_y($net,$row) [expr {$centre - $side * $offset * $track}]
+            set track_y($net,$row) [expr {$centre + $side * $offset * $track}]
             apply $rect metal2 -$track_end [expr {$track_y($net,$row) - 0.15}] $track_end [expr {$track_y($net,$row) + 0.15}]
         }
         set drains 0
@@ -249,8 +251,9 @@ proc draw_slicer {} {
         apply $via via2 $x $track_y(TAIL,2)
     }
     set reset_via [expr {$reset_bottom + 0.21}]
+    set drain_strap_bottom [expr {min($track_y(DP,1), $track_y(DN,1))}]
     foreach {net x} [list DP $strap(DP) DN [expr {-$strap(DP)}]] {
-        apply $rect metal3 [expr {$x - 0.2}] [expr {$track_y($net,1) - 0.2}] [expr {$x + 0.2}] [expr {$reset_via + 0.2}]
+        apply $rect metal3 [expr {$x - 0.2}] [expr {$drain_strap_bottom - 0.2}] [expr {$x + 0.2}] [expr {$reset_via + 0.2}]
         apply $via via2 $x $track_y($net,1)
         apply $via via2 $x $track_y($net,2)
         apply $stack $x [expr {$latch_bottom + 2.0}]
@@ -276,38 +279,49 @@ proc draw_slicer {} {
     }
     apply $via via2 0 $reset_pad
 
-    # cross-coupled gates; each line reaches the far gate strap
+    # cross-coupled gates, each line between the other and a grounded shield, so that the
+    # clock bar above sees neither
     apply $rect metal2 [expr {$strap(SN) - 0.2}] [expr {$line(SN) - 0.15}] [expr {-$latch_x + 0.16}] [expr {$line(SN) + 0.15}]
     apply $via via2 $strap(SN) $line(SN)
     apply $via via1 [expr {-$latch_x}] $line(SN)
     apply $rect metal2 [expr {$latch_x - 0.16}] [expr {$line(RN) - 0.15}] [expr {-$strap(SN) + 0.2}] [expr {$line(RN) + 0.15}]
     apply $via via2 [expr {-$strap(SN)}] $line(RN)
     apply $via via1 $latch_x $line(RN)
+    foreach y [list $shield_low $shield_high] {
+        apply $rect metal2 -$edge_strap [expr {$y - 0.15}] $edge_strap [expr {$y + 0.15}]
+    }
 
+    # SN and RN step out on the loads to the far ends of the logic row, clear of the clock buffer
     set load_via [expr {$load_bottom + 1.0}]
-    foreach x [list $strap(SN) [expr {-$strap(SN)}]] {
-        apply $rect metal3 [expr {$x - 0.2}] [expr {$latch_bottom + 1.8}] [expr {$x + 0.2}] [expr {$channel(1) + 0.2}]
+    set logic_gate 3.85
+    foreach side {-1 1} {
+        set x [expr {$side * -$strap(SN)}]
+        set outer [expr {$side * $logic_gate}]
+        apply $rect metal3 [expr {$x - 0.2}] [expr {$latch_bottom + 1.8}] [expr {$x + 0.2}] [expr {$load_via + 0.2}]
         apply $stack $x [expr {$latch_bottom + 2.0}]
         apply $stack $x $reset_via
         apply $stack $x $load_via
-        apply $stack $x $channel(1)
+        apply $rect metal2 [expr {min($x, $outer) - 0.2}] [expr {$load_via - 0.15}] [expr {max($x, $outer) + 0.2}] [expr {$load_via + 0.15}]
+        apply $via via2 $outer $load_via
+        apply $rect metal3 [expr {$outer - 0.2}] [expr {$load_via - 0.2}] [expr {$outer + 0.2}] [expr {$channel(1) + 0.2}]
+        apply $stack $outer $channel(1)
     }
 
     # clock on the axis, from the tail to the buffer
     apply $rect metal3 -0.15 [expr {$tail_y - 0.2}] 0.15 [expr {$channel(2) + 0.2}]
 
-    # logic row: set-reset latch halves, clock buffer between them, output inverter
-    set column(QB_left) -2.62
-    set column(SN) -1.59
+    # logic row: set-reset latch halves at the ends, clock buffer on the axis, output inverter
+    set column(SN) -3.85
+    set column(QB) -2.82
     set column(CLK) -0.51
     set column(CKB) 0.51
-    set column(RN) 1.59
-    set column(Q_right) 2.62
-    set column(DATA) 3.65
-    set upper_p {QB_left slicer_p042 M17 SN slicer_p042 M16 CLK slicer_p084 M2 CKB slicer_p168 M4 \
-        RN slicer_p042 M20 Q_right slicer_p042 M21 DATA slicer_p168 M25}
-    set upper_n {QB_left slicer_n042 M18 SN slicer_n042 M19 CLK slicer_n042 M1 CKB slicer_n084 M3 \
-        RN slicer_n042 M23 Q_right slicer_n042 M22 DATA slicer_n084 M24}
+    set column(DATA) 1.65
+    set column(Q) 2.82
+    set column(RN) 3.85
+    set upper_p {SN slicer_p042 M16 QB slicer_p042 M17 CLK slicer_p084 M2 CKB slicer_p168 M4 \
+        DATA slicer_p168 M25 Q slicer_p042 M21 RN slicer_p042 M20}
+    set upper_n {SN slicer_n042 M19 QB slicer_n042 M18 CLK slicer_n042 M1 CKB slicer_n084 M3 \
+        DATA slicer_n084 M24 Q slicer_n042 M22 RN slicer_n042 M23}
     set width(slicer_p042) 0.42
     set width(slicer_p084) 0.84
     set width(slicer_p168) 1.68
@@ -315,8 +329,7 @@ proc draw_slicer {} {
     set width(slicer_n084) 0.84
     foreach {key cell device} $upper_p {
         set x $column($key)
-        set top_origin [expr {$upper_p_top - $width($cell) / 2.0 + 0.18}]
-        apply $place $cell slicer_$device $x $top_origin 0
+        apply $place $cell slicer_$device $x [expr {$upper_p_top - $width($cell) / 2.0 + 0.18}] 0
         set p_bottom($key) [expr {$upper_p_top - $width($cell)}]
         apply $rect metal1 [expr {$x - 0.085}] $upper_p_pad [expr {$x + 0.085}] $upper_n_pad
     }
@@ -327,30 +340,35 @@ proc draw_slicer {} {
     }
 
     # sources to the rails
-    foreach x {-2.84 -1.37 -0.29 0.29 1.37 2.84 3.43} {
-        set key [lindex [lsort -real -index 1 [lmap {k v} [array get column] {list $k [expr {abs($v - $x)}]}]] 0 0]
+    foreach {key offset} {SN -0.22 QB 0.22 CLK 0.22 CKB -0.22 DATA 0.22 Q -0.22 RN 0.22} {
+        set x [expr {$column($key) + $offset}]
         apply $rect metal1 [expr {$x - 0.115}] $vdd_top [expr {$x + 0.115}] $p_bottom($key)
     }
-    foreach x {-1.37 -0.29 0.29 1.37 3.43} {
-        set key [lindex [lsort -real -index 1 [lmap {k v} [array get column] {list $k [expr {abs($v - $x)}]}]] 0 0]
+    foreach {key offset} {SN -0.22 CLK 0.22 CKB -0.22 DATA 0.22 RN 0.22} {
+        set x [expr {$column($key) + $offset}]
         apply $rect metal1 [expr {$x - 0.115}] $n_top($key) [expr {$x + 0.115}] $vss_bottom
     }
 
     # parallel pfets joined under the row, series nfets over it
+    set inner [expr {$column(SN) + 0.22}]
+    set outer [expr {$column(QB) - 0.22}]
     set under [expr {$upper_p_top - 0.42 - 0.3}]
-    apply $both metal1 -2.515 [expr {$under - 0.115}] -1.695 [expr {$under + 0.115}]
-    apply $both metal1 -2.515 [expr {$under - 0.115}] -2.285 $upper_p_top
-    apply $both metal1 -1.925 [expr {$under - 0.115}] -1.695 $upper_p_top
     set over [expr {$upper_n_bottom + 0.42 + 0.3}]
-    apply $both metal1 -2.515 [expr {$over - 0.115}] -1.695 [expr {$over + 0.115}]
-    apply $both metal1 -2.515 $upper_n_bottom -2.285 [expr {$over + 0.115}]
-    apply $both metal1 -1.925 $upper_n_bottom -1.695 [expr {$over + 0.115}]
+    foreach x [list $inner $outer] {
+        apply $both metal1 [expr {$x - 0.115}] [expr {$under - 0.115}] [expr {$x + 0.115}] $upper_p_top
+        apply $both metal1 [expr {$x - 0.115}] $upper_n_bottom [expr {$x + 0.115}] [expr {$over + 0.115}]
+    }
+    apply $both metal1 [expr {$inner - 0.115}] [expr {$under - 0.115}] [expr {$outer + 0.115}] [expr {$under + 0.115}]
+    apply $both metal1 [expr {$inner - 0.115}] [expr {$over - 0.115}] [expr {$outer + 0.115}] [expr {$over + 0.115}]
 
-    # risers: outputs of the latch halves, the two inverters and DATA
-    foreach x {-2.84 2.84} {
+    # risers: Q and QB, the inverter outputs and DATA
+    set q_riser [expr {$column(QB) + 0.22}]
+    foreach side {-1 1} {
+        set x [expr {$side * -$q_riser}]
+        set stub [expr {$side * -$outer}]
         apply $rect metal3 [expr {$x - 0.15}] [expr {$upper_p_via - 0.2}] [expr {$x + 0.15}] [expr {$upper_n_via + 0.2}]
-        apply $rect metal2 [expr {$x - 0.2}] [expr {$upper_p_via - 0.15}] [expr {$x > 0 ? 2.56 : -2.56}] [expr {$upper_p_via + 0.15}]
-        apply $via via1 [expr {$x > 0 ? 2.4 : -2.4}] $upper_p_via
+        apply $rect metal2 [expr {min($x, $stub) - 0.16}] [expr {$upper_p_via - 0.15}] [expr {max($x, $stub) + 0.16}] [expr {$upper_p_via + 0.15}]
+        apply $via via1 $stub $upper_p_via
         apply $via via2 $x $upper_p_via
         apply $stack $x $upper_n_via
     }
@@ -359,9 +377,10 @@ proc draw_slicer {} {
         apply $stack $x $upper_p_via
         apply $stack $x $upper_n_via
     }
-    apply $rect metal3 3.72 [expr {$upper_p_via - 0.2}] 4.02 $height
-    apply $stack 3.87 $upper_p_via
-    apply $stack 3.87 $upper_n_via
+    set data_x [expr {$column(DATA) - 0.22}]
+    apply $rect metal3 [expr {$data_x - 0.15}] [expr {$upper_p_via - 0.2}] [expr {$data_x + 0.15}] $height
+    apply $stack $data_x $upper_p_via
+    apply $stack $data_x $upper_n_via
 
     # channel lines: CKB, CK, Q, CLK, QB
     apply $rect metal2 -0.93 [expr {$channel(1) - 0.15}] 0.67 [expr {$channel(1) + 0.15}]
@@ -370,18 +389,18 @@ proc draw_slicer {} {
     apply $rect metal2 -0.2 [expr {$channel(2) - 0.15}] 0.93 [expr {$channel(2) + 0.15}]
     apply $via via2 0 $channel(2)
     apply $via via2 0.73 $channel(2)
-    apply $rect metal2 -3.04 [expr {$channel(3) - 0.15}] 2.78 [expr {$channel(3) + 0.15}]
-    apply $via via2 -2.84 $channel(3)
-    apply $via via1 2.62 $channel(3)
+    apply $rect metal2 [expr {$q_riser - 0.2}] [expr {$channel(3) - 0.15}] [expr {$column(Q) + 0.16}] [expr {$channel(3) + 0.15}]
+    apply $via via2 $q_riser $channel(3)
+    apply $via via1 $column(Q) $channel(3)
     apply $rect metal2 -0.67 [expr {$channel(4) - 0.15}] 0.25 [expr {$channel(4) + 0.15}]
     apply $via via1 -0.51 $channel(4)
     apply $via via2 0 $channel(4)
     apply $via via3 0 $channel(4)
     apply $rect metal4 -0.25 $channel(4) 0.25 $height
-    apply $rect metal2 -2.78 [expr {$channel(5) - 0.15}] 3.81 [expr {$channel(5) + 0.15}]
-    apply $via via1 -2.62 $channel(5)
-    apply $via via2 2.84 $channel(5)
-    apply $via via1 3.65 $channel(5)
+    apply $rect metal2 [expr {$column(QB) - 0.16}] [expr {$channel(5) - 0.15}] [expr {-$q_riser + 0.2}] [expr {$channel(5) + 0.15}]
+    apply $via via1 $column(QB) $channel(5)
+    apply $via via1 $column(DATA) $channel(5)
+    apply $via via2 [expr {-$q_riser}] $channel(5)
 
     # pins
     set pins [list \
@@ -390,7 +409,7 @@ proc draw_slicer {} {
         INP metal3 [expr {$strap(INP) - 0.2}] 0 [expr {$strap(INP) + 0.2}] 0.5 \
         INN metal3 [expr {-$strap(INP) - 0.2}] 0 [expr {-$strap(INP) + 0.2}] 0.5 \
         CLK metal4 -0.25 [expr {$height - 0.5}] 0.25 $height \
-        DATA metal3 3.72 [expr {$height - 0.5}] 4.02 $height \
+        DATA metal3 [expr {$data_x - 0.15}] [expr {$height - 0.5}] [expr {$data_x + 0.15}] $height \
         VSS metal1 -$half $vss_bottom $half $height]
     set order {VDD 1 VSS 2 INP 3 INN 4 CLK 5 DATA 6}
     foreach {name layer x1 y1 x2 y2} $pins {

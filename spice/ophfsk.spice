@@ -9,7 +9,7 @@ xfilter VSS MIXP MIXN BBP BBN bbfilter
 * the 100 MHz tone drives MIXP below MIXN and must read as 1
 xslicer VDD VSS BBN BBP CLK DATA slicer
 
-* estimated wire loads between blocks
+* estimated loads of the wires between the drawn blocks, which no extraction covers until a top level is drawn
 cw_prep PREP VSS 40f
 cw_pren PREN VSS 40f
 cw_mixp MIXP VSS 15f

@@ -135,6 +135,19 @@ def test_slope_of_a_known_line_and_its_sign():
         measure.slope_per_hz([80e6, 80e6], [0.0, 1.0])
 
 
+def test_spread_is_a_share_of_the_larger_level_in_either_order():
+    assert measure.spread_percent(90.0, 65.0) == pytest.approx(100 * 25 / 90)
+    assert measure.spread_percent(65.0, 90.0) == pytest.approx(100 * 25 / 90)
+    assert measure.spread_percent(40.0, 40.0) == 0.0
+
+
+def test_spread_refuses_a_level_on_the_wrong_side():
+    with pytest.raises(measure.MeasureError):
+        measure.spread_percent(90.0, -65.0)
+    with pytest.raises(measure.MeasureError):
+        measure.spread_percent(0.0, 65.0)
+
+
 def test_read_table_reads_wrdata_pairs():
     table = measure.read_table((CASES / "wrdata_two.txt").read_text(), ["data", "pass"])
     assert table["time"] == [0.0, 1e-9, 2e-9]
