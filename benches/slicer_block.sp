@@ -38,21 +38,21 @@ let delay_max = 0
 let previous = 0
 let previous_out = 0
 let decision = 0
-while decision < 16
+while decision lt 16
   let edge = 100n + decision * 100n
   let sample = edge + 50n
   meas tran level find v(bit) at=$&edge
   meas tran out find v(data) at=$&sample
   let wrong = abs((out gt threshold) - (level gt 0))
   let errors = errors + wrong
-  if decision > 0
+  if decision gt 0
     if (level gt 0) ne (previous gt 0)
       let delay = 100n
       if (out gt threshold) ne (previous_out gt threshold)
         let before = edge - 5n
         meas tran delay trig v(clk) val=$&threshold td=$&before rise=1 targ v(data) val=$&threshold td=$&before cross=1
       end
-      if delay > delay_max
+      if delay gt delay_max
         let delay_max = delay
       end
     end

@@ -1,3 +1,5 @@
+source layout/draw.tcl
+
 # input pair, per device: fingers (even) and finger width in um
 set pair_fingers 6
 set pair_finger_width 4
@@ -11,11 +13,10 @@ proc draw_slicer {} {
         error "pair_fingers must be even, got $pair_fingers"
     }
 
-    set rect {{layer x1 y1 x2 y2} {
-        set corners [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
-        box values {*}[lmap value $corners {format %.3fum $value}]
-        paint $layer
-    }}
+    set rect {args {draw_rect {*}$args}}
+    set via {args {draw_via {*}$args}}
+    set generate {{name device parameters} {draw_device slicer $name $device $parameters}}
+    set place {args {draw_place {*}$args}}
 
     # the same shape and its mirror image about the axis
     set both {{layer x1 y1 x2 y2} {
@@ -24,48 +25,10 @@ proc draw_slicer {} {
         apply $rect $layer [expr {-$x1}] $y1 [expr {-$x2}] $y2
     }}
 
-    # pads first, then the cut, so that the via type wins
-    set via {{kind x y} {
-        switch $kind {
-            via1 { set pads {metal1 0.13 0.16 metal2 0.16 0.13}; set cut 0.13 }
-            via2 { set pads {metal2 0.2 0.2 metal3 0.2 0.2}; set cut 0.14 }
-            via3 { set pads {metal3 0.25 0.25 metal4 0.25 0.25}; set cut 0.16 }
-        }
-        foreach {layer half_x half_y} [concat $pads [list $kind $cut $cut]] {
-            box values [format %.3fum [expr {$x - $half_x}]] [format %.3fum [expr {$y - $half_y}]] \
-                [format %.3fum [expr {$x + $half_x}]] [format %.3fum [expr {$y + $half_y}]]
-            paint $layer
-        }
-    }}
-
     set stack {{x y} {
         upvar via via
         apply $via via1 $x $y
         apply $via via2 $x $y
-    }}
-
-    # each device cell is renamed after generation, or copied when another script made the
-    # same device first, so that neither script's cells change name under it
-    set generate {{name device parameters} {
-        set before [cellname list allcells]
-        box values 0 0 0 0
-        magic::gencell sky130::sky130_fd_pr__$device slicer_new {*}$parameters
-        select cell slicer_new
-        set generated [instance list celldef slicer_new]
-        delete
-        if {$generated in $before} {
-            load $generated
-            flatten $name
-            load slicer
-        } else {
-            cellname rename $generated $name
-        }
-    }}
-
-    set place {{cell name x y orientation} {
-        box values 0 0 0 0
-        getcell $cell $orientation child 0 0 parent [format %.3fum $x] [format %.3fum $y]
-        identify $name
     }}
 
     # tap strip, contacts kept clear of the ends
@@ -109,9 +72,12 @@ proc draw_slicer {} {
     apply $generate slicer_p168 pfet_01v8 {w 1.68 l 0.15 nf 1 guard 0 topc 1 botc 0}
 
     # floorplan in um, x from the axis, y from the bottom edge; the generated devices put
-    # the diffusion of an nfet 0.155 um and of a pfet 0.18 um below the cell origin, and the
-    # gate pad 0.275 um (nfet) or 0.32 um (pfet) beyond the diffusion
+    # the diffusion of an nfet 0.155 um and of a pfet 0.18 um below the cell origin, the
+    # gate pad 0.275 um (nfet) or 0.32 um (pfet) beyond the diffusion, and the source and
+    # drain 0.395 um (l 0.5) or 0.22 um (l 0.15) either side of the gate
     set pitch 0.79
+    set long 0.395
+    set short 0.22
     set row_half [expr {$pitch * $n / 2.0 + 0.145}]
     set last_finger [expr {$pitch * ($n - 1) / 2.0}]
     set dummy_x [expr {$row_half + 0.3 + 0.54}]
@@ -122,12 +88,20 @@ proc draw_slicer {} {
     set rail 0.9
     set track [expr {0.3 * $w}]
     set line_end [expr {max(2.6, $last_finger + 0.3)}]
-    set strap(CK) 0
-    set strap(DP) -0.8
+    set latch_x -1.195
+    set strap(DP) [expr {$latch_x + $long}]
+    set strap(SN) [expr {$latch_x - $long}]
     set strap(TAIL) -1.6
     set strap(INP) -2.4
-    set strap(SN) -1.59
-    set latch_x -1.195
+    set reset_in [expr {-$strap(DP) - $short}]
+    set reset_out [expr {-$strap(SN) + $short}]
+    set column(SN) -3.85
+    set column(QB) -2.82
+    set column(CLK) -0.51
+    set column(CKB) 0.51
+    set column(DATA) 1.65
+    set column(Q) 2.82
+    set column(RN) 3.85
 
     # vertical stack, bottom to top
     set tail_y 1.85
@@ -180,8 +154,8 @@ proc draw_slicer {} {
 
     # tail on the axis, turned so that its source faces VSS and its drain the pair
     apply $place slicer_tail slicer_tail 0 $tail_y 90
-    apply $rect metal1 -0.4 [expr {$rail - 0.1}] 0.4 [expr {$tail_y - 0.395}]
-    apply $rect metal1 -0.115 [expr {$tail_y + 0.395}] 0.115 $row_bottom(1)
+    apply $rect metal1 -0.4 [expr {$rail - 0.1}] 0.4 [expr {$tail_y - $long}]
+    apply $rect metal1 -0.115 [expr {$tail_y + $long}] 0.115 $row_bottom(1)
     apply $rect metal2 -0.935 [expr {$tail_y - 0.15}] 0.935 [expr {$tail_y + 0.15}]
     apply $via via1 -0.775 $tail_y
     apply $via via1 0.775 $tail_y
@@ -251,6 +225,7 @@ proc draw_slicer {} {
         apply $via via2 $x $track_y(TAIL,2)
     }
     set reset_via [expr {$reset_bottom + 0.21}]
+    # both drain straps start on the lower drain track, so that they are equally long
     set drain_strap_bottom [expr {min($track_y(DP,1), $track_y(DN,1))}]
     foreach {net x} [list DP $strap(DP) DN [expr {-$strap(DP)}]] {
         apply $rect metal3 [expr {$x - 0.2}] [expr {$drain_strap_bottom - 0.2}] [expr {$x + 0.2}] [expr {$reset_via + 0.2}]
@@ -265,16 +240,16 @@ proc draw_slicer {} {
         set x [expr {$side * -$latch_x}]
         apply $place slicer_latch_n slicer_latch_n_$name $x [expr {$latch_bottom + 2.155}] 0
         apply $place slicer_latch_p slicer_latch_p_$name $x [expr {$load_pad + 1.14}] v
-        apply $place slicer_p042 slicer_reset_out_$name [expr {$side * 1.81}] [expr {$reset_pad + 0.35}] v
-        apply $place slicer_p042 slicer_reset_in_$name [expr {$side * 0.58}] [expr {$reset_pad + 0.35}] v
+        apply $place slicer_p042 slicer_reset_out_$name [expr {$side * $reset_out}] [expr {$reset_pad + 0.35}] v
+        apply $place slicer_p042 slicer_reset_in_$name [expr {$side * $reset_in}] [expr {$reset_pad + 0.35}] v
         apply $rect metal1 [expr {$x - 0.085}] $latch_pad [expr {$x + 0.085}] $load_pad
     }
-    foreach x {0.36 2.03} {
+    foreach x [list [expr {$reset_in - $short}] [expr {$reset_out + $short}]] {
         apply $both metal1 [expr {$x - 0.115}] $reset_top [expr {$x + 0.115}] $vdd_bottom
     }
     apply $both metal1 [expr {-$strap(DP) - 0.115}] $load_top [expr {-$strap(DP) + 0.115}] $vdd_bottom
-    apply $rect metal2 -2.01 [expr {$reset_pad - 0.15}] 2.01 [expr {$reset_pad + 0.15}]
-    foreach x {-1.81 -0.58 0.58 1.81} {
+    apply $rect metal2 [expr {-$reset_out - 0.2}] [expr {$reset_pad - 0.15}] [expr {$reset_out + 0.2}] [expr {$reset_pad + 0.15}]
+    foreach x [list -$reset_out -$reset_in $reset_in $reset_out] {
         apply $via via1 $x $reset_pad
     }
     apply $via via2 0 $reset_pad
@@ -293,10 +268,9 @@ proc draw_slicer {} {
 
     # SN and RN step out on the loads to the far ends of the logic row, clear of the clock buffer
     set load_via [expr {$load_bottom + 1.0}]
-    set logic_gate 3.85
     foreach side {-1 1} {
         set x [expr {$side * -$strap(SN)}]
-        set outer [expr {$side * $logic_gate}]
+        set outer [expr {$side * $column(RN)}]
         apply $rect metal3 [expr {$x - 0.2}] [expr {$latch_bottom + 1.8}] [expr {$x + 0.2}] [expr {$load_via + 0.2}]
         apply $stack $x [expr {$latch_bottom + 2.0}]
         apply $stack $x $reset_via
@@ -311,13 +285,6 @@ proc draw_slicer {} {
     apply $rect metal3 -0.15 [expr {$tail_y - 0.2}] 0.15 [expr {$channel(2) + 0.2}]
 
     # logic row: set-reset latch halves at the ends, clock buffer on the axis, output inverter
-    set column(SN) -3.85
-    set column(QB) -2.82
-    set column(CLK) -0.51
-    set column(CKB) 0.51
-    set column(DATA) 1.65
-    set column(Q) 2.82
-    set column(RN) 3.85
     set upper_p {SN slicer_p042 M16 QB slicer_p042 M17 CLK slicer_p084 M2 CKB slicer_p168 M4 \
         DATA slicer_p168 M25 Q slicer_p042 M21 RN slicer_p042 M20}
     set upper_n {SN slicer_n042 M19 QB slicer_n042 M18 CLK slicer_n042 M1 CKB slicer_n084 M3 \
@@ -340,18 +307,18 @@ proc draw_slicer {} {
     }
 
     # sources to the rails
-    foreach {key offset} {SN -0.22 QB 0.22 CLK 0.22 CKB -0.22 DATA 0.22 Q -0.22 RN 0.22} {
-        set x [expr {$column($key) + $offset}]
+    foreach {key side} {SN -1 QB 1 CLK 1 CKB -1 DATA 1 Q -1 RN 1} {
+        set x [expr {$column($key) + $side * $short}]
         apply $rect metal1 [expr {$x - 0.115}] $vdd_top [expr {$x + 0.115}] $p_bottom($key)
     }
-    foreach {key offset} {SN -0.22 CLK 0.22 CKB -0.22 DATA 0.22 RN 0.22} {
-        set x [expr {$column($key) + $offset}]
+    foreach {key side} {SN -1 CLK 1 CKB -1 DATA 1 RN 1} {
+        set x [expr {$column($key) + $side * $short}]
         apply $rect metal1 [expr {$x - 0.115}] $n_top($key) [expr {$x + 0.115}] $vss_bottom
     }
 
     # parallel pfets joined under the row, series nfets over it
-    set inner [expr {$column(SN) + 0.22}]
-    set outer [expr {$column(QB) - 0.22}]
+    set inner [expr {$column(SN) + $short}]
+    set outer [expr {$column(QB) - $short}]
     set under [expr {$upper_p_top - 0.42 - 0.3}]
     set over [expr {$upper_n_bottom + 0.42 + 0.3}]
     foreach x [list $inner $outer] {
@@ -362,7 +329,7 @@ proc draw_slicer {} {
     apply $both metal1 [expr {$inner - 0.115}] [expr {$over - 0.115}] [expr {$outer + 0.115}] [expr {$over + 0.115}]
 
     # risers: Q and QB, the inverter outputs and DATA
-    set q_riser [expr {$column(QB) + 0.22}]
+    set q_riser [expr {$column(QB) + $short}]
     foreach side {-1 1} {
         set x [expr {$side * -$q_riser}]
         set stub [expr {$side * -$outer}]
@@ -372,28 +339,30 @@ proc draw_slicer {} {
         apply $via via2 $x $upper_p_via
         apply $stack $x $upper_n_via
     }
-    foreach x {-0.73 0.73} {
+    set ckb_riser [expr {$column(CLK) - $short}]
+    set ck_riser [expr {$column(CKB) + $short}]
+    foreach x [list $ckb_riser $ck_riser] {
         apply $rect metal3 [expr {$x - 0.15}] [expr {$upper_p_via - 0.2}] [expr {$x + 0.15}] [expr {$upper_n_via + 0.2}]
         apply $stack $x $upper_p_via
         apply $stack $x $upper_n_via
     }
-    set data_x [expr {$column(DATA) - 0.22}]
+    set data_x [expr {$column(DATA) - $short}]
     apply $rect metal3 [expr {$data_x - 0.15}] [expr {$upper_p_via - 0.2}] [expr {$data_x + 0.15}] $height
     apply $stack $data_x $upper_p_via
     apply $stack $data_x $upper_n_via
 
     # channel lines: CKB, CK, Q, CLK, QB
-    apply $rect metal2 -0.93 [expr {$channel(1) - 0.15}] 0.67 [expr {$channel(1) + 0.15}]
-    apply $via via2 -0.73 $channel(1)
-    apply $via via1 0.51 $channel(1)
-    apply $rect metal2 -0.2 [expr {$channel(2) - 0.15}] 0.93 [expr {$channel(2) + 0.15}]
+    apply $rect metal2 [expr {$ckb_riser - 0.2}] [expr {$channel(1) - 0.15}] [expr {$column(CKB) + 0.16}] [expr {$channel(1) + 0.15}]
+    apply $via via2 $ckb_riser $channel(1)
+    apply $via via1 $column(CKB) $channel(1)
+    apply $rect metal2 -0.2 [expr {$channel(2) - 0.15}] [expr {$ck_riser + 0.2}] [expr {$channel(2) + 0.15}]
     apply $via via2 0 $channel(2)
-    apply $via via2 0.73 $channel(2)
+    apply $via via2 $ck_riser $channel(2)
     apply $rect metal2 [expr {$q_riser - 0.2}] [expr {$channel(3) - 0.15}] [expr {$column(Q) + 0.16}] [expr {$channel(3) + 0.15}]
     apply $via via2 $q_riser $channel(3)
     apply $via via1 $column(Q) $channel(3)
-    apply $rect metal2 -0.67 [expr {$channel(4) - 0.15}] 0.25 [expr {$channel(4) + 0.15}]
-    apply $via via1 -0.51 $channel(4)
+    apply $rect metal2 [expr {$column(CLK) - 0.16}] [expr {$channel(4) - 0.15}] 0.25 [expr {$channel(4) + 0.15}]
+    apply $via via1 $column(CLK) $channel(4)
     apply $via via2 0 $channel(4)
     apply $via via3 0 $channel(4)
     apply $rect metal4 -0.25 $channel(4) 0.25 $height
@@ -411,12 +380,7 @@ proc draw_slicer {} {
         CLK metal4 -0.25 [expr {$height - 0.5}] 0.25 $height \
         DATA metal3 [expr {$data_x - 0.15}] [expr {$height - 0.5}] [expr {$data_x + 0.15}] $height \
         VSS metal1 -$half $vss_bottom $half $height]
-    set order {VDD 1 VSS 2 INP 3 INN 4 CLK 5 DATA 6}
-    foreach {name layer x1 y1 x2 y2} $pins {
-        box values [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-        label $name c $layer
-        port make [dict get $order $name]
-    }
+    draw_pins $pins
 
     select clear
     box values 0 0 0 0
@@ -426,9 +390,5 @@ if {![info exists ::slicer_standalone]} {
     set ::slicer_standalone 1
 }
 if {$::slicer_standalone} {
-    drc off
-    draw_slicer
-    file mkdir build/layout
-    gds write build/layout/slicer.gds
-    quit -noprompt
+    draw_standalone slicer
 }
