@@ -4,7 +4,7 @@ ophfsk prbs
 vtest test 0 {vdd}
 vreset rst_n 0 pwl(0 0 {release} 0 {release + 1n} {vdd})
 xdut vdd 0 inp inn ibias clk t2 t1 t0 test rst_n data e7 e6 e5 e4 e3 e2 e1 e0 pass ophfsk
-.tran 0.5n {tstop} 0 200p
+.tran 0.5n {tstop} 0 300p
 
 .control
 set num_threads=1

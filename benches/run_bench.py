@@ -105,7 +105,7 @@ def bench_phase(env):
 def bench_step(env):
     code = trim_search(env)
     folder = Path(env["SIGNOFF_DIR"])
-    for tag, amplitude, hold, window in (("step", "20m", 1.5e-6, 0.4e-6), ("step10", "10m", 0.5e-6, 0.2e-6)):
+    for tag, amplitude, hold, window in (("step", "20m", 1.0e-6, 0.4e-6), ("step10", "10m", 0.5e-6, 0.2e-6)):
         points = [(0.0, 0.0), (hold, 2 * math.pi * F0 * hold), (2 * hold, 2 * math.pi * (F0 + F1) * hold)]
         extra = "\n".join([f".param trim={code}", f".param amplitude={amplitude}", f".param tstop={2 * hold:.4e}",
                            phase_source(points)])
@@ -205,10 +205,10 @@ def bench_prbs(env, amplitude, corrupt=False):
 
 def bench_offset(env):
     code = trim_search(env)
-    # the centre sits near 81 MHz and the samples within 1.5 MHz of it, so the chirp covers
-    # 77.6 to 83.6 MHz; a flip outside that window fails the sample in flip_point
+    # the centre sits near 79.8 MHz and the samples within 1.6 MHz of it, so the chirp covers
+    # 76.8 to 82.8 MHz; a flip outside that window fails the sample in flip_point
     steps, settle = 16, 0.5e-6
-    points, frequencies = measure.chirp_phase_points(77.6e6, 83.6e6, steps, settle)
+    points, frequencies = measure.chirp_phase_points(76.8e6, 82.8e6, steps, settle)
     tstop = points[-1][0] + 0.2e-6
     extra = "\n".join([f".param trim={code}", ".param amplitude=20m", f".param tstop={tstop:.4e}", phase_source(points)])
     folder = Path(env["SIGNOFF_DIR"])

@@ -10,7 +10,7 @@ ophfsk is a 10 Mb/s FSK demodulator macro for the body-channel receiver of a wea
                                                  TRIM[2:0]                                                    CLK ┘          CLK, TEST, RST_N
     IBIAS ─ bias ─ NBIAS, VCMI to every block
 
-The lattice all-pass with its trim array and the multiplier form the drawn core (disc_core, 10,259 um2). The bias, preamplifier, filter and slicer are xschem schematics, and the checker is synthesisable SystemVerilog.
+Every analog block is drawn in Magic: the bias (@area_bias@ um2), the preamplifier (@area_preamp@ um2), the lattice all-pass with its trim array and the multiplier as one core (disc_core, @area_disc_core@ um2), the baseband filter (@area_bbfilter@ um2) and the slicer (@area_slicer@ um2). Each is also an xschem schematic, and the checker is synthesisable SystemVerilog.
 
 Pins
 ----
@@ -90,7 +90,7 @@ The corners of every figure below are typical (tt, 1.8 V, 27 C), slow (ss, resis
 Performance
 -----------
 
-Every row of the specification is listed with its limit and its figure at each corner. The source column says whether a figure comes from the extracted core (disc_core as Magic extracts it, capacitance only, with the other analog blocks as schematics with junction areas), from the schematic alone, from the real-number model, or from the checker's RTL and flow. A row taken at one corner shows its figure in that corner's column only.
+Every row of the specification is listed with its limit and its figure at each corner. The source column says whether a figure comes from the extracted blocks (every analog cell as Magic extracts it, capacitance only, with estimated loads on the wires between cells), from the schematic alone, from the real-number model, or from the checker's RTL and flow. A row taken at one corner shows its figure in that corner's column only.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ Every row of the specification is listed with its limit and its figure at each c
      - 0
      - 0
      - 0
-     - extracted core
+     - extracted blocks
      - A, bench prbs
    * - prbs_errors_typical
      - bit errors at the typical corner (bits)
@@ -118,39 +118,39 @@ Every row of the specification is listed with its limit and its figure at each c
      - 0
      -
      -
-     - extracted core
+     - extracted blocks
      - A, bench prbs
    * - step
      - discriminator step at 20 mV (mV)
      - at least 100
-     - 238.3
-     - 268.4
-     - 171.9
-     - extracted core
+     - @step_t@
+     - @step_s@
+     - @step_f@
+     - extracted blocks
      - A, bench step
    * - phase_lag
      - all-pass lag at 80 MHz after the trim (deg)
      - 82 to 98
-     - 90.0
-     - 87.9
-     - 91.7
-     - extracted core
+     - @lag_t@
+     - @lag_s@
+     - @lag_f@
+     - extracted blocks
      - A, bench phase; B, bench lattice
    * - offset
      - offset at the slow corner, mean -/+ 3 sigma of 40 samples (MHz)
      - within -5 and 5
      -
-     - -0.96 to 0.92
+     - @offset@
      -
-     - extracted core
+     - extracted blocks
      - A, bench offset
    * - supply_current
      - supply current over the PRBS run (mA)
      - under 1.2
-     - 0.687
+     - @supply_t@
      -
      -
-     - extracted core
+     - extracted blocks
      - A, bench prbs
    * - flag_clean
      - PASS after a clean PRBS stream
@@ -158,7 +158,7 @@ Every row of the specification is listed with its limit and its figure at each c
      - 1
      - 1
      - 1
-     - extracted core with the checker RTL
+     - extracted blocks with the checker RTL
      - A, bench prbs
    * - flag_corrupted
      - PASS after a stream with flipped bits
@@ -166,22 +166,22 @@ Every row of the specification is listed with its limit and its figure at each c
      - 0
      - 0
      - 0
-     - extracted core with the checker RTL
+     - extracted blocks with the checker RTL
      - A, bench corrupt
    * - model_agreement
      - model step against the transistors' (%)
      - at most 15
-     - 0.86
-     - 0.98
-     - 2.10
-     - model against extracted core
+     - @agree_t@
+     - @agree_s@
+     - @agree_f@
+     - model against extracted blocks
      - A, bench model
    * - model_step
      - model step at 20 mV (mV), a row of the project
      - at least 100
-     - 236.3
-     - 265.8
-     - 168.3
+     - @mstep_t@
+     - @mstep_s@
+     - @mstep_f@
      - model
      - A, bench model
    * - prbs_errors_5mv
@@ -190,15 +190,15 @@ Every row of the specification is listed with its limit and its figure at each c
      - 0
      - 0
      - 0
-     - extracted core
+     - extracted blocks
      - A, bench prbs_5mv
    * - supply_current_stretch
      - supply current, stretch (mA)
      - under 0.8
-     - 0.687
+     - @supply_t@
      -
      -
-     - extracted core
+     - extracted blocks
      - A, bench prbs
    * - logic_bench
      - failed checks of the checker's testbench (of 146)
@@ -259,8 +259,8 @@ Every row of the specification is listed with its limit and its figure at each c
 
 Runs:
 
-- A: ``signoff run signoff/ophfsk.toml``. Every bench of the rows runs at the three corners, except bench offset (40 fixed-seed mismatch samples at the slow corner) and benches logic and flow (once). Each bench chooses the trim code for its corner in its own run. The rows taken at one corner are those that the specification names at one corner. signoff's own table labels the transistor rows "met on the schematic" because the bias, preamplifier, filter and slicer are schematics; the core in every one of them is the extracted layout.
-- B: ``signoff run signoff/disc_core.toml``, the core alone driven from resistors equal to the preamplifier's second-stage loads and loaded by the baseband filter, with DRC, LVS and extraction. It chooses the same codes and gives the same lags as bench phase in run A.
+- A: ``signoff run signoff/ophfsk.toml``. Every bench of the rows runs at the three corners, except bench offset (40 fixed-seed mismatch samples at the slow corner) and benches logic and flow (once). Each bench chooses the trim code for its corner in its own run. The rows taken at one corner are those that the specification names at one corner. signoff's own table labels the transistor rows "met on the schematic" because the configuration is of kind models; every analog cell in them is its extracted layout.
+- B: ``signoff run signoff/disc_core.toml``, the core alone driven from resistors equal to the preamplifier's second-stage loads and loaded by the baseband filter, with DRC, LVS and extraction. It chooses the same codes as bench phase in run A.
 
 Other figures
 -------------
@@ -278,83 +278,98 @@ Other figures
      - Run
    * - eye at the slicer, 10 mV input (mV)
      -
-     - 60.9
-     - 67.5
-     - 31.3
-     - extracted core
+     - @eye10_t@
+     - @eye10_s@
+     - @eye10_f@
+     - extracted blocks
      - A, bench prbs
    * - eye at the slicer, 5 mV input (mV)
      -
-     - 17.8
-     - 25.0
-     - 8.1
-     - extracted core
+     - @eye5_t@
+     - @eye5_s@
+     - @eye5_f@
+     - extracted blocks
      - A, bench prbs_5mv
    * - preamplifier gain at 80 MHz, loaded by the core (V/V)
      - 14 at least
-     - 22.0
-     - 29.7
-     - 14.9
-     - extracted core
+     - @g80_t@
+     - @g80_s@
+     - @g80_f@
+     - extracted blocks
      - A, bench phase
    * - LO swing at 20 mV, 60 / 100 MHz tone (mV peak differential)
      - 250 at least
-     - 429 / 356
-     - 550 / 458
-     - 302 / 252
-     - extracted core
+     - @lo20_t@
+     - @lo20_s@
+     - @lo20_f@
+     - extracted blocks
      - A, bench step
    * - LO swing at 10 mV, 60 / 100 MHz tone (mV peak differential)
      - 120 at least
-     - 239 / 193
-     - 320 / 255
-     - 161 / 133
-     - extracted core
+     - @lo10_t@
+     - @lo10_s@
+     - @lo10_f@
+     - extracted blocks
      - A, bench step
    * - lattice magnitude at 60 / 100 MHz
      - 0.75 at least
-     - 0.857 / 0.778
-     - 0.832 / 0.738
-     - 0.882 / 0.817
-     - extracted core
+     - @mag_t@
+     - @mag_s@
+     - @mag_f@
+     - extracted blocks
      - A, bench phase
    * - 2f ripple at the slicer, share of half the step (%)
      - 12 at most
-     - 7.56
-     - 6.02
-     - 10.14
-     - extracted core
+     - @ripple_t@
+     - @ripple_s@
+     - @ripple_f@
+     - extracted blocks
      - A, bench step
    * - baseband -3 dB, multiplier load and filter poles (MHz)
      - 5 to 10
-     - 8.3
-     - 6.8
-     - 10.6
-     - fit to the extracted core
+     - @bw_t@
+     - @bw_s@
+     - @bw_f@
+     - fit to the extracted blocks
      - A, bench model
    * - CLK to DATA (ns)
      - 5 at most
-     - 1.37
-     - 1.93
-     - 1.22
-     - schematic
+     - @ctd_t@
+     - @ctd_s@
+     - @ctd_f@
+     - extracted blocks
      - A, bench model
    * - slicer input offset, 1 sigma of 16 samples (mV)
      - 2 at most
-     - 2.15
+     - 1.8
      -
      -
      - schematic
-     - ``signoff sim signoff/ophfsk.toml slicer_offset --corner typical --samples 16``
+     - ``signoff sim signoff/ophfsk.toml slicer_offset --corner typical --samples 16 -j 2``, before the slicer and filter were drawn
    * - input-referred noise density, 60 to 100 MHz (nV/rtHz, estimate)
      -
-     - 10.0
-     - 8.8
-     - 11.7
-     - extracted core and schematics, .noise
+     - @noise_t@
+     - @noise_s@
+     - @noise_f@
+     - extracted blocks, .noise
      - A, bench model
 
-The budgets are those of the architecture. The lattice magnitude at the slow corner, the slicer offset and the fast corner's baseband bandwidth miss theirs, and the reasons stand in the list of open items. None of them costs a row of the specification.
+   * - spread of the two tones at the slicer at 10 mV (%)
+     - 10 at most
+     - @tones_t@
+     - @tones_s@
+     - @tones_f@
+     - extracted blocks
+     - ``signoff sim signoff/ophfsk.toml tones --corner typical,slow,fast -j 3``
+   * - multiplier tail node, operating point (V)
+     - 0.28 at least
+     -
+     - 0.216
+     -
+     - schematic
+     - ``signoff sim signoff/ophfsk.toml headroom --corner slow --schematic``
+
+The budgets are those of the architecture, and the tone spread is that of design review R5. The lattice magnitude at the slow corner, the multiplier's tail node at the slow corner and the tone spread at the typical and slow corners miss theirs, and the reasons stand in the list of open items. None of them costs a row of the specification.
 
 Curves
 ------
@@ -375,16 +390,24 @@ Curves
 
    Average supply current of the receive chain (bias current included, checker excluded) over 16 bits of alternating tones at 10 mV, against supply, at each corner's process and temperature, from ``signoff sim signoff/ophfsk.toml supply_sweep --corner typical,slow,fast --at vdd=1.6,1.7,1.8,1.9,1.98``. It stays between 0.66 mA and 0.70 mA.
 
+.. figure:: preamp_layout.png
+
+   The preamplifier, 160.8 x 55.7 um: input MIMs, stage 1, interstage MIMs, second-stage loads and stage 2 from left to right, mirrored about the horizontal axis.
+
 .. figure:: disc_core_layout.png
 
    The drawn core, 165.2 x 62.1 um: the lattice with its MIM array and trim switches on the left, the multiplier with its quad, RF pair, loads and load MIMs on the right.
 
-The plots are generated by ``doc/plots.py`` (``make plots``) from the runs named above, and the layout picture by ``layout/plot_layout.py`` (``make picture``).
+.. figure:: slicer_layout.png
+
+   The slicer, 9.7 x 34.0 um: the input pair in common centroid at the bottom, the latch mirrored about the vertical axis, and the set-reset latch, clock buffer and output inverter at the top.
+
+The plots are generated by ``doc/plots.py`` (``make plots``) from the runs named above, and the layout pictures by ``layout/plot_layout.py`` (``make picture``). The four curves were taken before the budget changes of the drawn macro (the preamplifier's first stage at 200 uA, the filter's 19 um MIMs, the lattice sinks at 5 uA and the slicer's 24 um pair) and on the schematic leaves, and have not been taken again. They show the shape of each quantity, and the tables above give the figures of the design as drawn. The supply current in particular is now near @supply_t@ mA at 1.8 V.
 
 Trim
 ----
 
-The all-pass lag depends on the product of the res_high_po series arms and the MIM cross arms, which moves by about 0.7 to 1.4 times nominal over the process corners. The 3-bit code on TRIM2..TRIM0 switches binary-weighted MIM units into both cross arms, and each step moves the lag at 80 MHz by 4 to 8 degrees (the lattice lag figure). The code is chosen at 1.8 V and 27 C as the code whose lag at 80 MHz is nearest 90 degrees, and then held at every supply and temperature. In simulation every bench makes that choice itself on the corner's models without mismatch, and the table below gives the result. On a part the lag cannot be measured directly, so the code is found from DATA. For each code an input tone at 20 mV is swept from 72 MHz to 88 MHz, and the code is kept whose decision changes nearest the frequency at which the chosen code's decision changes in simulation. That frequency is taken from the transistors. The run without mismatch in bench offset gives 80.6 MHz at the slow corner. The model sweep gives 76.6, 78.7 and 75.0 MHz at the typical, slow and fast corners, but it reads 8 to 11 mV low at the slow corner, which is about 1.4 MHz there, so it only shows the trend. The sweep is the one that the offset bench runs at one code. It has not been simulated across the codes.
+The all-pass lag depends on the product of the res_high_po series arms and the MIM cross arms, which moves by about 0.7 to 1.4 times nominal over the process corners. The 3-bit code on TRIM2..TRIM0 switches binary-weighted MIM units into both cross arms, and each step moves the lag at 80 MHz by 4 to 8 degrees (the lattice lag figure). The code is chosen at 1.8 V and 27 C as the code whose lag at 80 MHz is nearest 90 degrees, and then held at every supply and temperature. In simulation every bench makes that choice itself on the corner's models without mismatch, and the table below gives the result. On a part the lag cannot be measured directly, so the code is found from DATA. For each code an input tone at 20 mV is swept from 72 MHz to 88 MHz, and the code is kept whose decision changes nearest the frequency at which the chosen code's decision changes in simulation. That frequency is taken from the transistors. The run without mismatch in bench offset gives @centre@ MHz at the slow corner. The model sweep gives 76.6, 78.7 and 75.0 MHz at the typical, slow and fast corners, but it reads 8 to 11 mV low at the slow corner, which is about 1.4 MHz there, so it only shows the trend. The sweep is the one that the offset bench runs at one code. It has not been simulated across the codes.
 
 .. list-table::
    :header-rows: 1
@@ -394,18 +417,18 @@ The all-pass lag depends on the product of the res_high_po series arms and the M
      - Typical
      - Slow
      - Fast
-   * - code chosen at 1.8 V, 27 C (extracted core)
+   * - code chosen at 1.8 V, 27 C (extracted blocks)
      - 3
      - 1
      - 6
    * - lag at 80 MHz at 1.8 V, 27 C (deg)
-     - 90.0
-     - 89.0
-     - 89.8
+     - @tlag_t@
+     - @tlag_s@
+     - @tlag_f@
    * - lag at 80 MHz at the corner's supply and temperature (deg)
-     - 90.0
-     - 87.9
-     - 91.7
+     - @lag_t@
+     - @lag_s@
+     - @lag_f@
 
 No chosen code is an end code, so one code is left at each end for wiring and mismatch.
 
@@ -447,7 +470,7 @@ The checker's power is not part of the supply current rows, which are taken on t
 Noise
 -----
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the transistor runs above carry no noise and their zero-error rows say nothing about the bit-error ratio. The noise of the receive chain is an estimate. The input-referred noise density of the preamplifier, loaded by the core and driven from 200 ohms in each leg, is taken from a small-signal ``.noise`` run at each corner and added to the real-number model's input as a seeded white sequence. The estimate leaves out the multiplier's and slicer's own noise after the gain of the preamplifier, and the noise that the switching quad folds down. The density is 10.0, 8.8 and 11.7 nV/rtHz at the typical, slow and fast corners, or 78, 68 and 90 uV rms over 50 to 110 MHz, and includes the 200 ohm source resistors (2.57 nV/rtHz). Those figures come from bench model in run A (input_noise_nv_per_rthz, input_noise_50_110mhz_uv).
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the transistor runs above carry no noise and their zero-error rows say nothing about the bit-error ratio. The noise of the receive chain is an estimate. The input-referred noise density of the preamplifier, loaded by the core and driven from 200 ohms in each leg, is taken from a small-signal ``.noise`` run at each corner and added to the real-number model's input as a seeded white sequence. The estimate leaves out the multiplier's and slicer's own noise after the gain of the preamplifier, and the noise that the switching quad folds down. The density is @noise_t@, @noise_s@ and @noise_f@ nV/rtHz at the typical, slow and fast corners, or @nrms_t@, @nrms_s@ and @nrms_f@ uV rms over 50 to 110 MHz, and includes the 200 ohm source resistors (2.57 nV/rtHz). Those figures come from bench model in run A (input_noise_nv_per_rthz, input_noise_50_110mhz_uv).
 
 Real-number model
 -----------------

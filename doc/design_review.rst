@@ -36,7 +36,7 @@ The plan was reviewed against the specification before design work began. Each f
      - Code 4 nominal with steps under 8% cannot reach the fast corner.
      - medium
      - Code 3 nominal. The small MIM unit's edge term spreads it by about 20% over the corners, so each arm is two fixed units of 3.4 x 2.8 um, whose edge share is smaller, and binary bits of one, two and four units of 2 x 2.4 um (see R1 below).
-     - Bench ``phase`` and bench ``lattice`` print the chosen code and lag at every corner. Both passive crossings are run by ``make crossings`` and recorded in doc/crossings.rst.
+     - Bench ``phase`` and bench ``lattice`` print the chosen code and lag at every corner. Both passive crossings are run by ``make crossings`` and recorded in the Crossings document.
    * - D6
      - A pfet_01v8 switch on the lattice output side at the slow corner stays below threshold, so a bit vanishes.
      - medium
@@ -177,3 +177,43 @@ The model, its fit and its long runs were reviewed in the same way once they ran
      - low
      - The long runs step at 0.5 ns and hold each draw for 1 ns, which is flat within 1 dB to 260 MHz.
      - Bench ``model`` runs the model at 0.5 ns too (``step_error_coarse_pct``, at most 1.14%).
+
+Drawn macro
+-----------
+
+The plan to draw the bias, preamplifier, filter and slicer, and the review of the signed-off macro that came before it, were reviewed in the same way. Runs named here use the configuration of each block or ``signoff/ophfsk.toml`` on the extracted blocks unless stated otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C3
+     - Once the preamplifier is listed with its layout, every row simulates its extraction, so faults that patch only the schematic leave the step and the model's step unchanged (or fail LVS instead), and the faults check fails.
+     - high
+     - Each circuit fault patches the same slip into xschem/preamp.sch and layout/preamp.tcl, so LVS still matches and the extracted preamplifier carries the slip.
+     - Faults ``preamp_load_length`` (row ``step``) and ``preamp_tail_width`` (row ``model_step``) in ``signoff/ophfsk.toml``, and both again against row ``gain80`` in ``signoff/preamp.toml``.
+   * - C5
+     - Four more configurations and extracted leaves in every transient do not fit in 20 minutes of CI while bench offset reruns the centre over a 41-step chirp in each of its 40 samples.
+     - high
+     - Bench offset sweeps 16 steps about the measured centre after 0.5 us, and a flip outside the window fails the sample. The step deck runs at a 100 ps limit and the PRBS deck at 200 ps, after runs showed the same figures. No row, corner, sample or fault was dropped.
+     - The wall time that ``.ci/run`` prints. The before and after times of each bench are in the design failures.
+   * - R4
+     - The spec check alone took 2320 s of the 2638 s of a clean-clone CI run, two thirds of it in bench offset.
+     - high
+     - As C5.
+     - As C5.
+   * - R5
+     - At 10 mV the 100 MHz tone settles near 65 mV at the slicer against 90 mV for the 60 MHz tone at the typical corner, because the preamplifier loses 20% of its gain and the lattice 9% of its magnitude between the tones, and that tone sets the eye.
+     - medium
+     - The first stage runs at 200 uA with 5.8 kohm loads and the second stage's pair is 0.15 um long, which halves the gate load on stage 1. The spread between the tones fell from 27 to 11% at typical and from 19 to 2% at fast, and stays near 23% at slow, where the RF port is linear at 10 mV and follows the lattice's roll-off too. Closing it there needs a rising preamplifier response, and the budget stays open.
+     - Design-time bench ``tones`` (``signoff sim signoff/ophfsk.toml tones --corner typical,slow,fast -j 3``). The eyes of bench ``prbs`` and ``prbs_5mv`` at every corner.
+   * - R6
+     - At 5 mV the fast corner's eye is 8.1 mV without mismatch, and 2 of 8 mismatch samples make 33 errors with eyes of -10.1 and -6.7 mV.
+     - medium
+     - The gain raised for R5 and the slicer's offset cut to 1.8 mV (1 sigma) widen the eye. Mismatch yield at 5 mV is recorded, not gated, because the 5 mV row is a stretch row on the nominal die.
+     - ``make mismatch`` (prbs and prbs_5mv, 16 fixed-seed samples at the slow and fast corners), recorded in the design failures before and after.

@@ -99,6 +99,14 @@ The time step limits were the first cut. The step deck went from 50 to 100 ps, w
 
 Bench offset now sweeps 16 steps from 77.6 to 83.6 MHz after 0.5 us, on the same 0.4 MHz grid, with a 200 ps limit, which takes 47 s a sample (``signoff sim signoff/ophfsk.toml offset --corner slow --samples 2 -j 2``). A flip that does not lie inside the window fails the sample. The same two samples gave offsets of 0 and -0.4 MHz with the old chirp and -1.2 and -0.4 MHz with the new one. A settling time of 1 us and a 100 ps limit left the new chirp's offsets at -1.2 and -0.4 MHz and moved the centre from 81.0 to 80.2 MHz, so the settling time shifts the centre and the sample alike. A single sample's figure depends on the chirp because the flip is placed by the count of zero decisions, and near the threshold the 2f ripple toggles decisions according to the tone's phase at each clock edge, which changes with the chirp's start. The row's 3-sigma figure therefore carries this measurement spread as well as the circuit's offset.
 
+With every cell drawn, the extracted netlists split each multi-finger device into its fingers and keep the dummies, and the same benches took about twice as long: 108 s a sample for bench offset and 215 s for prbs at typical, with the other runs on the machine paused (``signoff sim signoff/ophfsk.toml offset --corner slow --samples 2 -j 2`` and ``prbs --corner typical``). The first whole ``signoff run signoff/ophfsk.toml`` on the drawn cells took 10,064 s of CPU while another long run shared the machine. Three more cuts were then made, each checked against the previous setting on the drawn cells:
+
+- Bench offset at a 400 ps limit: the same flips (79.8 MHz for the centre, 79.4 and 79.8 MHz for two samples) and slopes within 0.2%, in 67 s a sample.
+- The PRBS deck at 300 ps: the eye at 5 mV moved from 20.61, 25.97 and 10.40 mV to 20.72, 26.20 and 10.44 mV at the three corners, with errors and flags unchanged (``signoff sim signoff/ophfsk.toml prbs_5mv --corner typical,slow,fast -j 3``). A 400 ps limit moved the 10 mV eye at typical by 0.8 mV and was not taken for the PRBS deck.
+- Bench step and the model bench's transistor step hold each tone for 1.0 us instead of 1.5 us. The step, the tone levels, the LO swings and the ripple came out the same to the printed digit at the three corners (``signoff sim signoff/ophfsk.toml step --corner typical,slow,fast -j 3``), because the baseband and the coupling networks settle within 0.6 us.
+
+The centre of bench offset moved from 80.6 to 79.8 MHz at the slow corner once the cells were drawn, and one sample of the first run on the drawn cells flipped at 78.2 MHz, on the edge of the window then in use (77.6 to 83.6 MHz). The window was moved to 76.8 to 82.8 MHz, which leaves 3 MHz on either side of the centre.
+
 Slicer offset above its budget
 ------------------------------
 

@@ -18,7 +18,10 @@ def main(argv):
     view.load_layout(layout, True)
     view.load_layer_props(colours)
     view.max_hier()
-    view.zoom_fit()
+    # a margin round the cell, so that labels on its edges stay in the picture
+    box = view.active_cellview().cell.dbbox()
+    margin = 0.06 * max(box.width(), box.height())
+    view.zoom_box(box.enlarged(margin, margin))
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")

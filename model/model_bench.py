@@ -16,7 +16,7 @@ import fit  # noqa: E402
 import measure  # noqa: E402
 import run_bench  # noqa: E402
 
-STEP_HOLD_S, STEP_WINDOW_S = 1.5e-6, 0.4e-6
+STEP_HOLD_S, STEP_WINDOW_S = 1.0e-6, 0.4e-6
 PREAMP_LEVELS = (2.5e-3, 10e-3, 20e-3, 30e-3, 40e-3)
 PREAMP_HOLD_S, PREAMP_WINDOW_S = 125e-9, 75e-9
 CORE_TONES = ((60e6, 95e-6), (100e6, 95e-6), (60e6, 190e-6), (100e6, 190e-6))
@@ -132,7 +132,7 @@ def build_model(top, testbench, image, fitted, settings):
 def model_step(parameters, folder, time_step_ns=0.25, tones=None):
     """Baseband of the model averaged over the last window of each tone, in volts, noise off."""
     fitted = {name: value for name, value in parameters.items() if name != "input_noise_nv_per_rthz"}
-    settings = {"time_step_ns": time_step_ns}
+    settings = {"time_step_ns": time_step_ns, "hold_ns": STEP_HOLD_S * 1e9, "window_ns": STEP_WINDOW_S * 1e9}
     if tones:
         settings.update(zero_hz=tones[0], one_hz=tones[1])
     image = folder / f"model_step_{time_step_ns:g}ns.vvp"

@@ -13,35 +13,35 @@ A logical 1 is the 100 MHz tone. The all-pass has a 3-bit trim, chosen once per 
 
 ## Results
 
-The lattice all-pass with its trim array and the Gilbert multiplier are drawn as one core, disc_core, and every transistor row below is taken on that core as Magic extracts it (capacitance only), with the bias, preamplifier, filter and slicer as xschem schematics with junction areas. The corners are typical (tt, 1.8 V, 27 C), slow (ss, resistors and MIM high, 1.6 V, -20 C) and fast (ff, resistors and MIM low, 1.98 V, 85 C). The source column says whether a figure comes from the extracted core or from the schematic alone. signoff's own table (build/signoff/ophfsk/spec/table.md) marks the rows of run A as met on the schematic, because the bias, preamplifier, filter and slicer are not drawn.
+Every analog block is drawn: the bias, the preamplifier, the baseband filter and the slicer as one Magic cell each, and the lattice all-pass with its trim array and the Gilbert multiplier as one core, disc_core. Every transistor row below is taken on the five cells as Magic extracts them (capacitance only), with estimated loads on the wires between them. The corners are typical (tt, 1.8 V, 27 C), slow (ss, resistors and MIM high, 1.6 V, -20 C) and fast (ff, resistors and MIM low, 1.98 V, 85 C). signoff's own table (build/signoff/ophfsk/spec/table.md) says "met on the schematic" for the transistor rows because the configuration is of kind models; every cell in those runs is an extracted layout.
 
 | figure | limit | typical | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| bit errors, 64-bit PRBS7 at 10 mV | 0 | 0 | 0 | 0 | extracted core | A, bench prbs |
-| eye at the slicer, 10 mV input (mV) | | 60.9 | 67.5 | 31.3 | extracted core | A, bench prbs |
-| test-mode PASS after the clean stream | 1 | 1 | 1 | 1 | extracted core | A, bench prbs |
-| test-mode PASS after the corrupted stream | 0 | 0 | 0 | 0 | extracted core | A, bench corrupt |
-| test-mode PASS with the input held at 60 MHz | 0 | 0 | 0 | 0 | extracted core | A, bench corrupt (flag_held) |
-| discriminator step at 20 mV (mV) | at least 100 | 238.3 | 268.4 | 171.9 | extracted core | A, bench step |
-| all-pass lag at 80 MHz after the trim (deg) | 82 to 98 | 90.0 | 87.9 | 91.7 | extracted core | A, bench phase; B, bench lattice |
-| trim code chosen at 1.8 V, 27 C | | 3 | 1 | 6 | extracted core | A, bench phase; B, bench lattice |
-| supply current over the PRBS run (mA) | under 1.2 (typical) | 0.687 | 0.663 | 0.694 | extracted core | A, bench prbs |
-| offset at the slow corner, mean -/+ 3 sigma (MHz) | within -5 and 5 | | -0.96 to 0.92 | | extracted core | A, bench offset, 40 samples |
-| bit errors, 64-bit PRBS7 at 5 mV (stretch) | 0 | 0 | 0 | 0 | extracted core | A, bench prbs_5mv |
-| eye at the slicer, 5 mV input (mV) | | 17.8 | 25.0 | 8.1 | extracted core | A, bench prbs_5mv |
-| supply current (stretch, mA) | under 0.8 (typical) | 0.687 | | | extracted core | A, bench prbs |
-| preamplifier gain at 80 MHz, loaded by the core (V/V) | | 22.0 | 29.7 | 14.9 | extracted core | A, bench phase |
-| lattice magnitude at 60 / 100 MHz | 0.75 (architecture budget) | 0.857 / 0.778 | 0.832 / 0.738 | 0.882 / 0.817 | extracted core | A, bench phase |
-| LO swing at 20 mV, 60 / 100 MHz tone (mV peak differential) | 250 (architecture budget) | 429 / 356 | 550 / 458 | 302 / 252 | extracted core | A, bench step |
-| LO swing at 10 mV, 60 / 100 MHz tone (mV peak differential) | 120 (architecture budget) | 239 / 193 | 320 / 255 | 161 / 133 | extracted core | A, bench step |
-| quad offset check, 1 mV on one quad device, shift over I_T R_L/(pi A_LO) | 0.7 to 1.3 | 1.13 | | | schematic | C, bench quadvos |
-| trim bit capacitance at 80 MHz, bits 0, 1, 2 (fF) | | 10.96, 21.92, 43.85 | 13.23, 26.46, 52.93 | | schematic | D, bench bitcap |
-| slicer input offset behind the filter, 1 sigma over 16 samples (mV) | 2 (architecture budget) | 2.15 | | | schematic | E, bench slicer_offset |
-| 2f ripple at the slicer, share of half the step (%) | 12 (architecture budget) | 7.56 | 6.02 | 10.14 | extracted core | A, bench step |
-| real-number model against transistors, step at 20 mV (%) | within 15 | 0.86 | 0.98 | 2.10 | model against extracted core | A, bench model |
-| step of the real-number model at 20 mV (mV), a row of the project | at least 100 | 236.3 | 265.8 | 168.3 | model | A, bench model |
-| baseband -3 dB of the fitted poles (MHz) | 5 to 10 (architecture budget) | 8.3 | 6.8 | 10.6 | fit to the extracted core | A, bench model |
-| input-referred noise density, 60 to 100 MHz (nV/rtHz, estimate) | | 10.0 | 8.8 | 11.7 | .noise, extracted core and schematics | A, bench model |
+| bit errors, 64-bit PRBS7 at 10 mV | 0 | 0 | 0 | 0 | extracted blocks | A, bench prbs |
+| eye at the slicer, 10 mV input (mV) | | @eye10_t@ | @eye10_s@ | @eye10_f@ | extracted blocks | A, bench prbs |
+| test-mode PASS after the clean stream | 1 | 1 | 1 | 1 | extracted blocks | A, bench prbs |
+| test-mode PASS after the corrupted stream | 0 | 0 | 0 | 0 | extracted blocks | A, bench corrupt |
+| test-mode PASS with the input held at 60 MHz | 0 | 0 | 0 | 0 | extracted blocks | A, bench corrupt (flag_held) |
+| discriminator step at 20 mV (mV) | at least 100 | @step_t@ | @step_s@ | @step_f@ | extracted blocks | A, bench step |
+| all-pass lag at 80 MHz after the trim (deg) | 82 to 98 | @lag_t@ | @lag_s@ | @lag_f@ | extracted blocks | A, bench phase; B, bench lattice |
+| trim code chosen at 1.8 V, 27 C | | 3 | 1 | 6 | extracted blocks | A, bench phase; B, bench lattice |
+| supply current over the PRBS run (mA) | under 1.2 (typical) | @supply_t@ | @supply_s@ | @supply_f@ | extracted blocks | A, bench prbs |
+| offset at the slow corner, mean -/+ 3 sigma (MHz) | within -5 and 5 | | @offset@ | | extracted blocks | A, bench offset, 40 samples |
+| bit errors, 64-bit PRBS7 at 5 mV (stretch) | 0 | 0 | 0 | 0 | extracted blocks | A, bench prbs_5mv |
+| eye at the slicer, 5 mV input (mV) | | @eye5_t@ | @eye5_s@ | @eye5_f@ | extracted blocks | A, bench prbs_5mv |
+| supply current (stretch, mA) | under 0.8 (typical) | @supply_t@ | | | extracted blocks | A, bench prbs |
+| preamplifier gain at 60 / 80 / 100 MHz, loaded by the core (V/V) | 14 at 80 MHz (architecture budget) | @gain_t@ | @gain_s@ | @gain_f@ | extracted blocks | A, bench phase |
+| lattice magnitude at 60 / 100 MHz | 0.75 (architecture budget) | @mag_t@ | @mag_s@ | @mag_f@ | extracted blocks | A, bench phase |
+| LO swing at 20 mV, 60 / 100 MHz tone (mV peak differential) | 250 (architecture budget) | @lo20_t@ | @lo20_s@ | @lo20_f@ | extracted blocks | A, bench step |
+| LO swing at 10 mV, 60 / 100 MHz tone (mV peak differential) | 120 (architecture budget) | @lo10_t@ | @lo10_s@ | @lo10_f@ | extracted blocks | A, bench step |
+| 2f ripple at the slicer, share of half the step (%) | 12 (architecture budget) | @ripple_t@ | @ripple_s@ | @ripple_f@ | extracted blocks | A, bench step |
+| baseband -3 dB of the fitted poles (MHz) | 5 to 10 (architecture budget) | @bw_t@ | @bw_s@ | @bw_f@ | fit to the extracted blocks | A, bench model |
+| real-number model against transistors, step at 20 mV (%) | within 15 | @agree_t@ | @agree_s@ | @agree_f@ | model against extracted blocks | A, bench model |
+| step of the real-number model at 20 mV (mV), a row of the project | at least 100 | @mstep_t@ | @mstep_s@ | @mstep_f@ | model | A, bench model |
+| input-referred noise density, 60 to 100 MHz (nV/rtHz, estimate) | | @noise_t@ | @noise_s@ | @noise_f@ | .noise, extracted blocks | A, bench model |
+| spread of the two tones at the slicer at 10 mV (%) | 10 (design review R5) | @tones_t@ | @tones_s@ | @tones_f@ | extracted blocks | C, bench tones |
+| slicer input offset behind the filter, 1 sigma over 16 samples (mV) | 2 (architecture budget) | 1.8 | | | schematic | D, bench slicer_offset |
+| multiplier tail node, operating point (V) | 0.28 at slow (architecture budget) | | 0.216 | | schematic | E, bench headroom |
 | failed checks of the checker's testbench, of 146 | 0 | 0 | | | checker RTL with the model | A, bench logic |
 | output bits unknown after reset | 0 | 0 | | | checker RTL | A, bench logic |
 | routing violations of the checker | 0 | 0 | | | stock OpenROAD flow, sky130hd | A, bench flow |
@@ -51,41 +51,48 @@ The lattice all-pass with its trim array and the Gilbert multiplier are drawn as
 Runs:
 
 - A: `signoff run signoff/ophfsk.toml` (every bench at the three corners, the offset bench on 40 fixed-seed mismatch samples at the slow corner, each of which finds the trim code and the centre without mismatch in its own run, and the logic and flow benches once).
-- B: `signoff run signoff/disc_core.toml`, the core alone driven from resistors equal to the preamplifier's second-stage loads and loaded by the baseband filter. It chooses the same codes and gives the same lags as bench phase in run A.
-- C: `signoff sim signoff/ophfsk.toml quadvos --corner typical --schematic` (code 4 on the schematic core, LO swing 393 mV).
-- D: `signoff sim signoff/ophfsk.toml bitcap --corner typical,slow --schematic`, the lattice cell alone. At the slow corner the bits measure 13.23, 26.46 and 52.93 fF at 1.8 V and 27 C and 13.23, 26.45 and 52.91 fF at 1.6 V and -20 C, with omega R_on C at most 0.036.
-- E: `signoff sim signoff/ophfsk.toml slicer_offset --corner typical --samples 16`, run before the core was drawn. The slicer and filter have not changed since.
+- B: `signoff run signoff/disc_core.toml`, the core alone driven from resistors equal to the preamplifier's second-stage loads and loaded by the baseband filter. It chooses the same codes as bench phase in run A.
+- C: `signoff sim signoff/ophfsk.toml tones --corner typical,slow,fast -j 3`, a design-time bench that holds each tone at 10 mV for 1.2 us and compares the settled slicer inputs.
+- D: `signoff sim signoff/ophfsk.toml slicer_offset --corner typical --samples 16 -j 2` on the slicer and filter schematics, before they were drawn.
+- E: `signoff sim signoff/ophfsk.toml headroom --corner slow --schematic`, a design-time operating point that probes the multiplier inside the core.
 
 The eye is the smallest slicer input at the decision instants over the 71 compared bits, signed so that a right decision is positive.
 
-The offset bench finds, in each sample, the input frequency at which the slicer's decision changes while the input sweeps from 72 MHz to 88 MHz in 0.4 MHz steps, one step a bit. That frequency is where the discriminator output crosses the slicer's own threshold, so its shift from the same corner without mismatch is the combined discriminator and slicer offset divided by the output slope (about 6.6 mV/MHz at the slow corner, printed by the bench).
+The offset bench finds, in each sample, the input frequency at which the slicer's decision changes while the input sweeps from 76.8 MHz to 82.8 MHz in 0.4 MHz steps, one step a bit, after 0.5 us at the first frequency. That frequency is where the discriminator output crosses the slicer's own threshold, so its shift from the same corner without mismatch is the combined discriminator and slicer offset divided by the output slope (about 7 mV/MHz at the slow corner, printed by the bench). The centre without mismatch lies at 79.8 MHz, and a sample whose decision does not change inside the window fails.
 
-The runs outside CI at the crossings of the corners (slow transistors with typical or low passives, fast transistors with high passives, fast and hot at 1.6 V) are recorded in doc/crossings.rst. Every row holds there.
+The runs outside CI at the crossings of the corners (slow transistors with typical or low passives, fast transistors with high passives, fast and hot at 1.6 V) are recorded in the Crossings document, and the PRBS runs with mismatch at the slow and fast corners (`make mismatch`) in Design failures, section "Mismatch at 5 mV".
 
-The model bench fits the model's parameters at each corner to block runs of the transistors (the loaded preamplifier's gain and limiting, the lattice's lag and magnitude, the core's DC transfer and tone conversion, the baseband poles, the slicer's offset and delay, and the input noise from .noise), runs the model on the step stimulus in Icarus, and runs the same step on the transistors in the same command. Its equations, fitted values and long runs are in doc/model.rst. The model's noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. With that estimate alone, the model counts no error in 1e5 bits at 0.8 mV at the typical and slow corners and at 1.0 mV at the fast corner (`make model-ber`).
+The model bench fits the model's parameters at each corner to block runs of the transistors (the loaded preamplifier's gain and limiting, the lattice's lag and magnitude, the core's DC transfer and tone conversion, the baseband poles, the slicer's offset and delay, and the input noise from .noise), runs the model on the step stimulus in Icarus, and runs the same step on the transistors in the same command. Its equations and long runs are in the Real-number model reference. The model's noise is an estimate from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 The 2f ripple is the sine-equivalent peak of the slicer input over the last 0.4 us of each tone, against half the settled step there. The baseband -3 dB frequency is that of the two poles (multiplier load and filter) that bench model fits to an AC run of the core and filter.
 
 Rows not met and architecture budgets not met are listed in `signoff/pending`, which CI prints.
 
-## Drawn core
+## Drawn cells
+
+Each cell is drawn by a short Magic Tcl script with the kit's device generators and hand placement, and no router: layout/bias.tcl, layout/preamp.tcl, layout/bbfilter.tcl, layout/slicer.tcl, and layout/disc_core.tcl, which places layout/allpass.tcl and layout/gilbert.tcl. The scripts share the drawing helpers of layout/draw.tcl. Each cell has a configuration of its own (signoff/NAME.toml, kind analog, the three corners of the macro), which judges DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen, and one row on the cell alone on its extracted netlist.
+
+| cell | size (um) | area (um2) | wiring capacitance (fF) | own rows: typical / slow / fast | run |
+|---|---|---|---|---|---|
+| bias | 47.1 x 21.0 | @area_bias@ | @wire_bias@ | tail mirror @tail_ua@ uA (255 to 310), VCMI @vcmi@ V (0.88 to 1.10) | `signoff run signoff/bias.toml` |
+| preamp | 160.8 x 55.7 | @area_preamp@ | @wire_preamp@ | gain at 80 MHz into the core @gain80@ V/V (14 to 42) | `signoff run signoff/preamp.toml` |
+| disc_core | 165.2 x 62.1 | @area_disc_core@ | @wire_disc_core@ | lattice lag at 80 MHz @lattice@ deg (82 to 98) | `signoff run signoff/disc_core.toml` |
+| bbfilter | 37.9 x 51.8 | @area_bbfilter@ | @wire_bbfilter@ | -3 dB @f3db@ MHz (6 to 12) | `signoff run signoff/bbfilter.toml` |
+| slicer | 9.7 x 34.0 | @area_slicer@ | @wire_slicer@ | wrong decisions of 16 at +-1 mV @decisions@ (0), CLK to DATA @delay@ ns (at most 5) | `signoff run signoff/slicer.toml` |
+
+Every cell has no DRC violation in either deck and matches its schematic in LVS. Areas and wiring capacitances are signoff's figures (CELL.area_um2, CELL.wiring_fF); the area includes the implants' overhang. The pictures are generated by `layout/plot_layout.py` from the GDS that `make layout` writes (`make picture`).
+
+![preamp layout](doc/preamp_layout.png)
+
+The preamplifier runs from the input MIMs on the left through stage 1, the interstage MIMs and the second-stage loads to stage 2 on the right, mirrored about its horizontal axis with INP on top. Each stage's pair is in common centroid over two rows with dummies at the row ends and its tail split in two beyond the rows, and each stage's loads are interdigitated between two dummy strips. OUTP and OUTN leave on metal4 at the right edge, which faces the core. On the extracted netlist the two sides of OUTP/OUTN, O1P/O1N and G2P/G2N differ by less than 0.3% in capacitance. The layout loses 5 to 8% of the schematic's gain to wiring capacitance, mostly the interstage MIMs' bottom plates on the second stage's gates.
 
 ![disc_core layout](doc/disc_core_layout.png)
 
-The picture is generated by `layout/plot_layout.py` from the GDS that `make layout` writes (`make picture`). The lattice stands on the left, with its two series arms, the MIM array (the four fixed units in common centroid on the middle row, each bit's units beside its own switch, a ring of dummy units on VSS) and the trim switches above and below it. The multiplier stands on the right, with the quad in common centroid over two rows, the RF pair and tail below it, the loads above and the two load MIMs on the right. The lattice outputs run straight to the RF pair with a VSS shield between them, and the direct signal reaches the quad over the top of the lattice.
+The lattice stands on the left of the core, with its two series arms, the MIM array (the four fixed units in common centroid on the middle row, each bit's units beside its own switch, a ring of dummy units on VSS) and the trim switches above and below it. The multiplier stands on the right, with the quad in common centroid over two rows, the RF pair and tail below it, the loads above and the two load MIMs on the right. The lattice outputs run straight to the RF pair with a VSS shield between them, and the direct signal reaches the quad over the top of the lattice. Magic's extraction adds the MIM cells' own plate-to-plate capacitance beside each MIM device (0.6 fF for a 2 x 2.4 um unit and 1.3 fF for a 3.4 um square unit), which may count part of the model's own edge term twice. The core is sized on the extraction as it stands.
 
-| item | value |
-|---|---|
-| core area (um2) | 10,259 (165.2 x 62.1 um) |
-| DRC (KLayout deck and Magic's full rules) | no violation |
-| LVS | 45 devices and 10 ports match |
-| wiring capacitance, all nets (fF) | 510 |
-| APP / APN, total (fF) | 19.8 / 19.9 |
-| APP / APN to VSS (fF) | 8.0 / 8.2 |
-| APP to APN (fF) | 1.5 |
-| switch nodes of bits 0, 1, 2 on either side (fF) | 3.5, 5.3, 9.5 |
+![slicer layout](doc/slicer_layout.png) ![bbfilter layout](doc/bbfilter_layout.png) ![bias layout](doc/bias_layout.png)
 
-The figures come from `signoff run signoff/disc_core.toml` (run B), and the capacitances are sums over the extracted netlist it writes (build/signoff/disc_core/netlists/disc_core.spice). Magic's extraction adds the MIM cells' own plate-to-plate capacitance beside each MIM device (0.6 fF for a 2 x 2.4 um unit and 1.3 fF for a 3.4 um square unit, each extracted alone, and 109 fF between the multiplier's outputs across the two 1.1 pF load MIMs), which may count part of the model's own edge term twice. The design is sized on the extraction as it stands, so the figures above err on the heavy side.
+The slicer's input pair sits in common centroid over two rows at the bottom, with the latch's cross-coupled pairs mirrored about the vertical axis above it, and CLK and the buffered clock run down that axis. The filter's two arms are interdigitated between dummy strips on the left and its two MIMs are mirrored on the right. In the bias cell the NBIAS diode and the VCMI replica's pfet pair each stand in one row with dummies, under the two MIMs.
 
 ## Set-up
 
@@ -95,14 +102,16 @@ The tools are those of the `chip` machine: ngspice 45 with d_cosim and Icarus Ve
 make demo        # the PRBS bench at the typical corner
 make logic       # the checker's testbench around the model and its reset test
 make flow        # the checker through the stock OpenROAD flow
+make layout      # every cell into build/layout
 make model-ber   # bit errors against amplitude on the model, outside CI
 make model-sweep # discriminator output against frequency on the model, outside CI
+make mismatch    # prbs and prbs_5mv on 16 mismatch samples at the slow and fast corners, outside CI
 make plots       # the datasheet's curves (needs matplotlib), outside CI
 make crossings   # the shortest benches at the crossings of the corners, outside CI
 bash .ci/run     # the tests as CI runs them: build, unit tests, signoff run on each configuration, open items
 ```
 
-`make check` is the test command that `.ci/run` calls after installing what it needs. It runs the configurations in signoff/ at the same time, each into its own log, and prints the logs in turn. CI prints its own wall time at the end. Before the model, logic and flow benches were added, a clean clone with an empty HOME took 1283 s and 1503 s on 8 cores. With them, `signoff run signoff/ophfsk.toml` alone took about 27 minutes on 8 cores (run A), most of it in the 40 offset samples. `make sim BENCH=step CORNER=slow` runs one bench at one corner. `make layout` draws the core into build/layout/disc_core.gds, and `make picture` renders it to doc/disc_core_layout.png.
+`make check` is the test command that `.ci/run` calls after installing what it needs. It runs the configurations in signoff/ at the same time, each into its own log, and prints the logs in turn. CI prints its own wall time at the end: @ci_time@ `make sim BENCH=step CORNER=slow` runs one bench at one corner, and `make picture` renders every cell's layout into doc/.
 
 ## Layout of the repository
 
@@ -110,16 +119,16 @@ bash .ci/run     # the tests as CI runs them: build, unit tests, signoff run on 
 |---|---|
 | xschem/ | leaf cells: bias, preamp, allpass, gilbert, bbfilter, slicer (schematics and symbols) |
 | spice/ | disc_core.spice (all-pass and multiplier), ophfsk.spice (the macro, with the checker through d_cosim) |
-| layout/ | the drawn core in Magic Tcl: allpass.tcl and gilbert.tcl (one cell each), disc_core.tcl (the top level), and plot_layout.py for the picture |
+| layout/ | one Magic Tcl script a cell (bias, preamp, bbfilter, slicer, and disc_core with allpass and gilbert), the shared helpers draw.tcl, and plot_layout.py for the pictures |
 | rtl/ | ophfsk_check.sv, the PRBS7 checker |
 | tb/ | the checker's testbench around the model, its reset test, and run.sh (bench logic) |
 | flow/ | the checker's ORFS configuration, SDC and run.sh (bench flow) |
 | model/ | the real-number model, its FSK source, the fit, the model bench, its testbenches and the long runs |
-| benches/ | ngspice decks, the bench driver and its measurements |
+| benches/ | ngspice decks, the bench driver and its measurements, and each cell's own deck |
 | tests/ | unit tests of the measurements and the model's fit, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| signoff/ | configurations of the macro (kind models) and of the drawn core (kind analog), the locked limits and the list of open items |
+| signoff/ | configurations of the macro (kind models) and of each drawn cell (kind analog), the locked limits and the list of open items |
 | crossings/ | the configuration and script of the crossing runs |
-| doc/ | datasheet, model reference, design review, design failures, crossing runs, the long runs' CSV files, and the curves with their generator plots.py |
+| doc/ | datasheet, model reference, design review, design failures, crossing runs, the long runs' CSV files, the curves with their generator plots.py, and the layout pictures |
 
 The netlists, the layout, the compiled checker and every run are written under build/, which is not committed.
 
@@ -127,11 +136,11 @@ The netlists, the layout, the compiled checker and every run are written under b
 
 | fault | patch | caught by |
 |---|---|---|
-| preamp_load_length | the second-stage loads drawn 1.85 um long instead of 18.5 um | row step (signoff/ophfsk.toml) |
+| preamp_load_length | the second-stage loads drawn 1.85 um long instead of 18.5 um, in the schematic and the layout script | row step (signoff/ophfsk.toml); row gain80 (signoff/preamp.toml) |
+| preamp_tail_width | the second-stage tail drawn 6 um wide instead of 60 um (fingers of 0.5 um), in the schematic and the layout script | row model_step (signoff/ophfsk.toml); row gain80 (signoff/preamp.toml) |
+| checker_pass_recovers | PASS from 48 clean compares in a row, without the sticky error | row logic_bench (signoff/ophfsk.toml) |
 | trim_switch_bypass | the source strap of each trim switch drawn from the device centre, which ties bit 2's units to the input | row phase_lag (signoff/disc_core.toml) |
 | trim_pins_swapped | the TRIM1 and TRIM0 pin stubs of the core swapped | LVS (signoff/disc_core.toml) |
+| bbfilter_outputs_swapped | the filter's OUTP and OUTN labels drawn on each other's output track | LVS (signoff/bbfilter.toml) |
 
-| preamp_tail_width | the preamplifier's second-stage tail drawn 6 um wide instead of 60 um | row model_step (signoff/ophfsk.toml); the fitted limit falls from 0.75 V to 0.057 V and the model's step to 12 mV at typical |
-| checker_pass_recovers | PASS from 48 clean compares in a row, without the sticky error | row logic_bench (signoff/ophfsk.toml) |
-
-Each is a patch in tests/faults/ that signoff applies to a copy of the project. The effect of preamp_tail_width on the fit comes from `signoff sim signoff/ophfsk.toml model --corner typical,fast` on a patched copy (limit 0.057 and 0.052 V, model step 12.0 and 5.5 mV, transistor step 8.5 and 3.9 mV at typical and fast).
+Each is a patch in tests/faults/ that signoff applies to a copy of the project. A circuit fault in a drawn cell carries the same slip in its schematic and its layout script, so that LVS still matches and the extracted cell carries the slip into every row.
