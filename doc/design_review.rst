@@ -210,7 +210,7 @@ The plan to draw the bias, preamplifier, filter and slicer, and the review of th
    * - R5
      - At 10 mV the 100 MHz tone settles near 65 mV at the slicer against 90 mV for the 60 MHz tone at the typical corner, because the preamplifier loses 20% of its gain and the lattice 9% of its magnitude between the tones, and that tone sets the eye.
      - medium
-     - The first stage runs at 200 uA with 5.8 kohm loads and the second stage's pair is 0.15 um long, which halves the gate load on stage 1. The spread between the tones fell from 27 to 11% at typical and from 19 to 2% at fast, and stays near 23% at slow, where the RF port is linear at 10 mV and follows the lattice's roll-off too. Closing it there needs a rising preamplifier response, and the budget stays open.
+     - The first stage runs at 200 uA with 5.8 kohm loads and the second stage's pair is 0.15 um long, which halves the gate load on stage 1. The spread between the tones fell from 27 to 16% at typical and from 19 to 8% at fast on the drawn cells, and stays near 26% at slow, where the RF port is linear at 10 mV and follows the lattice's roll-off too. Closing it there needs a rising preamplifier response, and the budget stays open.
      - Design-time bench ``tones`` (``signoff sim signoff/ophfsk.toml tones --corner typical,slow,fast -j 3``). The eyes of bench ``prbs`` and ``prbs_5mv`` at every corner.
    * - R6
      - At 5 mV the fast corner's eye is 8.1 mV without mismatch, and 2 of 8 mismatch samples make 33 errors with eyes of -10.1 and -6.7 mV.

@@ -127,7 +127,7 @@ Over the PRBS run at 10 mV, the slicer input settled near 90 mV for the 60 MHz t
 - Stage 1 at 200 uA with 40/0.3 devices and 5.8 kohm loads, with the shorter stage 2 pair: 12.9 and 3.7%, and 26.7% at slow.
 - The same with the second-stage loads at 16 and 14 um: 14.8 and 16.4% at typical, 27.8 and 29.5% at slow, 3.6 and 3.1% at fast.
 
-The third was kept. With the lattice sinks at 5 uA (below) the spread is 11.0, 22.8 and 1.9% at the typical, slow and fast corners, and the preamplifier's gain at 60, 80 and 100 MHz is 28.3, 26.5 and 25.0 V/V at typical (bench phase). At the slow and typical corners the LO port limits at 10 mV (LO swings of 370 and 326 mV at slow), and the spread follows the RF port's amplitude, which falls between the tones by the preamplifier's roll-off (1.15 at slow) times the lattice's (1.13). A flat RF amplitude would need a preamplifier that rises by about 10% from 60 to 100 MHz. A source-degenerated peaking stage would give that, but a hand calculation puts its cost at about 30% of the stage's gain at 100 MHz, which the LO floor at the fast corner cannot spare within the supply current's stretch goal, so it was not simulated. The budget stays open in signoff/pending. The eye at 10 mV rose from 60.9, 67.5 and 31.3 mV to 75.4, 72.5 and 44.5 mV at the typical, slow and fast corners, and the eye at 5 mV from 17.8, 25.0 and 8.1 mV to 25.8, 35.0 and 12.2 mV (``signoff sim signoff/ophfsk.toml prbs --corner typical,slow,fast -j 3`` and the same for prbs_5mv, on the schematic leaves and the extracted core). The supply current at typical rose from 0.687 to 0.780 mA.
+The third was kept. With the lattice sinks at 5 uA (below) the spread is 11.0, 22.8 and 1.9% at the typical, slow and fast corners, and the preamplifier's gain at 60, 80 and 100 MHz is 28.3, 26.5 and 25.0 V/V at typical (bench phase). At the slow and typical corners the LO port limits at 10 mV (LO swings of 370 and 326 mV at slow), and the spread follows the RF port's amplitude, which falls between the tones by the preamplifier's roll-off (1.15 at slow) times the lattice's (1.13). A flat RF amplitude would need a preamplifier that rises by about 10% from 60 to 100 MHz. A source-degenerated peaking stage would give that, but a hand calculation puts its cost at about 30% of the stage's gain at 100 MHz, which the LO floor at the fast corner cannot spare within the supply current's stretch goal, so it was not simulated. On the drawn cells the spread is 16.1, 25.6 and 7.7%, because the extracted preamplifier loses 5 to 8% of its gain at 80 MHz to wiring capacitance. The budget stays open in signoff/pending. On the schematic leaves the eye at 10 mV rose from 60.9, 67.5 and 31.3 mV to 75.4, 72.5 and 44.5 mV at the typical, slow and fast corners, and the eye at 5 mV from 17.8, 25.0 and 8.1 mV to 25.8, 35.0 and 12.2 mV (``signoff sim signoff/ophfsk.toml prbs --corner typical,slow,fast -j 3`` and the same for prbs_5mv, on the schematic leaves and the extracted core). The supply current at typical rose from 0.687 to 0.780 mA.
 
 Multiplier tail in triode at the slow corner
 --------------------------------------------

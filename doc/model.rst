@@ -75,7 +75,7 @@ The model bench is ``python3 model/model_bench.py``, the command bench model of 
 
 The limit is fitted to the compression of the 80 MHz swing against the smallest level, with the model's own pole roll-off at 80 MHz. The port scales are the least-squares fit of G tanh(x / V_LO) tanh(x / V_RF) to the even part of the DC sweep. The DC sweep cannot tell the two ports apart, so V_RF is taken as the larger. The gain and delay are fitted to the four tone points with the lattice of the phase run and the port scales of the DC sweep, on a 1 ps grid of delays. The slicer offset is taken without mismatch, so it is near zero and resolved to 0.015 mV. The clock-to-DATA delay is the mean over the six toggling bits, from CLK at the slicer pin to DATA, both at half the supply.
 
-The fitted values below come from ``signoff sim signoff/ophfsk.toml model --corner typical,slow,fast -j 3``. The defaults of ophfsk_model are the typical corner's fit, with the noise off.
+The fitted values below come from ``signoff sim signoff/ophfsk.toml model --corner typical,slow,fast -j 3``, run on the extracted core and the schematic leaves before the macro's other cells were drawn and resized. They have not been taken again, and neither have the long runs below. Bench model refits every parameter at every run, so the figures of the specification's rows come from the design as drawn, and the datasheet gives them. The defaults of ophfsk_model are the typical corner's fit of that earlier run, with the noise off.
 
 .. list-table:: Model parameters at each corner
    :header-rows: 1
