@@ -105,6 +105,36 @@ With every cell drawn, the extracted netlists split each multi-finger device int
 - The PRBS deck at 300 ps: the eye at 5 mV moved from 20.61, 25.97 and 10.40 mV to 20.72, 26.20 and 10.44 mV at the three corners, with errors and flags unchanged (``signoff sim signoff/ophfsk.toml prbs_5mv --corner typical,slow,fast -j 3``). A 400 ps limit moved the 10 mV eye at typical by 0.8 mV and was not taken for the PRBS deck.
 - Bench step and the model bench's transistor step hold each tone for 1.0 us instead of 1.5 us. The step, the tone levels, the LO swings and the ripple came out the same to the printed digit at the three corners (``signoff sim signoff/ophfsk.toml step --corner typical,slow,fast -j 3``), because the baseband and the coupling networks settle within 0.6 us.
 
+The CPU time of one run of each bench before and after, at the typical corner (offset: a sample at the slow corner), from ``/usr/bin/time`` around ``signoff sim signoff/ophfsk.toml BENCH --corner typical``. Before is the signed-off design with its schematic leaves on a loaded machine, after is the drawn cells with the seven runs at the same time on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before (s)
+     - After (s)
+   * - prbs
+     - 190
+     - 155
+   * - prbs_5mv
+     - 192
+     - 154
+   * - corrupt
+     - 372
+     - 283
+   * - step
+     - 174
+     - 137
+   * - model
+     - 169
+     - 164
+   * - phase
+     - 6
+     - 11
+   * - offset, a sample
+     - 222
+     - 68
+
 The centre of bench offset moved from 80.6 to 79.8 MHz at the slow corner once the cells were drawn, and one sample of the first run on the drawn cells flipped at 78.2 MHz, on the edge of the window then in use (77.6 to 83.6 MHz). The window was moved to 76.8 to 82.8 MHz, which leaves 3 MHz on either side of the centre.
 
 Slicer offset above its budget
@@ -144,3 +174,34 @@ Lattice magnitude at the slow corner
 ------------------------------------
 
 With the sinks at 5 uA, bench phase gives a lattice magnitude of 0.740 at 100 MHz at the slow corner on the extracted core, against the 0.75 floor. An RF pair of 10/0.15 (units 2.5 um wide, drawn 0.25 um nearer the channel, DRC and LVS clean) gave 0.753, with codes 3, 1 and 6 and lags of 89.5, 87.4 and 91.2 degrees, and a step of 250, 281 and 193 mV (``signoff sim signoff/ophfsk.toml phase`` and ``step``, three corners). It also cut the 100 MHz tone at 10 mV from 89 to 83 mV at typical and raised the tone spread from 11.0 to 19.7% (bench tones), because the narrower pair is more linear and the RF port's amplitude then counts more. The 12 um pair was kept, since the eye is set by that tone, and the budget stays open. The earlier attempts are in the entry on the lattice magnitude above.
+
+Mismatch at 5 mV
+----------------
+
+Without mismatch the fast corner's eye at 5 mV was 8.1 mV, while the offsets at the slicer spread by about as much from die to die. ``make mismatch`` runs bench prbs and bench prbs_5mv on 16 fixed-seed mismatch samples at the slow and fast corners (``signoff sim signoff/ophfsk.toml prbs --corner slow,fast --samples 16`` and the same for prbs_5mv). The eye is taken at the slicer's input, so it leaves out the slicer's own offset, and a sample can make errors with a small positive eye.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Bench
+     - Slow: samples without error, worst eye (mV)
+     - Fast: samples without error, worst eye (mV)
+   * - before the budget changes, schematic leaves and extracted core
+     - prbs (10 mV)
+     - 16 of 16, 56.2
+     - 16 of 16, 14.6
+   * - before the budget changes, schematic leaves and extracted core
+     - prbs_5mv (5 mV)
+     - 16 of 16, 3.5
+     - 10 of 16, -10.1
+   * - drawn cells
+     - prbs (10 mV)
+     - 16 of 16, 54.6
+     - 16 of 16, 26.4
+   * - drawn cells
+     - prbs_5mv (5 mV)
+     - 16 of 16, 2.4
+     - 14 of 16, -1.5
+
+The run before the changes used a copy of the design as it was then signed off, with the PRBS deck at 200 ps, and the run on the drawn cells used the deck at 300 ps. Before the changes the six failing samples at the fast corner made 33 or 38 errors each. On the drawn cells two samples at the fast corner still fail, with 18 and 38 errors. The 5 mV row is a stretch row on the nominal die and holds at every corner, so these misses are recorded and gate nothing. The 10 mV row holds in every sample at both corners.
