@@ -10,7 +10,7 @@ ophfsk is a 10 Mb/s FSK demodulator macro for the body-channel receiver of a wea
                                                  TRIM[2:0]                                                    CLK ┘          CLK, TEST, RST_N
     IBIAS ─ bias ─ NBIAS, VCMI to every block
 
-Every analog block is drawn in Magic: the bias (@area_bias@ um2), the preamplifier (@area_preamp@ um2), the lattice all-pass with its trim array and the multiplier as one core (disc_core, @area_disc_core@ um2), the baseband filter (@area_bbfilter@ um2) and the slicer (@area_slicer@ um2). Each is also an xschem schematic, and the checker is synthesisable SystemVerilog.
+Every analog block is drawn in Magic: the bias (1,000 um2), the preamplifier (8,958 um2), the lattice all-pass with its trim array and the multiplier as one core (disc_core, 10,259 um2), the baseband filter (1,983 um2) and the slicer (331 um2). Each is also an xschem schematic, and the checker is synthesisable SystemVerilog.
 
 Pins
 ----
@@ -123,31 +123,31 @@ Every row of the specification is listed with its limit and its figure at each c
    * - step
      - discriminator step at 20 mV (mV)
      - at least 100
-     - @step_t@
-     - @step_s@
-     - @step_f@
+     - 245.9
+     - 278.2
+     - 187.6
      - extracted blocks
      - A, bench step
    * - phase_lag
      - all-pass lag at 80 MHz after the trim (deg)
      - 82 to 98
-     - @lag_t@
-     - @lag_s@
-     - @lag_f@
+     - 90.2
+     - 88.2
+     - 91.8
      - extracted blocks
      - A, bench phase; B, bench lattice
    * - offset
      - offset at the slow corner, mean -/+ 3 sigma of 40 samples (MHz)
      - within -5 and 5
      -
-     - @offset@
+     - -2.05 to 1.67
      -
      - extracted blocks
      - A, bench offset
    * - supply_current
      - supply current over the PRBS run (mA)
      - under 1.2
-     - @supply_t@
+     - 0.780
      -
      -
      - extracted blocks
@@ -171,17 +171,17 @@ Every row of the specification is listed with its limit and its figure at each c
    * - model_agreement
      - model step against the transistors' (%)
      - at most 15
-     - @agree_t@
-     - @agree_s@
-     - @agree_f@
+     - 0.37
+     - 0.26
+     - 1.95
      - model against extracted blocks
      - A, bench model
    * - model_step
      - model step at 20 mV (mV), a row of the project
      - at least 100
-     - @mstep_t@
-     - @mstep_s@
-     - @mstep_f@
+     - 246.8
+     - 278.9
+     - 184.0
      - model
      - A, bench model
    * - prbs_errors_5mv
@@ -195,7 +195,7 @@ Every row of the specification is listed with its limit and its figure at each c
    * - supply_current_stretch
      - supply current, stretch (mA)
      - under 0.8
-     - @supply_t@
+     - 0.780
      -
      -
      - extracted blocks
@@ -278,65 +278,65 @@ Other figures
      - Run
    * - eye at the slicer, 10 mV input (mV)
      -
-     - @eye10_t@
-     - @eye10_s@
-     - @eye10_f@
+     - 65.7
+     - 64.3
+     - 38.9
      - extracted blocks
      - A, bench prbs
    * - eye at the slicer, 5 mV input (mV)
      -
-     - @eye5_t@
-     - @eye5_s@
-     - @eye5_f@
+     - 20.7
+     - 26.2
+     - 10.4
      - extracted blocks
      - A, bench prbs_5mv
    * - preamplifier gain at 80 MHz, loaded by the core (V/V)
      - 14 at least
-     - @g80_t@
-     - @g80_s@
-     - @g80_f@
+     - 24.8
+     - 33.9
+     - 17.0
      - extracted blocks
      - A, bench phase
    * - LO swing at 20 mV, 60 / 100 MHz tone (mV peak differential)
      - 250 at least
-     - @lo20_t@
-     - @lo20_s@
-     - @lo20_f@
+     - 454 / 394
+     - 579 / 503
+     - 329 / 287
      - extracted blocks
      - A, bench step
    * - LO swing at 10 mV, 60 / 100 MHz tone (mV peak differential)
      - 120 at least
-     - @lo10_t@
-     - @lo10_s@
-     - @lo10_f@
+     - 258 / 220
+     - 349 / 294
+     - 178 / 154
      - extracted blocks
      - A, bench step
    * - lattice magnitude at 60 / 100 MHz
      - 0.75 at least
-     - @mag_t@
-     - @mag_s@
-     - @mag_f@
+     - 0.860 / 0.779
+     - 0.836 / 0.740
+     - 0.885 / 0.818
      - extracted blocks
      - A, bench phase
    * - 2f ripple at the slicer, share of half the step (%)
      - 12 at most
-     - @ripple_t@
-     - @ripple_s@
-     - @ripple_f@
+     - 5.99
+     - 5.37
+     - 7.41
      - extracted blocks
      - A, bench step
    * - baseband -3 dB, multiplier load and filter poles (MHz)
      - 5 to 10
-     - @bw_t@
-     - @bw_s@
-     - @bw_f@
+     - 6.8
+     - 5.5
+     - 8.6
      - fit to the extracted blocks
      - A, bench model
    * - CLK to DATA (ns)
      - 5 at most
-     - @ctd_t@
-     - @ctd_s@
-     - @ctd_f@
+     - 1.93
+     - 2.73
+     - 1.64
      - extracted blocks
      - A, bench model
    * - slicer input offset, 1 sigma of 16 samples (mV)
@@ -348,17 +348,17 @@ Other figures
      - ``signoff sim signoff/ophfsk.toml slicer_offset --corner typical --samples 16 -j 2``, before the slicer and filter were drawn
    * - input-referred noise density, 60 to 100 MHz (nV/rtHz, estimate)
      -
-     - @noise_t@
-     - @noise_s@
-     - @noise_f@
+     - 7.5
+     - 6.6
+     - 8.7
      - extracted blocks, .noise
      - A, bench model
 
    * - spread of the two tones at the slicer at 10 mV (%)
      - 10 at most
-     - @tones_t@
-     - @tones_s@
-     - @tones_f@
+     - 16.1
+     - 25.6
+     - 7.7
      - extracted blocks
      - ``signoff sim signoff/ophfsk.toml tones --corner typical,slow,fast -j 3``
    * - multiplier tail node, operating point (V)
@@ -402,12 +402,12 @@ Curves
 
    The slicer, 9.7 x 34.0 um: the input pair in common centroid at the bottom, the latch mirrored about the vertical axis, and the set-reset latch, clock buffer and output inverter at the top.
 
-The plots are generated by ``doc/plots.py`` (``make plots``) from the runs named above, and the layout pictures by ``layout/plot_layout.py`` (``make picture``). The four curves were taken before the budget changes of the drawn macro (the preamplifier's first stage at 200 uA, the filter's 19 um MIMs, the lattice sinks at 5 uA and the slicer's 24 um pair) and on the schematic leaves, and have not been taken again. They show the shape of each quantity, and the tables above give the figures of the design as drawn. The supply current in particular is now near @supply_t@ mA at 1.8 V.
+The plots are generated by ``doc/plots.py`` (``make plots``) from the runs named above, and the layout pictures by ``layout/plot_layout.py`` (``make picture``). The four curves were taken before the budget changes of the drawn macro (the preamplifier's first stage at 200 uA, the filter's 19 um MIMs, the lattice sinks at 5 uA and the slicer's 24 um pair) and on the schematic leaves, and have not been taken again. They show the shape of each quantity, and the tables above give the figures of the design as drawn. The supply current in particular is now near 0.780 mA at 1.8 V.
 
 Trim
 ----
 
-The all-pass lag depends on the product of the res_high_po series arms and the MIM cross arms, which moves by about 0.7 to 1.4 times nominal over the process corners. The 3-bit code on TRIM2..TRIM0 switches binary-weighted MIM units into both cross arms, and each step moves the lag at 80 MHz by 4 to 8 degrees (the lattice lag figure). The code is chosen at 1.8 V and 27 C as the code whose lag at 80 MHz is nearest 90 degrees, and then held at every supply and temperature. In simulation every bench makes that choice itself on the corner's models without mismatch, and the table below gives the result. On a part the lag cannot be measured directly, so the code is found from DATA. For each code an input tone at 20 mV is swept from 72 MHz to 88 MHz, and the code is kept whose decision changes nearest the frequency at which the chosen code's decision changes in simulation. That frequency is taken from the transistors. The run without mismatch in bench offset gives @centre@ MHz at the slow corner. The model sweep gives 76.6, 78.7 and 75.0 MHz at the typical, slow and fast corners, but it reads 8 to 11 mV low at the slow corner, which is about 1.4 MHz there, so it only shows the trend. The sweep is the one that the offset bench runs at one code. It has not been simulated across the codes.
+The all-pass lag depends on the product of the res_high_po series arms and the MIM cross arms, which moves by about 0.7 to 1.4 times nominal over the process corners. The 3-bit code on TRIM2..TRIM0 switches binary-weighted MIM units into both cross arms, and each step moves the lag at 80 MHz by 4 to 8 degrees (the lattice lag figure). The code is chosen at 1.8 V and 27 C as the code whose lag at 80 MHz is nearest 90 degrees, and then held at every supply and temperature. In simulation every bench makes that choice itself on the corner's models without mismatch, and the table below gives the result. On a part the lag cannot be measured directly, so the code is found from DATA. For each code an input tone at 20 mV is swept from 72 MHz to 88 MHz, and the code is kept whose decision changes nearest the frequency at which the chosen code's decision changes in simulation. That frequency is taken from the transistors. The run without mismatch in bench offset gives 79.8 MHz at the slow corner. The model sweep gives 76.6, 78.7 and 75.0 MHz at the typical, slow and fast corners, but it reads 8 to 11 mV low at the slow corner, which is about 1.4 MHz there, so it only shows the trend. The sweep is the one that the offset bench runs at one code. It has not been simulated across the codes.
 
 .. list-table::
    :header-rows: 1
@@ -422,13 +422,13 @@ The all-pass lag depends on the product of the res_high_po series arms and the M
      - 1
      - 6
    * - lag at 80 MHz at 1.8 V, 27 C (deg)
-     - @tlag_t@
-     - @tlag_s@
-     - @tlag_f@
+     - 90.2
+     - 89.2
+     - 90.0
    * - lag at 80 MHz at the corner's supply and temperature (deg)
-     - @lag_t@
-     - @lag_s@
-     - @lag_f@
+     - 90.2
+     - 88.2
+     - 91.8
 
 No chosen code is an end code, so one code is left at each end for wiring and mismatch.
 
@@ -470,7 +470,7 @@ The checker's power is not part of the supply current rows, which are taken on t
 Noise
 -----
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the transistor runs above carry no noise and their zero-error rows say nothing about the bit-error ratio. The noise of the receive chain is an estimate. The input-referred noise density of the preamplifier, loaded by the core and driven from 200 ohms in each leg, is taken from a small-signal ``.noise`` run at each corner and added to the real-number model's input as a seeded white sequence. The estimate leaves out the multiplier's and slicer's own noise after the gain of the preamplifier, and the noise that the switching quad folds down. The density is @noise_t@, @noise_s@ and @noise_f@ nV/rtHz at the typical, slow and fast corners, or @nrms_t@, @nrms_s@ and @nrms_f@ uV rms over 50 to 110 MHz, and includes the 200 ohm source resistors (2.57 nV/rtHz). Those figures come from bench model in run A (input_noise_nv_per_rthz, input_noise_50_110mhz_uv).
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the transistor runs above carry no noise and their zero-error rows say nothing about the bit-error ratio. The noise of the receive chain is an estimate. The input-referred noise density of the preamplifier, loaded by the core and driven from 200 ohms in each leg, is taken from a small-signal ``.noise`` run at each corner and added to the real-number model's input as a seeded white sequence. The estimate leaves out the multiplier's and slicer's own noise after the gain of the preamplifier, and the noise that the switching quad folds down. The density is 7.5, 6.6 and 8.7 nV/rtHz at the typical, slow and fast corners, or 58, 51 and 68 uV rms over 50 to 110 MHz, and includes the 200 ohm source resistors (2.57 nV/rtHz). Those figures come from bench model in run A (input_noise_nv_per_rthz, input_noise_50_110mhz_uv).
 
 Real-number model
 -----------------

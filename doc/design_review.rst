@@ -201,7 +201,7 @@ The plan to draw the bias, preamplifier, filter and slicer, and the review of th
      - Four more configurations and extracted leaves in every transient do not fit in 20 minutes of CI while bench offset reruns the centre over a 41-step chirp in each of its 40 samples.
      - high
      - Bench offset sweeps 16 steps about the measured centre after 0.5 us, and a flip outside the window fails the sample. The step deck runs at a 100 ps limit and the PRBS deck at 200 ps, after runs showed the same figures. No row, corner, sample or fault was dropped.
-     - The wall time that ``.ci/run`` prints. The before and after times of each bench are in the design failures.
+     - The wall time that ``.ci/run`` prints: 1163 s on 8 cores for a clean clone, with 115.6 core-minutes of CPU. The before and after times of each bench are in the design failures.
    * - R4
      - The spec check alone took 2320 s of the 2638 s of a clean-clone CI run, two thirds of it in bench offset.
      - high

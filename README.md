@@ -18,28 +18,28 @@ Every analog block is drawn: the bias, the preamplifier, the baseband filter and
 | figure | limit | typical | slow | fast | source | run |
 |---|---|---|---|---|---|---|
 | bit errors, 64-bit PRBS7 at 10 mV | 0 | 0 | 0 | 0 | extracted blocks | A, bench prbs |
-| eye at the slicer, 10 mV input (mV) | | @eye10_t@ | @eye10_s@ | @eye10_f@ | extracted blocks | A, bench prbs |
+| eye at the slicer, 10 mV input (mV) | | 65.7 | 64.3 | 38.9 | extracted blocks | A, bench prbs |
 | test-mode PASS after the clean stream | 1 | 1 | 1 | 1 | extracted blocks | A, bench prbs |
 | test-mode PASS after the corrupted stream | 0 | 0 | 0 | 0 | extracted blocks | A, bench corrupt |
 | test-mode PASS with the input held at 60 MHz | 0 | 0 | 0 | 0 | extracted blocks | A, bench corrupt (flag_held) |
-| discriminator step at 20 mV (mV) | at least 100 | @step_t@ | @step_s@ | @step_f@ | extracted blocks | A, bench step |
-| all-pass lag at 80 MHz after the trim (deg) | 82 to 98 | @lag_t@ | @lag_s@ | @lag_f@ | extracted blocks | A, bench phase; B, bench lattice |
+| discriminator step at 20 mV (mV) | at least 100 | 245.9 | 278.2 | 187.6 | extracted blocks | A, bench step |
+| all-pass lag at 80 MHz after the trim (deg) | 82 to 98 | 90.2 | 88.2 | 91.8 | extracted blocks | A, bench phase; B, bench lattice |
 | trim code chosen at 1.8 V, 27 C | | 3 | 1 | 6 | extracted blocks | A, bench phase; B, bench lattice |
-| supply current over the PRBS run (mA) | under 1.2 (typical) | @supply_t@ | @supply_s@ | @supply_f@ | extracted blocks | A, bench prbs |
-| offset at the slow corner, mean -/+ 3 sigma (MHz) | within -5 and 5 | | @offset@ | | extracted blocks | A, bench offset, 40 samples |
+| supply current over the PRBS run (mA) | under 1.2 (typical) | 0.780 | 0.760 | 0.793 | extracted blocks | A, bench prbs |
+| offset at the slow corner, mean -/+ 3 sigma (MHz) | within -5 and 5 | | -2.05 to 1.67 | | extracted blocks | A, bench offset, 40 samples |
 | bit errors, 64-bit PRBS7 at 5 mV (stretch) | 0 | 0 | 0 | 0 | extracted blocks | A, bench prbs_5mv |
-| eye at the slicer, 5 mV input (mV) | | @eye5_t@ | @eye5_s@ | @eye5_f@ | extracted blocks | A, bench prbs_5mv |
-| supply current (stretch, mA) | under 0.8 (typical) | @supply_t@ | | | extracted blocks | A, bench prbs |
-| preamplifier gain at 60 / 80 / 100 MHz, loaded by the core (V/V) | 14 at 80 MHz (architecture budget) | @gain_t@ | @gain_s@ | @gain_f@ | extracted blocks | A, bench phase |
-| lattice magnitude at 60 / 100 MHz | 0.75 (architecture budget) | @mag_t@ | @mag_s@ | @mag_f@ | extracted blocks | A, bench phase |
-| LO swing at 20 mV, 60 / 100 MHz tone (mV peak differential) | 250 (architecture budget) | @lo20_t@ | @lo20_s@ | @lo20_f@ | extracted blocks | A, bench step |
-| LO swing at 10 mV, 60 / 100 MHz tone (mV peak differential) | 120 (architecture budget) | @lo10_t@ | @lo10_s@ | @lo10_f@ | extracted blocks | A, bench step |
-| 2f ripple at the slicer, share of half the step (%) | 12 (architecture budget) | @ripple_t@ | @ripple_s@ | @ripple_f@ | extracted blocks | A, bench step |
-| baseband -3 dB of the fitted poles (MHz) | 5 to 10 (architecture budget) | @bw_t@ | @bw_s@ | @bw_f@ | fit to the extracted blocks | A, bench model |
-| real-number model against transistors, step at 20 mV (%) | within 15 | @agree_t@ | @agree_s@ | @agree_f@ | model against extracted blocks | A, bench model |
-| step of the real-number model at 20 mV (mV), a row of the project | at least 100 | @mstep_t@ | @mstep_s@ | @mstep_f@ | model | A, bench model |
-| input-referred noise density, 60 to 100 MHz (nV/rtHz, estimate) | | @noise_t@ | @noise_s@ | @noise_f@ | .noise, extracted blocks | A, bench model |
-| spread of the two tones at the slicer at 10 mV (%) | 10 (design review R5) | @tones_t@ | @tones_s@ | @tones_f@ | extracted blocks | C, bench tones |
+| eye at the slicer, 5 mV input (mV) | | 20.7 | 26.2 | 10.4 | extracted blocks | A, bench prbs_5mv |
+| supply current (stretch, mA) | under 0.8 (typical) | 0.780 | | | extracted blocks | A, bench prbs |
+| preamplifier gain at 60 / 80 / 100 MHz, loaded by the core (V/V) | 14 at 80 MHz (architecture budget) | 26.9 / 24.8 / 22.9 | 37.2 / 33.9 / 31.0 | 18.4 / 17.0 / 15.8 | extracted blocks | A, bench phase |
+| lattice magnitude at 60 / 100 MHz | 0.75 (architecture budget) | 0.860 / 0.779 | 0.836 / 0.740 | 0.885 / 0.818 | extracted blocks | A, bench phase |
+| LO swing at 20 mV, 60 / 100 MHz tone (mV peak differential) | 250 (architecture budget) | 454 / 394 | 579 / 503 | 329 / 287 | extracted blocks | A, bench step |
+| LO swing at 10 mV, 60 / 100 MHz tone (mV peak differential) | 120 (architecture budget) | 258 / 220 | 349 / 294 | 178 / 154 | extracted blocks | A, bench step |
+| 2f ripple at the slicer, share of half the step (%) | 12 (architecture budget) | 5.99 | 5.37 | 7.41 | extracted blocks | A, bench step |
+| baseband -3 dB of the fitted poles (MHz) | 5 to 10 (architecture budget) | 6.8 | 5.5 | 8.6 | fit to the extracted blocks | A, bench model |
+| real-number model against transistors, step at 20 mV (%) | within 15 | 0.37 | 0.26 | 1.95 | model against extracted blocks | A, bench model |
+| step of the real-number model at 20 mV (mV), a row of the project | at least 100 | 246.8 | 278.9 | 184.0 | model | A, bench model |
+| input-referred noise density, 60 to 100 MHz (nV/rtHz, estimate) | | 7.5 | 6.6 | 8.7 | .noise, extracted blocks | A, bench model |
+| spread of the two tones at the slicer at 10 mV (%) | 10 (design review R5) | 16.1 | 25.6 | 7.7 | extracted blocks | C, bench tones |
 | slicer input offset behind the filter, 1 sigma over 16 samples (mV) | 2 (architecture budget) | 1.8 | | | schematic | D, bench slicer_offset |
 | multiplier tail node, operating point (V) | 0.28 at slow (architecture budget) | | 0.216 | | schematic | E, bench headroom |
 | failed checks of the checker's testbench, of 146 | 0 | 0 | | | checker RTL with the model | A, bench logic |
@@ -74,11 +74,11 @@ Each cell is drawn by a short Magic Tcl script with the kit's device generators 
 
 | cell | size (um) | area (um2) | wiring capacitance (fF) | own rows: typical / slow / fast | run |
 |---|---|---|---|---|---|
-| bias | 47.1 x 21.0 | @area_bias@ | @wire_bias@ | tail mirror @tail_ua@ uA (255 to 310), VCMI @vcmi@ V (0.88 to 1.10) | `signoff run signoff/bias.toml` |
-| preamp | 160.8 x 55.7 | @area_preamp@ | @wire_preamp@ | gain at 80 MHz into the core @gain80@ V/V (14 to 42) | `signoff run signoff/preamp.toml` |
-| disc_core | 165.2 x 62.1 | @area_disc_core@ | @wire_disc_core@ | lattice lag at 80 MHz @lattice@ deg (82 to 98) | `signoff run signoff/disc_core.toml` |
-| bbfilter | 37.9 x 51.8 | @area_bbfilter@ | @wire_bbfilter@ | -3 dB @f3db@ MHz (6 to 12) | `signoff run signoff/bbfilter.toml` |
-| slicer | 9.7 x 34.0 | @area_slicer@ | @wire_slicer@ | wrong decisions of 16 at +-1 mV @decisions@ (0), CLK to DATA @delay@ ns (at most 5) | `signoff run signoff/slicer.toml` |
+| bias | 47.1 x 21.0 | 1,000 | 132 | tail mirror 283.0 / 281.7 / 284.7 uA (255 to 310), VCMI 0.999 / 1.039 / 0.939 V (0.88 to 1.10) | `signoff run signoff/bias.toml` |
+| preamp | 160.8 x 55.7 | 8,958 | 681 | gain at 80 MHz into the core 25.7 / 33.9 / 18.5 V/V (14 to 42) | `signoff run signoff/preamp.toml` |
+| disc_core | 165.2 x 62.1 | 10,259 | 509 | lattice lag at 80 MHz 90.2 / 88.2 / 91.8 deg (82 to 98) | `signoff run signoff/disc_core.toml` |
+| bbfilter | 37.9 x 51.8 | 1,983 | 88 | -3 dB 8.43 / 6.82 / 10.67 MHz (6 to 12) | `signoff run signoff/bbfilter.toml` |
+| slicer | 9.7 x 34.0 | 331 | 71 | wrong decisions of 16 at +-1 mV 0 / 0 / 0 (0), CLK to DATA 2.46 / 3.57 / 2.04 ns (at most 5) | `signoff run signoff/slicer.toml` |
 
 Every cell has no DRC violation in either deck and matches its schematic in LVS. Areas and wiring capacitances are signoff's figures (CELL.area_um2, CELL.wiring_fF); the area includes the implants' overhang. The pictures are generated by `layout/plot_layout.py` from the GDS that `make layout` writes (`make picture`).
 
@@ -111,7 +111,7 @@ make crossings   # the shortest benches at the crossings of the corners, outside
 bash .ci/run     # the tests as CI runs them: build, unit tests, signoff run on each configuration, open items
 ```
 
-`make check` is the test command that `.ci/run` calls after installing what it needs. It runs the configurations in signoff/ at the same time, each into its own log, and prints the logs in turn. CI prints its own wall time at the end: @ci_time@ `make sim BENCH=step CORNER=slow` runs one bench at one corner, and `make picture` renders every cell's layout into doc/.
+`make check` is the test command that `.ci/run` calls after installing what it needs. It runs the configurations in signoff/ at the same time, each into its own log, and prints the logs in turn. CI prints its own wall time at the end: a clean clone with an empty HOME took 1163 s on 8 cores and 6,933 s of CPU (115.6 core-minutes, from /usr/bin/time around `bash .ci/run`), against 1787 to 2638 s before the cells were drawn. `make sim BENCH=step CORNER=slow` runs one bench at one corner, and `make picture` renders every cell's layout into doc/.
 
 ## Layout of the repository
 
