@@ -70,7 +70,7 @@ Rows not met and architecture budgets not met are listed in `signoff/pending`, w
 
 ## Drawn cells
 
-Each cell is drawn by a short Magic Tcl script with the kit's device generators and hand placement, and no router: layout/bias.tcl, layout/preamp.tcl, layout/bbfilter.tcl, layout/slicer.tcl, and layout/disc_core.tcl, which places layout/allpass.tcl and layout/gilbert.tcl. The scripts share the drawing helpers of layout/draw.tcl. Each cell has a configuration of its own (signoff/NAME.toml, kind analog, the three corners of the macro), which judges DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen, and one row on the cell alone on its extracted netlist.
+Each cell is drawn by a short Magic Tcl script with the kit's device generators and hand placement, and no router: layout/bias.tcl, layout/preamp.tcl, layout/bbfilter.tcl, layout/slicer.tcl, and layout/disc_core.tcl, which places layout/allpass.tcl and layout/gilbert.tcl. The scripts share the drawing helpers of layout/draw.tcl. Each cell has a configuration of its own (signoff/NAME.toml, kind analog, the three corners of the macro), which judges DRC in the kit's KLayout deck and in Magic's full rules, LVS by Magic and netgen, and rows of its own on the cell alone on its extracted netlist.
 
 | cell | size (um) | area (um2) | wiring capacitance (fF) | own rows: typical / slow / fast | run |
 |---|---|---|---|---|---|
