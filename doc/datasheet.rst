@@ -341,11 +341,11 @@ Other figures
      - A, bench model
    * - slicer input offset, 1 sigma of 16 samples (mV)
      - 2 at most
-     - 1.8
+     - 1.8 / 1.3
      -
      -
-     - schematic
-     - ``signoff sim signoff/ophfsk.toml slicer_offset --corner typical --samples 16 -j 2``, before the slicer and filter were drawn
+     - schematic / extracted slicer and filter
+     - ``signoff sim signoff/ophfsk.toml slicer_offset --corner typical --samples 16``, before and after the slicer and filter were drawn
    * - input-referred noise density, 60 to 100 MHz (nV/rtHz, estimate)
      -
      - 7.5

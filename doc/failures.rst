@@ -142,12 +142,12 @@ With every cut in place and all six configurations, a clean clone's ``bash .ci/r
 Slicer offset above its budget
 ------------------------------
 
-With the input pair at 16/0.5, bench slicer_offset gave 2.15 mV (1 sigma over 16 samples) against the architecture's 2 mV. The pair was widened to 24/0.5 in six fingers (12 um2 a device), and the same run gives 1.8 mV, with samples from -3.1 to 3.9 mV (``signoff sim signoff/ophfsk.toml slicer_offset --corner typical --samples 16 -j 2``).
+With the input pair at 16/0.5, bench slicer_offset gave 2.15 mV (1 sigma over 16 samples) against the architecture's 2 mV. The pair was widened to 24/0.5 in six fingers (12 um2 a device), and the same run gives 1.8 mV, with samples from -3.1 to 3.9 mV (``signoff sim signoff/ophfsk.toml slicer_offset --corner typical --samples 16 -j 2``). On the drawn slicer and filter the same run gives 1.28 mV, with samples from -1.1 to 3.1 mV. The extraction splits the pair into its fingers, each with its own mismatch draw, so that figure averages over more draws than the schematic's and may read low.
 
 Baseband bandwidth above its band at the fast corner
 ----------------------------------------------------
 
-The fitted baseband -3 dB frequency was 6.8 and 10.6 MHz at the slow and fast corners against the architecture's 5 to 10 MHz, because the resistors and MIMs are both low at the fast corner and both high at the slow one. The filter's shunt MIMs went from 16 x 16 to 19 x 19 um, which gives 5.8 and 9.1 MHz (``signoff sim signoff/ophfsk.toml model --corner slow,fast -j 2``), with the model's step error at 1.25 and 2.12%.
+The fitted baseband -3 dB frequency was 6.8 and 10.6 MHz at the slow and fast corners against the architecture's 5 to 10 MHz, because the resistors and MIMs are both low at the fast corner and both high at the slow one. The filter's shunt MIMs went from 16 x 16 to 19 x 19 um, which gives 5.8 and 9.1 MHz (``signoff sim signoff/ophfsk.toml model --corner slow,fast -j 2``), with the model's step error at 1.25 and 2.12%. On the drawn cells bench model gives 5.5, 6.8 and 8.6 MHz at the slow, typical and fast corners (``signoff run signoff/ophfsk.toml``).
 
 The 100 MHz tone weak at 10 mV
 ------------------------------
@@ -207,3 +207,27 @@ Without mismatch the fast corner's eye at 5 mV was 8.1 mV, while the offsets at 
      - 14 of 16, -1.5
 
 The run before the changes used a copy of the design as it was then signed off, with the PRBS deck at 200 ps, and the run on the drawn cells used the deck at 300 ps. Before the changes the six failing samples at the fast corner made 33 or 38 errors each. On the drawn cells two samples at the fast corner still fail, with 18 and 38 errors. The 5 mV row is a stretch row on the nominal die and holds at every corner, so these misses are recorded and gate nothing. The 10 mV row holds in every sample at both corners.
+
+Drawn slicer stuck at one
+-------------------------
+
+The first drawn slicer decided every bit as 1 in bench slicer_block while its schematic passed, so the layout added more than 4 mV of offset. The clock coupled unevenly into the latch's SN and RN nodes (0.45 fF apart) and into DP and DN (0.17 fF apart): the clock buffer sat beside the SN and RN straps, RN ran nearer the reset clock bar, and one drain strap was 1.2 um longer. The latch halves were moved to the ends of the top row, the drain straps made equal and the two input rows given a shared gate channel, and a crossing of SN under RN on metal1, which added 0.05 fF to SN, was replaced by straight SN and RN lines between two grounded metal2 shields. A track order with DN on the outer edge of one row, next to the tail's clock bar, was put back to TAIL outermost. Every pair of INP/INN and SN/RN nets now differs by less than 0.008 fF in the extraction, and the drawn slicer switches at -0.12, -0.07 and -0.17 mV at the typical, slow and fast corners in a fine input ramp on its extracted netlist, a design-time deck that is not kept.
+
+The first slicer_block deck measured the CLK-to-DATA delay at every change of input, and on a slicer stuck at one that measure found nothing, so signoff voided the run instead of failing the row. The delay is now measured only where DATA changed, and counts as a whole period where it did not.
+
+Drawn cells, DRC and LVS
+------------------------
+
+These were met while drawing the cells and mended before their configurations passed (``signoff run signoff/NAME.toml``):
+
+- Filter, LVS: the series strips were first shortened to make up for the contact heads, and signoff's LVS compares the merged resistor length within 1% (84.9 against 86 um). Each strip is now drawn at exactly 43 um.
+- Filter, DRC (capm.2a, capm.2b_a, capm.11, m4.2): Tcl divided the integer MIM side as an integer, so the two MIMs came 0.4 um apart. The side is now taken as a floating-point number, with 1.3 um from the via stack to the plate.
+- Bias, DRC (capm.8, via2.4): a bottom-plate via2 sat under the capm edge. It was moved to the metal3 strip between the two capacitors.
+- Preamplifier, LVS: with ``snake 1`` the kit's resistor generator leaves the end contacts bare, so the 85 um bias resistors were open. The script now paints local interconnect, mcon and metal1 over both ends.
+- Preamplifier, DRC: a stage 1 drain strap stopped 0.03 um short of its via through a sign slip, and the axis VDD tie came 0.01 um from the load pads. Both were mended.
+- Slicer, DRC: the generated pfets' own n-wells reached 0.1 um past the drawn well (nwell.2a), a VSS edge strap came 0.13 um from DATA's via2 pad, and the contact arrays of the side taps and the bottom rail's tap were too close. The drawn well was enlarged by 0.2 um each way, the straps were moved over the side taps, and the side taps now start above the rail's contacts.
+
+Core faults built every cell
+----------------------------
+
+The layout faults of signoff/disc_core.toml were built with ``make layout``. Once that target drew every cell, the faults' builds failed on a copy taken while a cell script was still missing, which counts as no catch. The two faults now build ``make build/layout/disc_core.gds`` alone.

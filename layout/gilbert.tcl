@@ -317,9 +317,5 @@ if {![info exists ::gilbert_standalone]} {
     set ::gilbert_standalone 1
 }
 if {$::gilbert_standalone} {
-    drc off
-    draw_gilbert
-    file mkdir build/layout
-    gds write build/layout/gilbert.gds
-    quit -noprompt
+    draw_standalone gilbert
 }

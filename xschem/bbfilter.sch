@@ -15,11 +15,11 @@ C {lab_pin.sym} 520 -30 0 0 {name=l4 lab=INN}
 C {lab_pin.sym} 520 30 0 0 {name=l5 lab=OUTN}
 C {lab_pin.sym} 500 0 0 0 {name=l6 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 0 0 0 {name=C1 W=19 L=19 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {0.75 pF: baseband -3 dB 5.8 to 9.1 MHz over the corners} 800 45 0 0 0.12 0.12 {}
+T {0.75 pF: baseband -3 dB 5.5 to 8.6 MHz over the corners} 800 45 0 0 0.12 0.12 {}
 C {lab_pin.sym} 840 -30 0 0 {name=l7 lab=OUTP}
 C {lab_pin.sym} 840 30 0 0 {name=l8 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1160 0 0 0 {name=C2 W=19 L=19 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-T {0.75 pF: baseband -3 dB 5.8 to 9.1 MHz over the corners} 1120 45 0 0 0.12 0.12 {}
+T {0.75 pF: baseband -3 dB 5.5 to 8.6 MHz over the corners} 1120 45 0 0 0.12 0.12 {}
 C {lab_pin.sym} 1160 -30 0 0 {name=l9 lab=OUTN}
 C {lab_pin.sym} 1160 30 0 0 {name=l10 lab=VSS}
 C {iopin.sym} -200 -260 0 0 {name=p1 lab=VSS}

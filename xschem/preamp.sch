@@ -44,7 +44,7 @@ C {sky130_fd_pr/res_high_po.sym} 400 -340 0 0 {name=R2a W=1.41 L=25 model=res_hi
 C {lab_pin.sym} 400 -370 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 -310 0 0 {name=l16 sig_type=std_logic lab=O1N}
 C {lab_pin.sym} 380 -340 0 0 {name=l17 sig_type=std_logic lab=VSS}
-T {5.8 kohm: same drop at twice the current, pole above 150 MHz} 440 -305 0 0 0.15 0.15 {}
+T {5.8 kohm: the same 0.58 V drop at twice the current} 440 -305 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 550 -340 0 0 {name=R2b W=1.41 L=25 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 550 -370 0 0 {name=l18 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 550 -310 0 0 {name=l19 sig_type=std_logic lab=O1P}

@@ -40,7 +40,7 @@ Every analog block is drawn: the bias, the preamplifier, the baseband filter and
 | step of the real-number model at 20 mV (mV), a row of the project | at least 100 | 246.8 | 278.9 | 184.0 | model | A, bench model |
 | input-referred noise density, 60 to 100 MHz (nV/rtHz, estimate) | | 7.5 | 6.6 | 8.7 | .noise, extracted blocks | A, bench model |
 | spread of the two tones at the slicer at 10 mV (%) | 10 (design review R5) | 16.1 | 25.6 | 7.7 | extracted blocks | C, bench tones |
-| slicer input offset behind the filter, 1 sigma over 16 samples (mV) | 2 (architecture budget) | 1.8 | | | schematic | D, bench slicer_offset |
+| slicer input offset behind the filter, 1 sigma over 16 samples (mV) | 2 (architecture budget) | 1.8 / 1.3 | | | schematic / extracted slicer and filter | D, bench slicer_offset |
 | multiplier tail node, operating point (V) | 0.28 at slow (architecture budget) | | 0.216 | | schematic | E, bench headroom |
 | failed checks of the checker's testbench, of 146 | 0 | 0 | | | checker RTL with the model | A, bench logic |
 | output bits unknown after reset | 0 | 0 | | | checker RTL | A, bench logic |
@@ -53,7 +53,7 @@ Runs:
 - A: `signoff run signoff/ophfsk.toml` (every bench at the three corners, the offset bench on 40 fixed-seed mismatch samples at the slow corner, each of which finds the trim code and the centre without mismatch in its own run, and the logic and flow benches once).
 - B: `signoff run signoff/disc_core.toml`, the core alone driven from resistors equal to the preamplifier's second-stage loads and loaded by the baseband filter. It chooses the same codes as bench phase in run A.
 - C: `signoff sim signoff/ophfsk.toml tones --corner typical,slow,fast -j 3`, a design-time bench that holds each tone at 10 mV for 1.2 us and compares the settled slicer inputs.
-- D: `signoff sim signoff/ophfsk.toml slicer_offset --corner typical --samples 16 -j 2` on the slicer and filter schematics, before they were drawn.
+- D: `signoff sim signoff/ophfsk.toml slicer_offset --corner typical --samples 16`, first on the slicer and filter schematics before they were drawn, then on the drawn cells. The extraction splits the input pair into its six fingers a device, each with its own mismatch draw, so the drawn figure averages over more draws and may read low.
 - E: `signoff sim signoff/ophfsk.toml headroom --corner slow --schematic`, a design-time operating point that probes the multiplier inside the core.
 
 The eye is the smallest slicer input at the decision instants over the 71 compared bits, signed so that a right decision is positive.
@@ -84,7 +84,7 @@ Every cell has no DRC violation in either deck and matches its schematic in LVS.
 
 ![preamp layout](doc/preamp_layout.png)
 
-The preamplifier runs from the input MIMs on the left through stage 1, the interstage MIMs and the second-stage loads to stage 2 on the right, mirrored about its horizontal axis with INP on top. Each stage's pair is in common centroid over two rows with dummies at the row ends and its tail split in two beyond the rows, and each stage's loads are interdigitated between two dummy strips. OUTP and OUTN leave on metal4 at the right edge, which faces the core. On the extracted netlist the two sides of OUTP/OUTN, O1P/O1N and G2P/G2N differ by less than 0.3% in capacitance. The layout loses 5 to 8% of the schematic's gain to wiring capacitance, mostly the interstage MIMs' bottom plates on the second stage's gates.
+The preamplifier runs from the input MIMs on the left through stage 1, the interstage MIMs and the second-stage loads to stage 2 on the right, mirrored about its horizontal axis with INP on top. Each stage's pair is in common centroid over two rows with dummies at the row ends and its tail split in two beyond the rows, and each stage's loads are interdigitated between two dummy strips. OUTP and OUTN leave on metal4 at the right edge, which faces the core. On the extracted netlist that `signoff run signoff/preamp.toml` writes (build/signoff/preamp/netlists/preamp.spice), the two sides of OUTP/OUTN, O1P/O1N and G2P/G2N differ by less than 0.3% in total capacitance. The drawn cell gives 5 to 8% less gain at 80 MHz than its schematic (`signoff sim signoff/preamp.toml preamp_block --corner typical,slow,fast`, with and without `--schematic`), and about 21 fF a side of that load is the interstage MIMs' bottom plates on the second stage's gates.
 
 ![disc_core layout](doc/disc_core_layout.png)
 
