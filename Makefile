@@ -44,11 +44,13 @@ picture: $(LAYOUTS:%=doc/%_layout.png)
 doc/%_layout.png: build/layout/%.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py $< $@
 
-rtl: build/rtl/ophfsk_check.vvp
+RTL := rtl/ophfsk_check.sv rtl/ophfsk_trim.sv rtl/ophfsk_logic.sv
 
-build/rtl/ophfsk_check.vvp: rtl/ophfsk_check.sv
+rtl: build/rtl/ophfsk_logic.vvp
+
+build/rtl/ophfsk_logic.vvp: $(RTL)
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s ophfsk_logic -o $@ $(RTL)
 
 # the checker's testbench around the model and its reset test
 logic:

@@ -18,7 +18,7 @@ vtrim0 trim0 0 {vdd*(trim-2*floor(trim/2))}
 
 * the lattice cell alone, from its own netlist, because the drawn core lists only disc_core
 .include $ROOT/build/xschem/allpass.spice
-xlattice vdd 0 inp inn trim2 trim1 trim0 nbias outp outn allpass
+xlattice vdd 0 inp inn trim2 trim1 trim0 0 nbias outp outn allpass
 
 * outputs held at ac ground, cross-arm current read in vsense
 vsense outn outn_ac 0

@@ -5,7 +5,7 @@ vinn srcn 0 dc 0.9 ac -0.5
 rsp srcp inp 200
 rsn srcn inn 200
 vclk clk 0 0
-xdut vdd 0 inp inn ibias clk t2 t1 t0 data ophfsk_rx
+xdut vdd 0 inp inn ibias clk t2 t1 t0 0 data ophfsk_rx
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ vt2 t2 0 {vdd * floor(trim / 4)}
 vt1 t1 0 {vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
 vt0 t0 0 {vdd * (trim - 2 * floor(trim / 2))}
 
-xdut vdd 0 inp inn t2 t1 t0 nbias outp outn disc_core
+xdut vdd 0 inp inn t2 t1 t0 0 nbias outp outn disc_core
 
 * the baseband filter loads the multiplier as in the macro
 .include $ROOT/build/xschem/bbfilter.spice

@@ -116,6 +116,36 @@ def sample_bits(times, values, threshold, first_bit, count, offset_ns):
     return bits
 
 
+def rising_edge(times, values, threshold, after):
+    """First time after a given instant at which a waveform rises through the threshold, or None."""
+    previous = None
+    for time, value in zip(times, values):
+        if time <= after:
+            previous = value
+            continue
+        if previous is not None and previous <= threshold < value:
+            return time
+        previous = value
+    return None
+
+
+def clock_edges_between(start, stop, bit_ns=BIT_NS, offset_ns=CLOCK_RISE_NS):
+    """Rising clock edges (offset_ns into each bit) after start and up to stop, in seconds."""
+    if stop < start:
+        raise MeasureError(f"the span from {start:g} s to {stop:g} s runs backwards")
+    first = math.floor((start * 1e9 - offset_ns) / bit_ns) + 1
+    last = math.floor((stop * 1e9 - offset_ns) / bit_ns)
+    return max(0, last - first + 1)
+
+
+def code_at(table, names, threshold, at):
+    """Binary code read from logic waveforms at one instant, the first name the most significant."""
+    code = 0
+    for name in names:
+        code = 2 * code + (1 if value_at(table["time"], table[name], at) > threshold else 0)
+    return code
+
+
 def count_errors(sent, received):
     """Bits that differ between what was sent and what came back, position by position."""
     if len(sent) != len(received):

@@ -12,7 +12,7 @@ bsinkn inn 0 i = 150u - v(sweep) / 2 - v(level) / 2 * sin(v(phase))
 
 * slicer clock held low, so its gate is not left floating
 vclk clk 0 0
-xcore vdd 0 inp inn t2 t1 t0 nbias mixp mixn disc_core
+xcore vdd 0 inp inn t2 t1 t0 0 nbias mixp mixn disc_core
 xfilter 0 mixp mixn bbp bbn bbfilter
 xslicer vdd 0 bbn bbp clk data slicer
 

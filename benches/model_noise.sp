@@ -7,7 +7,7 @@ vin srcp srcn dc 0 ac 1
 rsp srcp inp 200
 rsn srcn inn 200
 vclk clk 0 0
-xdut vdd 0 inp inn ibias clk t2 t1 t0 data ophfsk_rx
+xdut vdd 0 inp inn ibias clk t2 t1 t0 0 data ophfsk_rx
 
 * two kit resistors as a divider, to show that res_high_po makes noise
 vres rtop 0 dc 1 ac 1

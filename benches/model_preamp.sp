@@ -9,7 +9,7 @@ rsn srcn inn 200
 
 * slicer clock held low, so its gate is not left floating
 vclk clk 0 0
-xdut vdd 0 inp inn ibias clk t2 t1 t0 data ophfsk_rx
+xdut vdd 0 inp inn ibias clk t2 t1 t0 0 data ophfsk_rx
 .tran 0.1n {tstop} 0 100p
 
 .control

@@ -3,7 +3,7 @@ ophfsk prbs
 .include $ROOT/benches/fsk_input.inc
 vtest test 0 {vdd}
 vreset rst_n 0 pwl(0 0 {release} 0 {release + 1n} {vdd})
-xdut vdd 0 inp inn ibias clk t2 t1 t0 test rst_n data e7 e6 e5 e4 e3 e2 e1 e0 pass ophfsk
+xdut vdd 0 inp inn ibias clk t2 t1 t0 0 test rst_n data e7 e6 e5 e4 e3 e2 e1 e0 pass done c3 c2 c1 c0 ophfsk
 .tran 0.5n {tstop} 0 300p
 
 .control

@@ -19,7 +19,7 @@ xdut vdd 0 inp inn vcmi nbias outp outn preamp
 vt2 t2 0 0
 vt1 t1 0 {vdd}
 vt0 t0 0 {vdd}
-xcore vdd 0 outp outn t2 t1 t0 nbias mixp mixn disc_core
+xcore vdd 0 outp outn t2 t1 t0 0 nbias mixp mixn disc_core
 cmixp mixp 0 1p
 cmixn mixn 0 1p
 

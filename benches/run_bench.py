@@ -21,6 +21,13 @@ FILL_BITS = 7
 COMPARED_BITS = 64
 CHECKER_SAMPLE_NS = 120.0  # falling clock edge, one bit after the slicer decision edge at 70 ns
 
+# calibration: one tone for every corner, CAL raised 30 ns into a bit, just after a falling edge,
+# so that the synchroniser waits longest; the prbs starts once CAL_DONE must have risen
+CAL_TONE_HZ = 76e6
+CAL_RISE_BITS = 10
+CAL_CLOCK_LIMIT = 32
+CAL_PRBS_BITS = CAL_RISE_BITS + CAL_CLOCK_LIMIT + 2
+
 
 def environment():
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
@@ -73,10 +80,10 @@ def trim_search(env):
 
 
 def link_checker(env):
-    built = ROOT / "build" / "rtl" / "ophfsk_check.vvp"
+    built = ROOT / "build" / "rtl" / "ophfsk_logic.vvp"
     if not built.exists():
         raise measure.MeasureError(f"{built} is missing: run make rtl")
-    place = Path(env["SIGNOFF_DIR"]) / "ophfsk_check.vvp"
+    place = Path(env["SIGNOFF_DIR"]) / "ophfsk_logic.vvp"
     place.unlink(missing_ok=True)
     place.symlink_to(built)
 
@@ -203,6 +210,82 @@ def bench_prbs(env, amplitude, corrupt=False):
         print(f"flag = {flag}")
 
 
+def code_lags(env, tag="codes"):
+    """Lattice lag from 70 to 82 MHz for each of the sixteen codes of the search, at the corner."""
+    simulate(env, tag, "ophfsk lag of every code", deck_body("codes").replace("codes_lag", f"{tag}_lag"),
+             extra=".param trim=0")
+    folder = Path(env["SIGNOFF_DIR"])
+    table = {}
+    for code in range(16):
+        lags = measure.read_table((folder / f"{tag}_lag{code}").read_text(), ["lag"])
+        if len(lags["time"]) != 13:
+            raise measure.MeasureError(f"{tag}_lag{code} does not hold 13 frequencies")
+        table[code] = {round(f / 1e6): measure.lag_degrees(-lag) for f, lag in zip(lags["time"], lags["lag"])}
+    return table
+
+
+def bench_codes(env):
+    """Design-time: the step table, each code's lag at 80 MHz and near the calibration tone."""
+    table = code_lags(env)
+    for code in range(16):
+        print(f"lag80_code{code}_deg = {table[code][80]:.3f}")
+    for code in range(16):
+        for frequency in (72, 74, 76, 78):
+            print(f"lag{frequency}_code{code}_deg = {table[code][frequency]:.3f}")
+
+
+def bench_cal(env):
+    table = code_lags(env)
+    lags = {code: table[code][80] for code in range(16)}
+    for code in range(16):
+        print(f"lag80_code{code}_deg = {lags[code]:.3f}")
+    nearest = measure.choose_trim(lags)
+    static = 2 * measure.choose_trim({code: lags[2 * code] for code in range(8)})
+    print(f"nearest_code = {nearest}")
+    print(f"nearest_lag_deg = {lags[nearest]:.3f}")
+    print(f"static_code = {static // 2}")
+    print(f"static_lag_deg = {lags[static]:.3f}")
+
+    # the tone, then the prbs at 10 mV with the found code
+    link_checker(env)
+    bit_s = measure.BIT_NS * 1e-9
+    start = CAL_PRBS_BITS * bit_s
+    bits = stream(False)
+    sent = measure.prbs7(len(bits))
+    tone = 2 * math.pi * CAL_TONE_HZ * start
+    points = [(0.0, 0.0), (start, tone)]
+    points += [(start + time, tone + phase) for time, phase in measure.fsk_phase_points(bits, F0, F1)[1:]]
+    stop = start + (len(bits) - 1) * bit_s
+    cal_rise = (CAL_RISE_BITS * measure.BIT_NS + 30.0) * 1e-9
+    extra = "\n".join([
+        ".param trim=3", f".param cal_rise={cal_rise:.4e}", f".param test_rise={start:.4e}",
+        f".param release={start + (SETTLE_BITS * measure.BIT_NS + 50.0) * 1e-9:.4e}", f".param tstop={stop:.4e}",
+        f"vamplitude amplitude 0 pwl(0 20m {start:.4e} 20m {start + 1e-9:.4e} 10m)", phase_source(points)])
+    simulate(env, "cal", "ophfsk calibration", deck_body("cal"), extra=extra)
+
+    folder, vdd = Path(env["SIGNOFF_DIR"]), float(env["SIGNOFF_VDD"])
+    names = ["data", "pass", "done", "code3", "code2", "code1", "code0", "bb"]
+    trace = measure.read_table((folder / "cal.txt").read_text(), names)
+    done_at = measure.rising_edge(trace["time"], trace["done"], vdd / 2, cal_rise)
+    if done_at is None or done_at > start:
+        raise measure.MeasureError("CAL_DONE did not rise before the prbs")
+    clocks = measure.clock_edges_between(cal_rise, done_at)
+    found = measure.code_at(trace, ["code3", "code2", "code1", "code0"], vdd / 2, done_at + 20e-9)
+    last = measure.code_at(trace, ["code3", "code2", "code1", "code0"], vdd / 2, stop - 10e-9)
+    first, count = CAL_PRBS_BITS + SETTLE_BITS, FILL_BITS + COMPARED_BITS
+    received = measure.sample_bits(trace["time"], trace["data"], vdd / 2, first, count, CHECKER_SAMPLE_NS)
+    expected = sent[SETTLE_BITS:SETTLE_BITS + count]
+    eye = measure.eye_margin(trace["time"], trace["bb"], expected, first, measure.CLOCK_RISE_NS)
+    print(f"code = {found}")
+    print(f"code_end = {last}")
+    print(f"lag_deg = {lags[found]:.3f}")
+    print(f"lag_from_nearest_deg = {lags[found] - lags[nearest]:.3f}")
+    print(f"clocks = {clocks}")
+    print(f"errors = {measure.count_errors(expected, received)}")
+    print(f"eye_mv = {eye * 1e3:.2f}")
+    print(f"flag = {1 if trace['pass'][-1] > vdd / 2 else 0}")
+
+
 def bench_offset(env):
     code = trim_search(env)
     # the centre sits near 79.8 MHz and the samples within 1.6 MHz of it, so the chirp covers
@@ -312,7 +395,7 @@ def bench_supply_sweep(env):
 
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: run_bench.py phase|step|prbs|prbs_5mv|corrupt|offset|quadvos|slicer_offset|lag_sweep|supply_sweep|tones|headroom")
+        raise SystemExit("usage: run_bench.py phase|step|prbs|prbs_5mv|corrupt|offset|cal|codes|quadvos|slicer_offset|lag_sweep|supply_sweep|tones|headroom")
     env = environment()
     benches = {
         "phase": lambda: bench_phase(env),
@@ -321,6 +404,8 @@ def main(argv):
         "prbs_5mv": lambda: bench_prbs(env, "5m"),
         "corrupt": lambda: bench_prbs(env, "10m", corrupt=True),
         "offset": lambda: bench_offset(env),
+        "cal": lambda: bench_cal(env),
+        "codes": lambda: bench_codes(env),
         "quadvos": lambda: bench_quadvos(env),
         "slicer_offset": lambda: bench_slicer_offset(env),
         "lag_sweep": lambda: bench_lag_sweep(env),

@@ -1,7 +1,7 @@
 ophfsk supply current
 .include $ROOT/benches/supply.inc
 .include $ROOT/benches/fsk_input.inc
-xdut vdd 0 inp inn ibias clk t2 t1 t0 data ophfsk_rx
+xdut vdd 0 inp inn ibias clk t2 t1 t0 0 data ophfsk_rx
 .tran 0.5n {tstop} 0 100p
 
 .control

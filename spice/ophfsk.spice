@@ -1,10 +1,10 @@
 * ophfsk: body-channel fsk demodulator macro
 
 * analog receive chain
-.subckt ophfsk_rx VDD VSS INP INN IBIAS CLK TRIM2 TRIM1 TRIM0 DATA
+.subckt ophfsk_rx VDD VSS INP INN IBIAS CLK TRIM2 TRIM1 TRIM0 TRIMH DATA
 xbias VDD VSS IBIAS NBIAS VCMI bias
 xpre VDD VSS INP INN VCMI NBIAS PREP PREN preamp
-xcore VDD VSS PREP PREN TRIM2 TRIM1 TRIM0 NBIAS MIXP MIXN disc_core
+xcore VDD VSS PREP PREN TRIM2 TRIM1 TRIM0 TRIMH NBIAS MIXP MIXN disc_core
 xfilter VSS MIXP MIXN BBP BBN bbfilter
 * the 100 MHz tone drives MIXP below MIXN and must read as 1
 xslicer VDD VSS BBN BBP CLK DATA slicer
@@ -21,16 +21,19 @@ cw_vcmi VCMI VSS 20f
 cw_data DATA VSS 5f
 .ends ophfsk_rx
 
-* macro with the test-mode checker, which runs as its rtl in icarus
-.subckt ophfsk VDD VSS INP INN IBIAS CLK TRIM2 TRIM1 TRIM0 TEST RST_N DATA
-+ ERRORS7 ERRORS6 ERRORS5 ERRORS4 ERRORS3 ERRORS2 ERRORS1 ERRORS0 PASS
-xrx VDD VSS INP INN IBIAS CLK TRIM2 TRIM1 TRIM0 DATA ophfsk_rx
-ain [CLK RST_N TEST DATA] [dclk drst_n dtest ddata] ophfsk_logic_in
-achk [dclk drst_n dtest ddata] [de7 de6 de5 de4 de3 de2 de1 de0 dpass] ophfsk_check_rtl
-aout [de7 de6 de5 de4 de3 de2 de1 de0 dpass] [ERRORS7 ERRORS6 ERRORS5 ERRORS4 ERRORS3 ERRORS2 ERRORS1 ERRORS0 PASS]
+* macro with its logic (checker and trim controller), which runs as its rtl in icarus;
+* the controller's code drives the all-pass and shows on CODE3..CODE0, half bit last
+.subckt ophfsk VDD VSS INP INN IBIAS CLK TRIM2 TRIM1 TRIM0 CAL TEST RST_N DATA
++ ERRORS7 ERRORS6 ERRORS5 ERRORS4 ERRORS3 ERRORS2 ERRORS1 ERRORS0 PASS CAL_DONE CODE3 CODE2 CODE1 CODE0
+xrx VDD VSS INP INN IBIAS CLK CODE3 CODE2 CODE1 CODE0 DATA ophfsk_rx
+ain [CLK RST_N TEST DATA CAL TRIM2 TRIM1 TRIM0] [dclk drst_n dtest ddata dcal dt2 dt1 dt0] ophfsk_logic_in
+alogic [dclk drst_n dtest ddata dcal dt2 dt1 dt0]
++ [de7 de6 de5 de4 de3 de2 de1 de0 dpass ddone dc3 dc2 dc1 dc0] ophfsk_logic_rtl
+aout [de7 de6 de5 de4 de3 de2 de1 de0 dpass ddone dc3 dc2 dc1 dc0]
++ [ERRORS7 ERRORS6 ERRORS5 ERRORS4 ERRORS3 ERRORS2 ERRORS1 ERRORS0 PASS CAL_DONE CODE3 CODE2 CODE1 CODE0]
 + ophfsk_logic_out
 .model ophfsk_logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model ophfsk_logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p
-* icarus reads the compiled checker from the run folder
-.model ophfsk_check_rtl d_cosim simulation="ivlng" sim_args=["ophfsk_check.vvp"] delay=100p
+* icarus reads the compiled logic from the run folder
+.model ophfsk_logic_rtl d_cosim simulation="ivlng" sim_args=["ophfsk_logic.vvp"] delay=100p
 .ends ophfsk

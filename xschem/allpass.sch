@@ -11,9 +11,10 @@ C {ipin.sym} -400 -480 0 0 {name=p4 lab=INN}
 C {ipin.sym} -400 -440 0 0 {name=p5 lab=TRIM2}
 C {ipin.sym} -400 -400 0 0 {name=p6 lab=TRIM1}
 C {ipin.sym} -400 -360 0 0 {name=p7 lab=TRIM0}
-C {ipin.sym} -400 -320 0 0 {name=p8 lab=NBIAS}
-C {opin.sym} -400 -280 0 0 {name=p9 lab=OUTP}
-C {opin.sym} -400 -240 0 0 {name=p10 lab=OUTN}
+C {ipin.sym} -400 -320 0 0 {name=p11 lab=TRIMH}
+C {ipin.sym} -400 -280 0 0 {name=p8 lab=NBIAS}
+C {opin.sym} -400 -240 0 0 {name=p9 lab=OUTP}
+C {opin.sym} -400 -200 0 0 {name=p10 lab=OUTN}
 T {lattice all-pass, 90 deg lag at 80 MHz with the multiplier load} -400 -700 0 0 0.25 0.25 {}
 T {series arms} 0 -560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -460 0 0 {name=R1 W=0.69 L=42 model=res_high_po spiceprefix=X mult=1}
@@ -186,3 +187,37 @@ C {lab_pin.sym} 2820 390 0 1 {name=l111 lab=TRIMB2}
 C {lab_pin.sym} 2780 420 0 0 {name=l112 lab=TRIM2}
 C {lab_pin.sym} 2820 450 0 1 {name=l113 lab=VSS}
 C {lab_pin.sym} 2820 420 0 1 {name=l114 lab=VSS}
+T {half bit: one unit in the INP to OUTN arm only, for the search} 1950 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1950 50 0 0 {name=C27 W=2 L=2.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1950 20 0 1 {name=l115 lab=OUTN}
+C {lab_pin.sym} 1950 80 0 1 {name=l116 lab=XPH}
+T {one bit unit in one arm: half a step of the differential lag} 1910 95 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1950 -50 0 0 {name=M15 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1970 -80 0 1 {name=l117 lab=INP}
+C {lab_pin.sym} 1970 -20 0 1 {name=l118 lab=XPH}
+C {lab_pin.sym} 1930 -50 0 0 {name=l119 lab=TRIMBH}
+C {lab_pin.sym} 1970 -50 0 1 {name=l120 lab=VDD}
+T {as bit 0: omega ron c 0.04 at slow} 1910 -5 0 0 0.12 0.12 {}
+T {balance for the half bit in the INN to OUTP arm, switch held off} 1950 200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1950 550 0 0 {name=C28 W=2 L=2.4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1950 520 0 1 {name=l121 lab=OUTP}
+C {lab_pin.sym} 1950 580 0 1 {name=l122 lab=XNH}
+T {same unit, so both outputs see one off bit when TRIMH is low} 1910 595 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1950 450 0 0 {name=M18 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1970 420 0 1 {name=l123 lab=INN}
+C {lab_pin.sym} 1970 480 0 1 {name=l124 lab=XNH}
+C {lab_pin.sym} 1930 450 0 0 {name=l125 lab=VDD}
+C {lab_pin.sym} 1970 450 0 1 {name=l126 lab=VDD}
+T {same switch as the half bit, gate on VDD} 1910 495 0 0 0.12 0.12 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 300 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {2x n for mobility} 3060 345 0 0 0.12 0.12 {}
+C {lab_pin.sym} 3120 270 0 1 {name=l127 lab=VDD}
+C {lab_pin.sym} 3080 300 0 0 {name=l128 lab=TRIMH}
+C {lab_pin.sym} 3120 330 0 1 {name=l129 lab=TRIMBH}
+C {lab_pin.sym} 3120 300 0 1 {name=l130 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 420 0 0 {name=M17 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum: static gate drive} 3060 465 0 0 0.12 0.12 {}
+C {lab_pin.sym} 3120 390 0 1 {name=l131 lab=TRIMBH}
+C {lab_pin.sym} 3080 420 0 0 {name=l132 lab=TRIMH}
+C {lab_pin.sym} 3120 450 0 1 {name=l133 lab=VSS}
+C {lab_pin.sym} 3120 420 0 1 {name=l134 lab=VSS}

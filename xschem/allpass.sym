@@ -15,7 +15,8 @@ B 5 -102.5 57.5 -97.5 62.5 {name=INN dir=in}
 B 5 -102.5 77.5 -97.5 82.5 {name=TRIM2 dir=in}
 B 5 -102.5 97.5 -97.5 102.5 {name=TRIM1 dir=in}
 B 5 -102.5 117.5 -97.5 122.5 {name=TRIM0 dir=in}
-B 5 -102.5 137.5 -97.5 142.5 {name=NBIAS dir=in}
+B 5 -102.5 137.5 -97.5 142.5 {name=TRIMH dir=in}
+B 5 -102.5 157.5 -97.5 162.5 {name=NBIAS dir=in}
 B 5 97.5 -2.5 102.5 2.5 {name=OUTP dir=out}
 B 5 97.5 17.5 102.5 22.5 {name=OUTN dir=out}
 L 7 -100 0 -80 0 {}
@@ -33,7 +34,9 @@ T {TRIM1} -75 94 0 0 0.2 0.2 {}
 L 7 -100 120 -80 120 {}
 T {TRIM0} -75 114 0 0 0.2 0.2 {}
 L 7 -100 140 -80 140 {}
-T {NBIAS} -75 134 0 0 0.2 0.2 {}
+T {TRIMH} -75 134 0 0 0.2 0.2 {}
+L 7 -100 160 -80 160 {}
+T {NBIAS} -75 154 0 0 0.2 0.2 {}
 L 7 80 0 100 0 {}
 T {OUTP} 75 -6 0 1 0.2 0.2 {}
 L 7 80 20 100 20 {}
