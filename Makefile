@@ -5,7 +5,7 @@ CONFIG := signoff/ophfsk.toml
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: all netlists core layout picture rtl logic flow lock test unit signoff check demo sim crossings plots model-ber model-sweep mismatch clean
+.PHONY: all netlists core layout picture rtl logic flow lock test unit signoff check demo sim crossings plots model-ber model-sweep model-fits model-cal mismatch clean
 
 all: netlists core layout rtl
 
@@ -96,7 +96,7 @@ sim: all
 
 # crossings of the corners, outside CI
 crossings: all
-	bash crossings/run.sh
+	bash crossings/run.sh $(BENCHES)
 
 # prbs at 10 and 5 mV on 16 fixed-seed mismatch samples at the slow and fast corners, outside CI
 JOBS ?= 4
@@ -110,6 +110,14 @@ model-ber: all
 
 model-sweep: all
 	$(PYTHON) model/long_runs.py sweep
+
+# each corner's fit as parameter assignments in model/fits, committed
+model-fits: all
+	$(PYTHON) model/long_runs.py fits
+
+# the logic's trim search around the model, with and without the noise estimate, outside CI
+model-cal: all
+	$(PYTHON) model/long_runs.py cal
 
 # datasheet curves from design-time runs and the model's long runs, outside CI
 plots: all

@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# shortest bench of each block and the chain's prbs bench at every crossing
+# shortest bench of each block, the chain's prbs bench and the calibration at every crossing;
+# benches named on the command line run alone
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
@@ -10,7 +11,8 @@ rm -rf "$out"
 mkdir -p "$out"
 
 status=0
-for bench in phase step slicer_offset prbs; do
+benches=${*:-phase step slicer_offset prbs cal}
+for bench in $benches; do
     signoff sim "$config" "$bench" --corner "$crossings" -j 3 --out "$out/$bench" > "$out/$bench.log" 2>&1 || status=1
     grep -E "^$bench |^row " "$out/$bench.log" >> "$out/summary.txt"
     if grep -qE "ngspice: |run_bench: |Traceback|not measured|gave no value" "$out/$bench.log"; then

@@ -41,7 +41,7 @@ proc draw_allpass {} {
     set oy [expr {$yt + 10.1}]
     set top [expr {$yt + 8.9}]
     set bottom [expr {-$oy}]
-    set width 98.0
+    set width 103.1
 
     set rect [list {layer x1 y1 x2 y2} [string map [list @OY $oy] {
         set xl [expr {min($x1, $x2)}]
@@ -87,7 +87,7 @@ proc draw_allpass {} {
     set x1 0.8
     set x2 1.6
     set ybus [expr {$yt + 7.4}]
-    set xbus 93.8
+    set xbus 98.9
     foreach {s xv} [list 1 $x1 -1 $x2] {
         set yr [expr {$s * 1.17}]
         set yb [expr {-$s * $ybus}]
@@ -138,10 +138,10 @@ proc draw_allpass {} {
     set xa 52.4
     set pitch 5.1
     set fpitch 7.88
-    set xr [expr {$xa + 8 * $pitch}]
-    set bits {D 0 1 1 2 2 2 2 D}
+    set xr [expr {$xa + 9 * $pitch}]
+    set bits {D 0 1 1 2 2 2 2 H D}
     foreach {row y} [list T $yt P $yp N [expr {-$yp}] B [expr {-$yt}]] {
-        for {set c 0} {$c < 9} {incr c} {
+        for {set c 0} {$c < 10} {incr c} {
             set x [expr {$xa + $c * $pitch}]
             apply $place allpass_cbit allpass_c$row$c $x $y
             if {$row in {T B} || [lindex $bits $c] eq "D"} {
@@ -152,6 +152,7 @@ proc draw_allpass {} {
             }
         }
     }
+    # the fixed row keeps its place under the first nine columns
     set fixed {D A B B A D}
     set xf {}
     for {set k 0} {$k < 6} {incr k} {
@@ -173,7 +174,7 @@ proc draw_allpass {} {
         apply $rect m3 $left [expr {$s * $yp}] [expr {$xa + 1.93}] [expr {$s * $yt}]
         apply $rect m3 [expr {$xr - 1.93}] [expr {$s * $yp}] $right [expr {$s * $yt}]
         apply $rect m3 $left [expr {$s * 1.0}] [expr {$left + 0.4}] [expr {$s * $yp}]
-        apply $rect m3 [expr {$right - 0.4}] [expr {$s * 1.0}] $right [expr {$s * $yp}]
+        apply $rect m3 [expr {$right - 0.4}] [expr {$s * 0.4}] $right [expr {$s * $yp}]
         foreach c {3 5 6 7} {
             set x [expr {$xa + $c * $pitch - 1.93}]
             apply $rect m3 [expr {$x - $pitch + 3.86}] [expr {$s * ($yp - 1.4)}] $x [expr {$s * ($yp + 1.4)}]
@@ -187,7 +188,8 @@ proc draw_allpass {} {
         apply $via via3 $xe [expr {$s * $yspine}]
         apply $rect m3 [expr {$xe - 0.25}] [expr {$s * ($yspine - 0.25)}] $width [expr {$s * ($yspine + 0.25)}]
     }
-    apply $rect m3 $right -0.4 $width 0.4
+    # the shield starts at the last fixed dummy, which reaches VSS through it
+    apply $rect m3 [expr {[lindex $xf end] + 2.63}] -0.4 $width 0.4
 
     # fixed units to the inputs through both ring columns: INP from below to A, INN from above to B
     foreach {s k1 k2} {-1 1 4 1 2 3} {
@@ -207,13 +209,15 @@ proc draw_allpass {} {
     set xs0 [expr {$xa + $pitch}]
     set xs1 [expr {$xa + 2.5 * $pitch}]
     set xs2 [expr {$xa + 5.5 * $pitch}]
+    set xsH [expr {$xa + 8 * $pitch}]
     set switches [list \
         0 sw1 $xs0 {0.32} {-0.32} {0} \
         1 sw2 $xs1 {0} {-0.64 0.64} {-0.32 0.32} \
-        2 sw4 $xs2 {-0.64 0.64} {-1.28 0 1.28} {-0.96 -0.32 0.32 0.96} ]
+        2 sw4 $xs2 {-0.64 0.64} {-1.28 0 1.28} {-0.96 -0.32 0.32 0.96} \
+        H sw1 $xsH {0.32} {-0.32} {0} ]
     set half {sw1 0.975 sw2 1.295 sw4 1.935}
-    set line [list 0 [expr {$yt + 2.7}] 1 [expr {$yt + 2.1}] 2 [expr {$yt + 1.5}]]
-    set land [list 0 [expr {$xs0 + 0.8}] 1 $xs1 2 $xs2]
+    set line [list 0 [expr {$yt + 2.7}] 1 [expr {$yt + 2.1}] 2 [expr {$yt + 1.5}] H [expr {$yt + 0.9}]]
+    set land [list 0 [expr {$xs0 + 0.8}] 1 $xs1 2 $xs2 H [expr {$xsH + 0.8}]]
     set ytie [expr {$yt + 8.5}]
     foreach s {1 -1} {
         foreach {bit cell x drains sources gates} $switches {
@@ -255,14 +259,14 @@ proc draw_allpass {} {
             apply $rect li [expr {$tx - 0.15}] [expr {$yc + $s * 1.6}] [expr {$tx + 0.15}] [expr {$s * $ytie}]
             apply $via mcon $tx [expr {$s * $ytie}]
         }
-        apply $rect nwell [expr {$xs0 - 1.155}] [expr {$s * ($ys - 1.92)}] [expr {$xs2 + 2.115}] [expr {$s * ($ys + 1.92)}]
+        apply $rect nwell [expr {$xs0 - 1.155}] [expr {$s * ($ys - 1.92)}] [expr {$xsH + 1.155}] [expr {$s * ($ys + 1.92)}]
     }
 
     # inverters making TRIMB from TRIM, pins on the bottom edge
     set yi [expr {-$ys}]
     set yvss [expr {-$yt - 9.7}]
     set trimpins {}
-    foreach {bit xp} {2 20.0 1 25.5 0 31.0} {
+    foreach {bit xp} {2 20.0 1 25.5 0 31.0 H 36.5} {
         set xn [expr {$xp + 2.455}]
         apply $place allpass_invp allpass_ip$bit $xp $yi
         apply $place allpass_invn allpass_in$bit $xn $yi
@@ -286,7 +290,9 @@ proc draw_allpass {} {
         apply $rect m2 [expr {$xout - 0.15}] [expr {$yi - 0.36}] [expr {$xout + 0.15}] [expr {$ybus + 0.45}]
         set xgate [expr {[set xs$bit] + 0.15}]
         foreach s {1 -1} {
-            apply $via via1 $xout [expr {$s * $yl}]
+            if {$bit ne "H" || $s < 0} {
+                apply $via via1 $xout [expr {$s * $yl}]
+            }
             apply $rect m1 [expr {$xout - 0.16}] [expr {$s * $yl - 0.15}] $xgate [expr {$s * $yl + 0.15}]
         }
     }
@@ -295,10 +301,14 @@ proc draw_allpass {} {
     apply $rect m1 0 [expr {$top - 0.8}] $width $top
     apply $rect m1 0 $bottom $width [expr {$bottom + 0.8}]
     apply $rect m1 0 [expr {-$ytie - 0.4}] $width [expr {-$ytie + 0.4}]
-    set xv 36.5
+    set xv 42.0
     apply $via via1 $xv $ytie
     apply $via via1 $xv [expr {-$ytie}]
     apply $rect m2 [expr {$xv - 0.15}] [expr {-$ytie}] [expr {$xv + 0.15}] $ytie
+
+    # the balance switch's line mirrors TRIMBH but is held on VDD, so that switch stays off
+    apply $via via1 $xv [dict get $line H]
+
     set xd [expr {$right + 1.5}]
     apply $rect m3 [expr {$right - 0.5}] [expr {-$yt - 0.25}] [expr {$xd + 0.25}] [expr {-$yt + 0.25}]
     apply $via via2 $xd [expr {-$yt}]

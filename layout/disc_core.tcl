@@ -38,7 +38,7 @@ proc draw_disc_core {} {
 
     # lattice axis on the rf pair's shield, multiplier to its right
     set lattice_y -8.1
-    set multiplier_x 101.0
+    set multiplier_x 106.1
     box position 0um ${lattice_y}um
     select cell [getcell allpass]
     identify lattice
@@ -48,10 +48,10 @@ proc draw_disc_core {} {
     select clear
 
     # lattice outputs to the rf pair, converging symmetrically about the shield
-    set jog_x 99.0
+    set jog_x 104.1
     set via_x [expr {$multiplier_x - 0.4}]
     foreach {net y_out y_rf} {APP 15.25 12.7 APN 8.75 11.3} {
-        apply $rect m3 97.5 [expr {$y_out - 0.25}] [expr {$jog_x + 0.5}] [expr {$y_out + 0.25}]
+        apply $rect m3 102.6 [expr {$y_out - 0.25}] [expr {$jog_x + 0.5}] [expr {$y_out + 0.25}]
         apply $rect m3 $jog_x $y_out [expr {$jog_x + 0.5}] $y_rf
         apply $rect m3 $jog_x [expr {$y_rf - 0.2}] [expr {$via_x + 0.25}] [expr {$y_rf + 0.2}]
         apply $via via2 $via_x $y_rf
@@ -60,7 +60,7 @@ proc draw_disc_core {} {
             [format %.3fum [expr {$jog_x + 1.0}]] [format %.3fum [expr {$y_rf + 0.2}]]
         label $net c metal3
     }
-    apply $rect m3 97.5 11.8 [expr {$via_x - 0.6}] 12.2
+    apply $rect m3 102.6 11.8 [expr {$via_x - 0.6}] 12.2
 
     # lo pair over the lattice, from the left edge to the multiplier's lo pins
     set left -4.0
@@ -68,8 +68,8 @@ proc draw_disc_core {} {
     set column(INN) -2.0
     set channel(INP) 33.4
     set channel(INN) 32.4
-    set drop(INP) 100.4
-    set drop(INN) 99.6
+    set drop(INP) 105.5
+    set drop(INN) 104.7
     set lo(INP) 24.7
     set lo(INN) 23.8
     set lattice_pin(INP) [expr {17.1 + $lattice_y}]
@@ -87,11 +87,11 @@ proc draw_disc_core {} {
 
     # supplies joined in the gap
     set top [expr {$lattice_y + 39.0}]
-    apply $rect m1 97.0 [expr {$top - 0.8}] 99.0 51.0
-    apply $rect m1 97.0 49.4 [expr {$multiplier_x + 1.0}] 51.0
-    apply $rect m1 97.0 $lattice_y 99.5 [expr {$lattice_y + 0.8}]
-    apply $rect m1 98.5 $lattice_y 99.5 1.6
-    apply $rect m1 98.5 0 [expr {$multiplier_x + 1.0}] 1.6
+    apply $rect m1 102.1 [expr {$top - 0.8}] 104.1 51.0
+    apply $rect m1 102.1 49.4 [expr {$multiplier_x + 1.0}] 51.0
+    apply $rect m1 102.1 $lattice_y 104.6 [expr {$lattice_y + 0.8}]
+    apply $rect m1 103.6 $lattice_y 104.6 1.6
+    apply $rect m1 103.6 0 [expr {$multiplier_x + 1.0}] 1.6
 
     # bias channel under the lattice and the multiplier
     set bottom [expr {$lattice_y - 3.0}]
@@ -101,19 +101,19 @@ proc draw_disc_core {} {
     apply $rect m2 [expr {$bias_x(lattice) - 0.15}] $bias_y [expr {$bias_x(lattice) + 0.15}] [expr {$lattice_y + 0.5}]
     apply $rect m2 [expr {$bias_x(multiplier) - 0.2}] $bias_y [expr {$bias_x(multiplier) + 0.2}] 0.4
     apply $rect m2 [expr {$bias_x(lattice) - 0.15}] [expr {$bias_y - 0.2}] [expr {$bias_x(multiplier) + 0.2}] [expr {$bias_y + 0.2}]
-    apply $pin NBIAS m2 [expr {$bias_x(lattice) - 0.15}] $bottom [expr {$bias_x(lattice) + 0.15}] $bias_y 8
+    apply $pin NBIAS m2 [expr {$bias_x(lattice) - 0.15}] $bottom [expr {$bias_x(lattice) + 0.15}] $bias_y 9
 
     # trim pins down to the edge
-    foreach net {TRIM2 TRIM1 TRIM0} x {20.93 26.43 31.93} order {5 6 7} {
+    foreach net {TRIM2 TRIM1 TRIM0 TRIMH} x {20.93 26.43 31.93 37.43} order {5 6 7 8} {
         apply $pin $net m2 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$lattice_y + 0.5}] $order
     }
 
     # remaining ports on the children's own pins
     set right [expr {$multiplier_x + 60.2}]
-    apply $pin VDD m1 97.0 49.4 99.0 51.0 1
-    apply $pin VSS m1 98.5 $lattice_y 99.5 1.6 2
-    apply $pin OUTP m4 [expr {$right - 0.5}] 0.5 $right 1.1 9
-    apply $pin OUTN m4 [expr {$right - 0.5}] 49.9 $right 50.5 10
+    apply $pin VDD m1 102.1 49.4 104.1 51.0 1
+    apply $pin VSS m1 103.6 $lattice_y 104.6 1.6 2
+    apply $pin OUTP m4 [expr {$right - 0.5}] 0.5 $right 1.1 10
+    apply $pin OUTN m4 [expr {$right - 0.5}] 49.9 $right 50.5 11
 
     select clear
     box values 0 0 0 0
