@@ -23,7 +23,7 @@ CHECKER_SAMPLE_NS = 120.0  # falling clock edge, one bit after the slicer decisi
 
 # calibration: one tone for every corner, CAL raised 30 ns into a bit, just after a falling edge,
 # so that the synchroniser waits longest; the prbs starts once CAL_DONE must have risen
-CAL_TONE_HZ = 76e6
+CAL_TONE_HZ = 74e6
 CAL_RISE_BITS = 10
 CAL_CLOCK_LIMIT = 32
 CAL_PRBS_BITS = CAL_RISE_BITS + CAL_CLOCK_LIMIT + 2
