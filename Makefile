@@ -52,11 +52,11 @@ build/rtl/ophfsk_logic.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -s ophfsk_logic -o $@ $(RTL)
 
-# the checker's testbench around the model and its reset test
+# the logic's testbench around the model at each corner's fit, and its reset test
 logic:
 	bash tb/run.sh
 
-# the checker through the stock OpenROAD flow
+# the logic through the stock OpenROAD flow
 flow:
 	bash flow/run.sh
 

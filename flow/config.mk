@@ -1,13 +1,15 @@
-export DESIGN_NAME = ophfsk_check
+export DESIGN_NAME = ophfsk_logic
 export PLATFORM = sky130hd
 
 PROJECT_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/ophfsk_check.sv
-export SDC_FILE = $(PROJECT_DIR)/flow/ophfsk_check.sdc
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/ophfsk_check.sv \
+                       $(PROJECT_DIR)/rtl/ophfsk_trim.sv \
+                       $(PROJECT_DIR)/rtl/ophfsk_logic.sv
+export SDC_FILE = $(PROJECT_DIR)/flow/ophfsk_logic.sdc
 
 # the SDC is sourced again after the tree, and SDC_FILE is gone by then
-export CHECKER_SDC = $(SDC_FILE)
+export LOGIC_SDC = $(SDC_FILE)
 
 # liberty corners
 # The kit's -40 C views are the slower one for setup and the faster one for

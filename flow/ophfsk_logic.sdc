@@ -1,4 +1,4 @@
-current_design ophfsk_check
+current_design ophfsk_logic
 
 create_clock -name clk -period 100 [get_ports CLK]
 
@@ -12,7 +12,7 @@ set_timing_derate -late 1.05
 
 # drivers and loads
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
-# top-level wiring to the tester pads (pF)
+# top-level wiring to the tester pads and to the trim switches (pF)
 set_load 0.1 [all_outputs]
 
 # slicer data
@@ -31,3 +31,13 @@ set_max_delay 50 -ignore_clock_latency -from [get_ports {TEST RST_N}]
 set_max_delay 50 -ignore_clock_latency -to [all_outputs]
 set_false_path -hold -from [get_ports {TEST RST_N}]
 set_false_path -hold -to [all_outputs]
+
+# calibration
+# CAL is asynchronous to CLK. It clears the controller at once, and on the
+# first edge after it rises only the synchroniser's first stage can change,
+# so its paths into the registers are not timed. CAL and TRIM reach CODE
+# and CAL_DONE through gates alone and fall under the outputs' bound, which
+# also brings a code set on a falling edge to the all-pass before the
+# slicer's next decision.
+set_input_delay 0 [get_ports {CAL TRIM[*]}]
+set_false_path -from [get_ports CAL] -to [all_registers]

@@ -5,8 +5,8 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/flow}
 mkdir -p "$work"
 work=$(cd "$work" && pwd)
-logs=$work/logs/sky130hd/ophfsk_check/base
-results=$work/results/sky130hd/ophfsk_check/base
+logs=$work/logs/sky130hd/ophfsk_logic/base
+results=$work/results/sky130hd/ophfsk_logic/base
 
 fail() {
     echo "flow: $*" >&2
@@ -21,7 +21,7 @@ rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 # repair after the tree, against the SDC read again
 cat > "$work/post_cts.tcl" <<'TCL'
 set ::clock_tree_built 1
-source $::env(CHECKER_SDC)
+source $::env(LOGIC_SDC)
 repair_timing_helper
 detailed_placement
 TCL
@@ -51,7 +51,7 @@ for corner in slow fast; do
     cat > "$work/sta_$corner.tcl" <<TCL
 foreach library {$libraries} { read_liberty \$library }
 read_verilog $results/6_final.v
-link_design ophfsk_check
+link_design ophfsk_logic
 read_sdc $results/6_final.sdc
 read_spef $results/6_final.spef
 set_propagated_clock [all_clocks]

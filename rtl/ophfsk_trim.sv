@@ -1,9 +1,9 @@
 `timescale 1ns / 1ps
 
 module ophfsk_trim #(
-    // The baseband poles settle within about 100 ns of a code change, so the two decisions
-    // made 50 and 150 ns after it are skipped. Five decisions outvote one that noise or the
-    // 2f ripple flips near the threshold at the 20 mV tone.
+    // the baseband poles settle to 1% about 130 ns after a code change at the slow fit, so the
+    // decisions made 50 and 150 ns after it are skipped. five decisions outvote one that noise
+    // or the 2f ripple flips near the threshold at the 20 mV tone.
     parameter int SETTLE_CLOCKS = 2,
     parameter int DECISIONS = 5
 ) (
@@ -35,8 +35,9 @@ module ophfsk_trim #(
     // the decision that ends a step counts with those before it
     assign above = ones + COUNT_BITS'(DATA) >= COUNT_BITS'(MAJORITY);
 
-    // CAL low holds every flop clear, so static operation needs no reset. Only the first
-    // synchroniser stage changes on the edge after CAL rises, so the release needs no timing.
+    // CAL low holds every flop clear, and static operation needs no reset. on the edge after
+    // CAL rises only the first synchroniser stage can change, which is why the release is not
+    // timed.
     always_ff @(negedge CLK or negedge CAL) begin
         if (!CAL) begin
             synchroniser <= '0;

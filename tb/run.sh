@@ -15,11 +15,14 @@ iverilog -V 2>/dev/null | head -n 1 | grep -q 'version 13\.' || stop "iverilog o
 vvp=$(dirname "$(command -v iverilog)")/vvp
 [ -x "$vvp" ] || stop "no vvp beside $(command -v iverilog)"
 
+rtl=("$root/rtl/ophfsk_check.sv" "$root/rtl/ophfsk_trim.sv" "$root/rtl/ophfsk_logic.sv")
+corners=(typical slow fast)
+
 compile() {
-    local name=$1
-    shift
+    local name=$1 top=$2
+    shift 2
     rm -f "$work/$name.vvp"
-    if ! iverilog -g2012 -s "$name" -o "$work/$name.vvp" "$@" > "$work/$name.compile.log" 2>&1; then
+    if ! iverilog -g2012 -s "$top" -o "$work/$name.vvp" "$@" > "$work/$name.compile.log" 2>&1; then
         cat "$work/$name.compile.log" >&2
         stop "$name did not compile"
     fi
@@ -27,11 +30,7 @@ compile() {
 
 simulate() {
     local name=$1
-    if ! "$vvp" -n "$work/$name.vvp" > "$work/$name.log" 2>&1; then
-        cat "$work/$name.log" >&2
-        stop "$name did not finish"
-    fi
-    grep '^FAIL' "$work/$name.log"
+    "$vvp" -n "$work/$name.vvp" > "$work/$name.log" 2>&1
 }
 
 # the one value of a figure, or nothing
@@ -43,19 +42,40 @@ figure() {
     printf '%s\n' "$lines" | sed -n -E "s/^$name = ([0-9]+)$/\1/p"
 }
 
-compile ophfsk_check_tb "$root/tb/ophfsk_check_tb.sv" "$root/model/ophfsk_source.sv" \
-    "$root/model/ophfsk_model.sv" "$root/rtl/ophfsk_check.sv"
-compile ophfsk_check_reset_tb "$root/tb/ophfsk_check_reset_tb.sv" "$root/rtl/ophfsk_check.sv"
+# one bench a fit, each model at the corner's own fit
+for corner in "${corners[@]}"; do
+    compile "logic_$corner" ophfsk_logic_tb -P "ophfsk_logic_tb.corner=\"$corner\"" -I "$root/model/fits" \
+        "$root/tb/ophfsk_logic_tb.sv" "$root/model/ophfsk_source.sv" "$root/model/ophfsk_model.sv" "${rtl[@]}"
+done
+compile logic_reset ophfsk_logic_reset_tb "$root/tb/ophfsk_logic_reset_tb.sv" "${rtl[@]}"
 
-simulate ophfsk_check_tb
-simulate ophfsk_check_reset_tb
+# the typical bench is the long one, so it runs beside the others
+simulate logic_typical &
+typical=$!
+status=0
+for name in logic_slow logic_fast logic_reset; do
+    simulate "$name" || { cat "$work/$name.log" >&2; status=1; }
+done
+wait "$typical" || { cat "$work/logic_typical.log" >&2; status=1; }
+[ "$status" -eq 0 ] || stop "a bench did not finish"
 
-failures=$(figure failures "$work/ophfsk_check_tb.log")
-checks=$(figure checks "$work/ophfsk_check_tb.log")
-unknowns=$(figure reset_unknowns "$work/ophfsk_check_reset_tb.log")
-[ -n "$failures" ] || stop "ophfsk_check_tb printed no single failures count"
-[ -n "$checks" ] || stop "ophfsk_check_tb printed no single checks count"
-[ -n "$unknowns" ] || stop "ophfsk_check_reset_tb printed no single reset_unknowns count"
+# an error that the model reports counts as a failed check
+failures=0
+checks=0
+for corner in "${corners[@]}"; do
+    log=$work/logic_$corner.log
+    grep -E '^(FAIL|ERROR|fit|reference|search)' "$log"
+    count=$(figure failures "$log")
+    [ -n "$count" ] || stop "the $corner bench printed no single failures count"
+    failures=$((failures + count + $(grep -c '^ERROR' "$log")))
+    count=$(figure checks "$log")
+    [ -n "$count" ] || stop "the $corner bench printed no single checks count"
+    checks=$((checks + count))
+done
+
+grep '^FAIL' "$work/logic_reset.log"
+unknowns=$(figure reset_unknowns "$work/logic_reset.log")
+[ -n "$unknowns" ] || stop "the reset test printed no single reset_unknowns count"
 
 echo "failures = $failures"
 echo "checks = $checks"
