@@ -6,8 +6,8 @@ ophfsk is a 10 Mb/s FSK demodulator macro for the body-channel receiver of a wea
 .. code-block:: text
 
     INP/INN ─Cc─ stage 1 ─Cc─ stage 2 ──pre──┬──────────────────────── LO ┐
-             VCMI         VCMI               └─ lattice all-pass ──ap── RF ┴ Gilbert ─mix─ RC filter ─bb─ slicer ─ DATA ─ checker ─ ERRORS, PASS
-                                                 TRIM[2:0]                                                    CLK ┘          CLK, TEST, RST_N
+             VCMI         VCMI               └─ lattice all-pass ──ap── RF ┴ Gilbert ─mix─ RC filter ─bb─ slicer ─ DATA ─ logic ─ ERRORS, PASS, CAL_DONE, CODE[3:0]
+                                                 CODE[3:0] from the logic                                     CLK ┘        CLK, TEST, RST_N, CAL, TRIM[2:0]
     IBIAS ─ bias ─ NBIAS, VCMI to every block
 
 Every analog block is drawn in Magic: the bias (1,000 um2), the preamplifier (8,958 um2), the lattice all-pass with its trim array and the multiplier as one core (disc_core, 10,259 um2), the baseband filter (1,983 um2) and the slicer (331 um2). Each is also an xschem schematic, and the checker is synthesisable SystemVerilog.
@@ -36,7 +36,16 @@ Pins
      - 10 MHz bit clock; the slicer decides on the rising edge and the checker samples on the falling edge
    * - TRIM2, TRIM1, TRIM0
      - input
-     - static all-pass trim code, CMOS levels, chosen once per part (see Trim)
+     - static all-pass trim code, CMOS levels, chosen once per part and taken while CAL is low (see Trim)
+   * - CAL
+     - input
+     - trim mode, a level: a rising edge starts a search for the all-pass code on the calibration tone, and the found code holds while CAL stays high (see Self-calibrated trim)
+   * - CAL_DONE
+     - output
+     - high once a search has ended, while CAL stays high
+   * - CODE3..CODE0
+     - output
+     - the code that the all-pass has, TRIM2..TRIM0 on CODE3..CODE1 and the half-step bit on CODE0
    * - DATA
      - output
      - sliced bit, 1 for the 100 MHz tone, valid 5 ns after the rising CLK edge until the next one
@@ -431,6 +440,206 @@ The all-pass lag depends on the product of the res_high_po series arms and the M
      - 91.8
 
 No chosen code is an end code, so one code is left at each end for wiring and mismatch.
+
+Self-calibrated trim
+--------------------
+
+In the second mode the macro finds its own all-pass code at its own supply and temperature, with the slicer as the comparator, so that no tester has to find each part's code. The lattice has a fourth, half-step bit for this mode. It is one bit unit switched into the INP to OUTN cross arm alone, which moves the differential lag by about half a step of bit 0, and the INN to OUTP arm carries an identical unit behind a switch that is held off, so that both outputs see the same load while the bit is off. The 4-bit code is TRIM2..TRIM0 followed by the half bit, and CODE3..CODE0 always show the code that the all-pass has.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - CAL
+     - Behaviour
+   * - low
+     - the all-pass takes TRIM2..TRIM0 with the half bit off, CAL_DONE is low, and every flop of the trim controller is held clear, so static operation needs no reset
+   * - rising
+     - after a two-flop synchroniser on the falling edge of CLK, a successive-approximation search from the most significant bit: each bit is set, two decisions are skipped while the baseband settles, and the bit is cleared if three of the next five decisions read 1
+   * - high, search ended
+     - the found code holds and CAL_DONE is high; RST_N and TEST act on the checker alone, so the test-mode sequence does not disturb the code
+
+A decision of 1 means that the discriminator lags the tone by more than 90 degrees, so the search ends on the largest code whose discriminator lag at the tone is at most 90 degrees. CAL_DONE rises 31 CLK cycles (3.1 us) after CAL, against a limit of 32 (row cal_clocks). The sequence on a part is:
+
+1. CAL low from power-up. A part powered up with CAL high holds an unknown code until CAL falls, because nothing else clears the controller.
+2. The hub sends the calibration tone, a steady 74 MHz at 20 mV peak differential from 200 ohms in each leg, with IBIAS and CLK running.
+3. CAL rises with TEST low, and the tone is held until CAL_DONE rises.
+4. With CAL still high, the checker's sequence runs (TEST high, RST_N released, the PRBS), and PASS and ERRORS are read as in the test mode.
+
+The slicer sees the discriminator's own zero, which is the lattice lag at the tone plus the lag of the multiplier's RF path, so the tone is placed from figures measured on the drawn blocks. Near 90 degrees the lattice lag rises by 0.70 to 0.73 degrees per MHz at every corner (design-time bench codes). With a 76 MHz tone the slicer inputs during the search put the discriminator's zero at 90.5 to 90.8 degrees of 80 MHz lag, and the typical corner ended one code below the nearest. At 74 MHz the zero moves near 92 degrees, about half of the fine steps of 2.2 to 4.6 degrees above 90, so the search ends on the code nearest 90 degrees at 80 MHz. At 74 MHz the 2f ripple at 148 MHz also advances by 0.8 of its period from one decision to the next, so five decisions sample it at five evenly spaced phases.
+
+Each code's lag at 80 MHz at each corner's own supply and temperature is given below (bench cal, run C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 14 18 18 18
+
+   * - Code
+     - TRIM
+     - Half bit
+     - Typical (deg)
+     - Slow (deg)
+     - Fast (deg)
+   * - 0
+     - 0
+     - 0
+     - 68.9
+     - 80.0
+     - 57.6
+   * - 1
+     - 0
+     - 1
+     - 72.9
+     - 84.5
+     - 60.9
+   * - 2
+     - 1
+     - 0
+     - 76.9
+     - 89.1
+     - 64.4
+   * - 3
+     - 1
+     - 1
+     - 80.5
+     - 93.1
+     - 67.5
+   * - 4
+     - 2
+     - 0
+     - 84.7
+     - 97.4
+     - 71.1
+   * - 5
+     - 2
+     - 1
+     - 87.9
+     - 100.9
+     - 74.0
+   * - 6
+     - 3
+     - 0
+     - 91.0
+     - 104.1
+     - 76.8
+   * - 7
+     - 3
+     - 1
+     - 93.9
+     - 107.1
+     - 79.5
+   * - 8
+     - 4
+     - 0
+     - 97.4
+     - 110.5
+     - 82.8
+   * - 9
+     - 4
+     - 1
+     - 100.0
+     - 113.1
+     - 85.2
+   * - 10
+     - 5
+     - 0
+     - 102.6
+     - 115.7
+     - 87.8
+   * - 11
+     - 5
+     - 1
+     - 104.9
+     - 117.9
+     - 90.0
+   * - 12
+     - 6
+     - 0
+     - 107.5
+     - 120.4
+     - 92.7
+   * - 13
+     - 6
+     - 1
+     - 109.6
+     - 122.3
+     - 94.7
+   * - 14
+     - 7
+     - 0
+     - 111.6
+     - 124.2
+     - 96.8
+   * - 15
+     - 7
+     - 1
+     - 113.5
+     - 125.9
+     - 98.7
+
+The lag after the search is held against the static trim below. The static code is chosen at 1.8 V and 27 C and held (bench phase), and the nearest code is the code whose lag at 80 MHz is nearest 90 degrees at the corner's own supply and temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner or crossing
+     - Static code, lag (deg)
+     - Found code, lag (deg)
+     - Nearest code, lag (deg)
+     - Eye at 10 mV after the search (mV)
+   * - typical (run C)
+     - 3, 91.0
+     - 6, 91.0
+     - 6, 91.0
+     - 69.1
+   * - slow (run C)
+     - 1, 89.1
+     - 2, 89.1
+     - 2, 89.1
+     - 70.6
+   * - fast (run C)
+     - 6, 92.7
+     - 11, 90.0
+     - 11, 90.0
+     - 34.1
+   * - slow_cold (run D)
+     - 3, 89.1
+     - 7, 92.0
+     - 6, 89.1
+     - 73.1
+   * - fast_hot_low (run D)
+     - 6, 92.7
+     - 11, 90.1
+     - 11, 90.1
+     - 30.0
+   * - ss_passives_low_1v6 (run D)
+     - 6, 87.9
+     - 14, 92.0
+     - 13, 90.0
+     - 59.3
+   * - ss_passives_low_1v98 (run D)
+     - 6, 87.9
+     - 14, 92.0
+     - 13, 89.9
+     - 64.2
+   * - ff_passives_high_1v6 (run D)
+     - 1, 93.6
+     - 1, 88.9
+     - 1, 88.9
+     - 39.4
+   * - ff_passives_high_1v98 (run D)
+     - 1, 93.6
+     - 1, 88.9
+     - 1, 88.9
+     - 46.3
+
+Runs:
+
+- C: ``signoff sim signoff/ophfsk.toml cal --corner typical,slow,fast -j 3``, on the extracted blocks with the logic. It runs an AC pass over the sixteen codes, then the tone, CAL, the search, TEST, RST_N and the 64-bit PRBS at 10 mV with CAL high, in one transient.
+- D: ``make crossings BENCHES="phase cal"``, the same benches at the six crossings of the Crossings document.
+
+The model's long run of 1000 searches a corner with the input noise estimate on is described in the model reference (``make model-cal``).
 
 Test mode
 ---------

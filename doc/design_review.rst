@@ -217,3 +217,33 @@ The plan to draw the bias, preamplifier, filter and slicer, and the review of th
      - medium
      - The gain raised for R5 and the slicer's offset cut to 1.8 mV (1 sigma) widen the eye. Mismatch yield at 5 mV is recorded, not gated, because the 5 mV row is a stretch row on the nominal die.
      - ``make mismatch`` (prbs and prbs_5mv, 16 fixed-seed samples at the slow and fast corners), recorded in the design failures before and after.
+
+Self-calibrated trim
+--------------------
+
+The plan for the second mode, in which the macro finds its own all-pass code, was reviewed in the same way before it was built. Runs named here are ``signoff sim signoff/ophfsk.toml cal --corner typical,slow,fast -j 3`` on the extracted blocks with the logic, unless stated otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The slicer decides on the discriminator's own zero, which adds the multiplier's RF path (about 70 ps, 2 degrees) to the lattice lag. A tone 4 MHz below the centre buys about 3 degrees, so at the fast corner the search ends one code below the nearest one.
+     - high
+     - The tone frequency is set from measured figures. Bench ``codes`` gives each code's lag from 70 to 82 MHz at every corner (0.70 to 0.73 degrees per MHz near 90 degrees), and the slicer inputs during the search of bench ``cal`` place the discriminator's zero. At 76 MHz the zero sat 0.5 to 0.8 degrees of 80 MHz lag above 90 degrees and the typical corner ended a code low. At 74 MHz it sits near 92 degrees, about half a fine step above 90, at every corner.
+     - Bench ``cal`` prints the found code, its lag at 80 MHz, the nearest code at the corner's own supply and temperature and the static code there. Row ``cal_lag`` (86 to 94 degrees) at every corner, and ``make crossings`` at the six crossings.
+   * - C2
+     - Every code adds the same capacitance, so the lag per code falls from about 9 degrees at the bottom of the range to 4 at the top, and one threshold cannot place the nearest of eight codes within 4 degrees of 90.
+     - high
+     - A half-step bit, one bit unit switched into the INP to OUTN cross arm only, with an identical unit behind a switch held off in the other arm so that both outputs carry the same load with the bit off. The search runs over four bits, and static operation keeps TRIM[2:0] with the half bit off. The fine steps near 90 degrees are 2.2 to 4.6 degrees on the drawn core.
+     - Bench ``codes`` (the step table in the datasheet). Row ``phase_lag`` of ``signoff/disc_core.toml`` with the half bit drawn, and every static row of ``signoff/ophfsk.toml``.
+   * - C4
+     - If RST_N reset the controller, the test-mode sequence after a search would return the all-pass to TRIM[2:0], and a part that never pulses RST_N would power up on an unknown code.
+     - high
+     - CAL is a level. With CAL low every flop of the controller is cleared and CODE is TRIM[2:0] with the half bit off, from power-up and with no clock. RST_N and TEST reach the checker alone. The tester raises CAL with TEST low and runs the checker's sequence with CAL still high.
+     - Bench ``logic`` covers CAL falling mid-search, RST_N and TEST during and after a search, CAL with TEST high and power-up with CAL low, and the reset test covers every output of the logic. Bench ``cal`` runs the search, then TEST, RST_N and the 64-bit PRBS at 10 mV with CAL high (row ``cal_errors``).

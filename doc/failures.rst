@@ -231,3 +231,13 @@ Core faults built every cell
 ----------------------------
 
 The layout faults of signoff/disc_core.toml were built with ``make layout``. Once that target drew every cell, the faults' builds failed on a copy taken while a cell script was still missing, which counts as no catch. The two faults now build ``make build/layout/disc_core.gds`` alone.
+
+Calibration tone placed on the schematic
+----------------------------------------
+
+The first calibration runs put the tone at 76 MHz. On the schematic (``signoff sim signoff/ophfsk.toml cal --corner typical,slow,fast -j 3 --schematic``) the slicer inputs during the search placed the discriminator's zero at 91.7, 92.7 and 91.5 degrees of 80 MHz lag at the typical, slow and fast corners, which pointed to a tone nearer 78 MHz. On the drawn core the same run without ``--schematic`` placed it at 90.5, 90.7 and 90.8 degrees, and the typical corner ended on code 5 (87.9 degrees) where code 6 (91.0 degrees) was nearer. The wiring of the drawn core moves the discriminator's zero against the lattice lag by 1 to 2 degrees, so the schematic cannot place the tone. The tone is now 74 MHz, set on the drawn core, and the same run finds the nearest code at every corner.
+
+Fault patches stopped applying after the half bit was drawn
+-----------------------------------------------------------
+
+The first ``signoff run signoff/disc_core.toml`` with the half bit drawn ended in a faults error, because trim_pins_swapped.patch no longer applied to the changed pin line of layout/disc_core.tcl. Both layout patches were made again against the new scripts with the same slips, and the next run catches both (phase_lag at 110.3 degrees at the slow corner for trim_switch_bypass, and an LVS mismatch of bits 0 and 1 for trim_pins_swapped).

@@ -1,7 +1,7 @@
 Real-number model
 =================
 
-The real-number model (module ophfsk_model in model/ophfsk_model.sv) carries the receive chain from the open-circuit source voltage at INP and INN to DATA, for runs that are too long for the transistors. It steps on its own fixed time step (time_step_ns, 0.25 ns by default), so the tones, their harmonics and the multiplier's 2f products are carried as waveforms. Its parameters are fitted at each corner to block simulations of the transistors by the model bench, and the model is then compared with the transistors on the discriminator step, which is the model_agreement row of the specification. Module ophfsk_source in model/ophfsk_source.sv makes the continuous-phase FSK input.
+The real-number model (module ophfsk_model in model/ophfsk_model.sv) carries the receive chain from the open-circuit source voltage at INP and INN to DATA, for runs that are too long for the transistors. It steps on its own fixed time step (time_step_ns, 0.25 ns by default), so the tones, their harmonics and the multiplier's 2f products are carried as waveforms. Its parameters are fitted at each corner to block simulations of the transistors by the model bench, and the model is then compared with the transistors on the discriminator step, which is the model_agreement row of the specification. The all-pass code enters on CODE, so the same model runs with a corner's static code or under the trim controller of ophfsk_logic. Module ophfsk_source in model/ophfsk_source.sv makes the continuous-phase FSK input.
 
 .. list-table:: Ports of ophfsk_model
    :header-rows: 1
@@ -18,6 +18,10 @@ The real-number model (module ophfsk_model in model/ophfsk_model.sv) carries the
      - input
      - logic
      - slicer clock, decision on the rising edge
+   * - CODE[3:0]
+     - input
+     - logic
+     - all-pass code {TRIM2, TRIM1, TRIM0, half bit}, as ophfsk_logic drives it
    * - baseband
      - output
      - real
@@ -32,9 +36,11 @@ Equations
 
 The preamplifier's second-stage pair limits before its load pole, so the model takes the input through a tanh and then one pole, x = V_L tanh(A_0 vin / V_L) and pre = x / (1 + s / w_p). The pole w_p and the low-frequency gain A_0 are those of a single pole through the loaded gains at 60 and 100 MHz. The order matters, because the pole attenuates the limiter's third harmonic, which otherwise reaches the multiplier through the lattice. With the pole ahead of the tanh, the model gave 128.6 mV for the 60 MHz tone at the typical corner against 119.4 mV on the transistors (``signoff sim signoff/ophfsk.toml model --corner typical``, run with that order before it was changed), and it gives 118.1 mV in the present order.
 
-The lattice, loaded by the RF pair's gate and the level-shift sink, is k (1 - s a) / (1 + s b) from its own input. The lag at 80 MHz and the ratio of the magnitudes at 60 and 100 MHz fix a and b, and the magnitude at 60 MHz fixes k. Fitted to the typical corner's three points (run of the table below), this form gives lags of 74.03 and 102.44 degrees at 60 and 100 MHz, where the phase deck gives 73.96 and 102.52 degrees. A single pole followed by an all-pass, fitted to the same points, would give 70.3 and 107.4 degrees.
+The lattice, loaded by the RF pair's gate and the level-shift sink, is k (1 - s a) / (1 + s b) from its own input. The lag at 80 MHz and the ratio of the magnitudes at 60 and 100 MHz fix a and b, and the magnitude at 60 MHz fixes k. Fitted to the typical corner's three points of an earlier run on the extracted core (a lag of 89.99 degrees and magnitudes of 0.857 and 0.778, from ``signoff sim signoff/ophfsk.toml model --corner typical``), this form gives lags of 74.03 and 102.44 degrees at 60 and 100 MHz, where the phase deck gives 73.96 and 102.52 degrees. A single pole followed by an all-pass, fitted to the same points, would give 70.3 and 107.4 degrees.
 
-The multiplier output is mix = G tanh(pre / V_LO) tanh(ap' / V_RF), where ap' is the lattice output delayed by tau. The delay lumps whatever lags the RF path inside the multiplier behind the LO path (the quad's source nodes are a likely part, but the parts were not separated), and the tone runs of the core put it at 69 to 71 ps. The delay is a first-order Pade all-pass. Two poles follow it, the multiplier's load (f_load) and the RC filter (f_filter). On the rising CLK edge the slicer sets DATA to 1 when -baseband exceeds V_os, clk_to_data_ns later.
+Every code has its own lag at 80 MHz (lattice_lag80_code0_deg to lattice_lag80_code15_deg), and every code keeps the two magnitudes fitted at the static code. The model solves a, b and k for all sixteen codes at its start. A new value on CODE takes effect at the next time step, and the lattice keeps its state across the change. An unknown CODE (any bit X or Z) is reported by $error, the lattice keeps its last known code, and DATA is X at every decision until CODE is known again.
+
+The multiplier output is mix = G tanh(pre / V_LO) tanh(ap' / V_RF), where ap' is the lattice output delayed by tau. The delay lumps whatever lags the RF path inside the multiplier behind the LO path (the quad's source nodes are a likely part, but the parts were not separated), and the tone runs of the core put it at 68 to 71 ps on the drawn core and at 40 to 45 ps on its schematic (``python3 model/long_runs.py fits --schematic``). The delay is a first-order Pade all-pass. Two poles follow it, the multiplier's load (f_load) and the RC filter (f_filter). On the rising CLK edge the slicer sets DATA to 1 when -baseband exceeds V_os, clk_to_data_ns later.
 
 The preamplifier and baseband poles are discretised by impulse invariance, and the lattice and the delay by the bilinear transform, which is prewarped at 80 MHz for the lattice so that its lag there is exact.
 
@@ -43,7 +49,7 @@ Input noise is a density e_n added to vin. It is an estimate. ngspice has no per
 Parameters and fits
 -------------------
 
-The model bench is ``python3 model/model_bench.py``, the command bench model of signoff/ophfsk.toml with the cells bias, preamp, disc_core (extracted), bbfilter and slicer. It chooses the trim code as every bench does, runs the block decks below through the corner's header and netlist, fits the parameters with model/fit.py, writes them to model_params.json in its run folder and prints each as fit_NAME. The transistor step runs in a second ngspice process beside the block decks, with bench step's deck and stimulus (20 mV peak from 200 ohms a leg, 1.5 us of the 60 MHz tone, then 1.5 us of the 100 MHz tone, each averaged over its last 0.4 us). Nothing is taken from that run for the fit.
+The model bench is ``python3 model/model_bench.py``, the command bench model of signoff/ophfsk.toml with the cells bias, preamp, disc_core (extracted), bbfilter and slicer. It chooses the trim code as every bench does, runs the block decks below through the corner's header and netlist, fits the parameters with model/fit.py, writes them to model_params.json in its run folder and prints each as fit_NAME. The static code goes to model_trim.json beside it, because it is a setting of the testbenches and not a parameter of the model. The transistor step runs in a second ngspice process beside the block decks, with bench step's deck and stimulus (20 mV peak from 200 ohms a leg, 1 us of the 60 MHz tone, then 1 us of the 100 MHz tone, each averaged over its last 0.4 us). Nothing is taken from that run for the fit. The model's step runs in step_tb with CODE held at the static code and the half bit off.
 
 .. list-table:: Block runs of the model bench
    :header-rows: 1
@@ -53,7 +59,10 @@ The model bench is ``python3 model/model_bench.py``, the command bench model of 
      - Parameters
    * - benches/phase.sp
      - macro from 200 ohms a leg, AC at 60, 80 and 100 MHz
-     - preamp_gain60, preamp_gain100, lattice_lag80_deg, lattice_magnitude60, lattice_magnitude100
+     - preamp_gain60, preamp_gain100, lattice_magnitude60, lattice_magnitude100, and the static code's lag for the multiplier fit
+   * - benches/model_lattice.sp
+     - macro from 200 ohms a leg, AC at 80 MHz for each of the sixteen codes, the four code pins (TRIMH on its own source) driven from the corner's supply
+     - lattice_lag80_code0_deg to lattice_lag80_code15_deg
    * - benches/model_preamp.sp
      - macro from 200 ohms a leg, 80 MHz tone held at 2.5, 10, 20, 30 and 40 mV for 125 ns each, fundamental of the preamplifier output over the last 75 ns
      - preamp_limit_v
@@ -75,7 +84,7 @@ The model bench is ``python3 model/model_bench.py``, the command bench model of 
 
 The limit is fitted to the compression of the 80 MHz swing against the smallest level, with the model's own pole roll-off at 80 MHz. The port scales are the least-squares fit of G tanh(x / V_LO) tanh(x / V_RF) to the even part of the DC sweep. The DC sweep cannot tell the two ports apart, so V_RF is taken as the larger. The gain and delay are fitted to the four tone points with the lattice of the phase run and the port scales of the DC sweep, on a 1 ps grid of delays. The slicer offset is taken without mismatch, so it is near zero and resolved to 0.015 mV. The clock-to-DATA delay is the mean over the six toggling bits, from CLK at the slicer pin to DATA, both at half the supply.
 
-The fitted values below come from ``signoff sim signoff/ophfsk.toml model --corner typical,slow,fast -j 3``, run on the extracted core and the schematic leaves before the macro's other cells were drawn and resized. They have not been taken again, and neither have the long runs below. Bench model refits every parameter at every run, so the figures of the specification's rows come from the design as drawn, and the datasheet gives them. The defaults of ophfsk_model are the typical corner's fit of that earlier run, with the noise off.
+The fitted values below are those of the fit files, made by ``python3 model/long_runs.py fits``, the command of ``make model-fits``, on the drawn cells with the core that has the half bit. Bench model refits every parameter at every run, so the figures of the specification's rows come from the design as drawn, and the datasheet gives them. The defaults of ophfsk_model are the typical corner's fit, with the noise off.
 
 .. list-table:: Model parameters at each corner
    :header-rows: 1
@@ -87,69 +96,176 @@ The fitted values below come from ``signoff sim signoff/ophfsk.toml model --corn
      - Fast
    * - preamp_gain60, preamp_gain100
      - preamplifier gain loaded by the core at 60 and 100 MHz (V/V)
-     - 24.72, 19.75
-     - 33.72, 26.27
-     - 16.48, 13.53
+     - 26.89, 22.86
+     - 37.09, 30.98
+     - 18.33, 15.84
    * - preamp_limit_v
      - second-stage limiting level ahead of the load pole (V)
-     - 0.748
-     - 0.872
-     - 0.627
-   * - lattice_lag80_deg
-     - lattice lag at 80 MHz after the trim (deg)
-     - 89.99
-     - 87.89
-     - 91.65
+     - 0.662
+     - 0.744
+     - 0.577
+   * - lattice_lag80_code0_deg to lattice_lag80_code15_deg
+     - lattice lag at 80 MHz of each code (deg)
+     - table below
+     - table below
+     - table below
    * - lattice_magnitude60, lattice_magnitude100
-     - lattice magnitude at 60 and 100 MHz
-     - 0.857, 0.778
-     - 0.832, 0.738
-     - 0.882, 0.817
+     - lattice magnitude at 60 and 100 MHz, static code
+     - 0.851, 0.766
+     - 0.825, 0.726
+     - 0.876, 0.806
    * - multiplier_gain_v
      - multiplier output with both ports switched (V)
      - 0.775
-     - 0.815
-     - 0.717
+     - 0.820
+     - 0.713
    * - multiplier_delay_ns
      - delay of the RF path inside the multiplier (ns)
      - 0.071
      - 0.069
-     - 0.069
+     - 0.068
    * - lo_port_v, rf_port_v
      - tanh scales of the quad and the RF pair (V)
      - 0.157, 0.166
-     - 0.155, 0.155
+     - 0.146, 0.155
      - 0.175, 0.186
    * - load_pole_mhz
      - multiplier load pole (MHz)
-     - 11.76
-     - 9.64
-     - 14.78
+     - 11.95
+     - 9.72
+     - 14.99
    * - filter_pole_mhz
      - RC filter pole (MHz)
-     - 14.52
-     - 11.67
-     - 18.54
+     - 9.54
+     - 7.74
+     - 12.05
    * - slicer_offset_v
      - slicer offset without mismatch (mV)
-     - -0.015
-     - -0.015
-     - 0.015
+     - -0.135
+     - -0.075
+     - -0.195
    * - clk_to_data_ns
      - CLK to DATA (ns)
-     - 1.37
      - 1.93
-     - 1.22
+     - 2.73
+     - 1.64
    * - input_noise_nv_per_rthz
      - input-referred noise density, 60 to 100 MHz (nV/rtHz)
-     - 10.02
-     - 8.78
-     - 11.65
+     - 7.53
+     - 6.61
+     - 8.73
+
+The lattice deck drives the four code pins from the corner's supply, as the logic drives them, at the corner's own temperature and with the corner's mismatch setting, and takes the lag from the lattice's own input as the phase deck does. The bench fails unless the static code's lag agrees within 0.05 degrees with the phase deck's, which runs the same analysis through the static pins. It prints each lag as lag80_codeN_deg, the smallest and largest step between adjacent codes (lag_step_min_deg, lag_step_max_deg) and the code whose lag is nearest 90 degrees (nearest_code).
+
+.. list-table:: Lattice lag at 80 MHz of each code at the corner's own supply and temperature (deg)
+   :header-rows: 1
+
+   * - Code
+     - TRIM2, TRIM1, TRIM0, half bit
+     - Typical
+     - Slow
+     - Fast
+   * - 0
+     - 0, 0, 0, 0
+     - 68.89
+     - 79.99
+     - 57.62
+   * - 1
+     - 0, 0, 0, 1
+     - 72.86
+     - 84.51
+     - 60.93
+   * - 2
+     - 0, 0, 1, 0
+     - 76.94
+     - 89.10 (static)
+     - 64.36
+   * - 3
+     - 0, 0, 1, 1
+     - 80.55
+     - 93.06
+     - 67.47
+   * - 4
+     - 0, 1, 0, 0
+     - 84.67
+     - 97.45
+     - 71.14
+   * - 5
+     - 0, 1, 0, 1
+     - 87.91
+     - 100.86
+     - 74.02
+   * - 6
+     - 0, 1, 1, 0
+     - 91.02 (static)
+     - 104.14
+     - 76.80
+   * - 7
+     - 0, 1, 1, 1
+     - 93.94
+     - 107.12
+     - 79.49
+   * - 8
+     - 1, 0, 0, 0
+     - 97.41
+     - 110.54
+     - 82.81
+   * - 9
+     - 1, 0, 0, 1
+     - 99.95
+     - 113.06
+     - 85.22
+   * - 10
+     - 1, 0, 1, 0
+     - 102.64
+     - 115.69
+     - 87.81
+   * - 11
+     - 1, 0, 1, 1
+     - 104.93
+     - 117.90
+     - 90.04
+   * - 12
+     - 1, 1, 0, 0
+     - 107.53
+     - 120.36
+     - 92.65 (static)
+   * - 13
+     - 1, 1, 0, 1
+     - 109.58
+     - 122.29
+     - 94.70
+   * - 14
+     - 1, 1, 1, 0
+     - 111.62
+     - 124.21
+     - 96.76
+   * - 15
+     - 1, 1, 1, 1
+     - 113.48
+     - 125.92
+     - 98.66
+
+The steps between adjacent codes are 1.85 to 4.12 degrees at the typical corner, 1.72 to 4.60 degrees at the slow corner and 1.90 to 3.67 degrees at the fast corner, largest at the bottom of the range and smallest at the top. At the typical and slow corners the code nearest 90 degrees at the corner's own supply and temperature is the static code chosen at 1.8 V and 27 C (6 and 2). At the fast corner it is code 11 (90.04 degrees), one half step below the static code 12 (92.65 degrees).
+
+Fit files
+---------
+
+model/fits/typical.svh, slow.svh and fast.svh hold each corner's fit as a comma-separated list of named parameter assignments, with every parameter of model_params.json in the order of the model's parameter list, the sixteen lags and the noise estimate included. ``make model-fits`` runs the model bench at each corner, as the long runs do, and writes the three files, which are committed. With ``--schematic`` given to model/long_runs.py, the files say in their second line that they were fitted on the schematics. An include must stand on a line of its own, so an instance takes a fit over several lines and is compiled with ``-I model/fits``:
+
+.. code-block:: systemverilog
+
+   ophfsk_model #(
+       `include "typical.svh"
+       , .time_step_ns(0.5)
+   ) dut (.vin(vin), .CLK(clk), .CODE(code), .baseband(baseband), .DATA(data));
+
+Such an instance has the noise estimate on. A testbench that needs it off takes the values by defparam, as the model bench and the long runs do.
 
 Agreement
 ---------
 
-.. list-table:: Step at 20 mV, model against the extracted core
+.. list-table:: Step at 20 mV, model against the drawn cells
    :header-rows: 1
 
    * - Corner
@@ -161,38 +277,38 @@ Agreement
      - 60 MHz tone, transistors / model (mV)
      - 100 MHz tone, transistors / model (mV)
    * - typical
-     - 238.33
-     - 236.27
-     - 0.86
-     - 238.40
-     - 0.03
-     - 119.42 / 118.13
-     - -118.91 / -118.14
-   * - slow
-     - 268.41
-     - 265.77
-     - 0.98
-     - 268.15
-     - 0.10
-     - 155.25 / 144.31
-     - -113.16 / -121.47
-   * - fast
-     - 171.86
-     - 168.26
-     - 2.10
-     - 169.89
+     - 244.63
+     - 245.26
+     - 0.26
+     - 247.43
      - 1.14
-     - 84.03 / 81.68
-     - -87.83 / -86.58
+     - 111.14 / 112.76
+     - -133.49 / -132.50
+   * - slow
+     - 277.18
+     - 277.61
+     - 0.16
+     - 279.90
+     - 0.98
+     - 143.04 / 138.43
+     - -134.14 / -139.18
+   * - fast
+     - 185.52
+     - 181.82
+     - 2.00
+     - 183.56
+     - 1.06
+     - 80.86 / 79.62
+     - -104.66 / -102.20
 
-The figures come from the same run as the parameters, in which each corner took 123 to 131 s of wall time, most of it the transistor step, with the block decks running beside it. The row model_agreement holds the error at the 0.25 ns step within 15% at every corner. The bench also runs the model at 0.5 ns (model_step_coarse_mv, step_error_coarse_pct), the step of the long runs. The step agrees within 2.1% at every corner, but the level of each tone is less exact. At the slow corner the model's output is 8 to 11 mV lower than the transistors' for both tones, which is about 1.4 MHz of centre at that corner's slope of 6.7 mV/MHz.
+The figures come from the run that made the fit files, with CODE held at the static code, in which the three corners took 255 s of wall time together, most of it the transistor steps, with the block decks running beside them. The row model_agreement holds the error at the 0.25 ns step within 15% at every corner. The bench also runs the model at 0.5 ns (model_step_coarse_mv, step_error_coarse_pct), the step of the long runs. The step agrees within 2.0% at every corner, and the level of each tone within 5.1 mV. At the slow corner the model's output is 4.6 and 5.0 mV lower than the transistors' for the two tones. On the schematics of every cell (``python3 model/long_runs.py fits --schematic``) the errors at the 0.25 ns step are 1.71, 2.45 and 1.61% and the model's steps 257.59, 295.42 and 195.73 mV at the typical, slow and fast corners.
 
 Noise estimate
 --------------
 
 input_noise_nv_per_rthz is the rms mean over 60 to 100 MHz of the input-referred density of a .noise run (deck benches/model_noise.sp, default solver, because KLU breaks .noise). The input is one differential source of 200 ohms a leg, and the output is the preamplifier's differential output, so the figure includes the two source resistors (2.57 nV/rtHz at 27 C), the bias, both preamplifier stages and the core's load on them. The multiplier and the slicer are left out. At balance the multiplier has no small-signal gain, so .noise cannot refer its noise to the input, and the slicer's noise is that of a clocked circuit. The same run checks that the kit's poly resistors make noise. A divider of two res_high_po must give 4kT(R/2), and the bench fails unless the ratio lies between 0.8 and 1.25.
 
-.. list-table:: Input-referred noise from .noise (estimate)
+.. list-table:: Input-referred noise from .noise (estimate), drawn cells
    :header-rows: 1
 
    * - Corner
@@ -200,27 +316,29 @@ input_noise_nv_per_rthz is the rms mean over 60 to 100 MHz of the input-referred
      - Integrated, 50 to 110 MHz (uV rms)
      - res_high_po divider against 4kTR/2
    * - typical
-     - 10.02
-     - 77.8
+     - 7.53
+     - 58.4
      - 1.000
    * - slow
-     - 8.78
-     - 68.2
+     - 6.61
+     - 51.3
      - 1.000
    * - fast
-     - 11.65
-     - 90.4
+     - 8.73
+     - 67.8
      - 1.000
+
+The figures come from the run that made the fit files.
 
 Long runs
 ---------
 
-The long runs are make targets outside CI. Each first runs the model bench at every corner (``signoff sim signoff/ophfsk.toml model --corner C --out build/model_C``) to get that corner's parameters, and then runs the model in Icarus at a 0.5 ns step, with at most four vvp processes at once. The results are written to doc/model_sweep.csv and doc/model_ber.csv.
+The long runs are make targets outside CI. Each first runs the model bench at every corner (``signoff sim signoff/ophfsk.toml model --corner C --out build/model_C``, with ``--schematic`` when model/long_runs.py is given it) to get that corner's parameters and static code, and then runs the model in Icarus at a 0.5 ns step, with at most four vvp processes at once (two for the trim search). The results are written to doc/model_sweep.csv, doc/model_ber.csv and doc/model_cal.csv. The sweep and the bit-error runs below were made on the extracted core and the schematic leaves before the macro's other cells were drawn and resized and before the model took CODE, and have not been taken again.
 
 Discriminator output against frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make model-sweep`` holds a tone at 20 mV for 1.5 us at each frequency from 50 to 110 MHz in 2.5 MHz steps, with the noise off, and averages the baseband over the last 0.4 us. The run took 329 s, of which 328 s were the three model benches.
+``make model-sweep`` holds a tone at 20 mV for the model bench's hold (1 us) at each frequency from 50 to 110 MHz in 2.5 MHz steps, with the noise off, and averages the baseband over the last 0.4 us. The run below was made with a hold of 1.5 us and took 329 s, of which 328 s were the three model benches.
 
 .. list-table:: Settled baseband at 20 mV, model (mV)
    :header-rows: 1
@@ -338,9 +456,56 @@ Bit errors against amplitude
      - 0
      - 0
 
-The noise densities are those of the table above (10.02, 8.78 and 11.65 nV/rtHz). The run took 1437 s, of which 375 s were the three model benches. No error was counted in 100,000 bits at 0.8 mV at the typical and slow corners and at 1.0 mV at the fast corner, which bounds the BER there below 3e-5 at 95% confidence. The slow corner has less noise than the typical one but more errors at the same amplitude. Its baseband poles are the lowest (9.6 and 11.7 MHz), but the cause was not looked into. These limits are those that the input noise estimate alone sets. The slicer's offset with mismatch (2.15 mV at 1 sigma in bench slicer_offset) and its own noise are not in the model.
+The run took the noise densities of its own fits (10.02, 8.78 and 11.65 nV/rtHz), on the extracted core and the schematic leaves before the macro's other cells were drawn and resized. It took 1437 s, of which 375 s were the three model benches. No error was counted in 100,000 bits at 0.8 mV at the typical and slow corners and at 1.0 mV at the fast corner, which bounds the BER there below 3e-5 at 95% confidence. The slow corner has less noise than the typical one but more errors at the same amplitude. Its baseband poles are the lowest (9.6 and 11.7 MHz), but the cause was not looked into. These limits are those that the input noise estimate alone sets. The slicer's offset with mismatch (2.15 mV at 1 sigma in bench slicer_offset) and its own noise are not in the model.
+
+Trim search
+~~~~~~~~~~~
+
+``make model-cal`` runs ophfsk_logic, with the trim controller of rtl/ophfsk_trim.sv beside the checker, around the model in testbench cal_tb (model/cal_tb.sv) at each corner's fit. Two chains share the input and CLK, one with the corner's noise estimate and one without, each with its own copy of the logic, so every search is also run without noise. The calibration tone is the setting cal_tone_hz of cal_tb (76 MHz), one frequency for every corner, as the hub sends one tone. It is held at 5 and 20 mV peak differential, the open-circuit amplitude from 200 ohms a leg as in every bench. TRIM holds the corner's static code, TEST is low and RST_N is high.
+
+Each search holds CAL low for six clocks, raises it 20 ns after a rising CLK edge, reads CODE on the falling edge at which CAL_DONE rises, and lowers CAL on the next rising edge. Search k (0 to 999) draws its noise from seed k + 1. At the start of its six clocks the tone restarts at a phase of k times 0.618 of a turn (the fractional part of the golden ratio), taken modulo one turn, so that the tone's phase against CLK is spread evenly and any one search can be run again alone. Each corner and amplitude gets 1000 searches in two runs of 500, with at most two vvp processes at once.
+
+The nearest code is the code whose fitted lag at 80 MHz, at the corner's own supply and temperature, is nearest 90 degrees. doc/model_cal.csv gives for each corner and amplitude the nearest code, the lowest and highest code found without noise and with it, the standard deviation of the codes found with it, how many searches found a code other than the nearest (off_nearest) and other than the same search without noise (off_clean), the largest distance from 90 degrees of a found code's 80 MHz lag, and the most clocks from CAL to CAL_DONE.
+
+.. list-table:: Trim search on the model at a 76 MHz tone, 1000 searches at each corner and amplitude, schematic fits
+   :header-rows: 1
+
+   * - Corner
+     - Nearest code (lag at 80 MHz, deg)
+     - Amplitude (mV)
+     - Code found without noise / with noise
+     - Searches off the nearest code
+     - Searches off the same search without noise
+     - Lag at 80 MHz of the found code (deg)
+     - CAL to CAL_DONE (clocks)
+   * - typical
+     - 8 (89.08)
+     - 5 and 20
+     - 8 / 8
+     - 0
+     - 0
+     - 89.08
+     - 31
+   * - slow
+     - 4 (88.82)
+     - 5 and 20
+     - 4 / 4
+     - 0
+     - 0
+     - 88.82
+     - 31
+   * - fast
+     - 14 (88.99)
+     - 5 and 20
+     - 15 / 15
+     - 1000
+     - 0
+     - 91.21
+     - 31
+
+The figures come from ``python3 model/long_runs.py cal --schematic``, which took 935 s, of which 95 s were the three model benches. At each corner every search found the same code at both amplitudes, with the noise estimate on or off, so the noise estimate moved no decision, and the found code's lag at 80 MHz lies within 1.21 degrees of 90. At the typical and slow corners the search ends on the nearest code. At the fast corner it ends on code 15, one above the nearest, because even code 15 reads 0 at the tone, where the lattice lags less than at 80 MHz and the multiplier's RF path adds its delay. These are figures of the model, so the lag at the tone carries the error named below, and the noise leaves out the multiplier and the slicer.
 
 Limits of the model
 -------------------
 
-The model has no mismatch, so the slicer offset and the discriminator's offset of a mismatch sample are not in it. Its noise is the input-referred estimate above, without the multiplier's and the slicer's own noise. Supply and temperature enter only through each corner's fit, and the trim code is the one that the corner's bench chose.
+The model has no mismatch, so the slicer offset and the discriminator's offset of a mismatch sample are not in it. Its noise is the input-referred estimate above, without the multiplier's and the slicer's own noise. Supply and temperature enter only through each corner's fit. Each code's lag is fitted at 80 MHz alone, and every code takes the magnitudes and so the frequency shape of the static code's fit, so a code's lag at another frequency, such as the calibration tone, is less exact than its lag at 80 MHz.

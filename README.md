@@ -4,8 +4,8 @@ ophfsk is a 10 Mb/s FSK demodulator macro for the body-channel receiver of a wea
 
 ```
  INP/INN ─Cc─ stage 1 ─Cc─ stage 2 ──pre──┬──────────────────────── LO ┐
-          VCMI         VCMI               └─ lattice all-pass ──ap── RF ┴ Gilbert ─mix─ RC filter ─bb─ slicer ─ DATA ─ checker ─ ERRORS, PASS
-                                              TRIM[2:0]                                                    CLK ┘          CLK, TEST, RST_N
+          VCMI         VCMI               └─ lattice all-pass ──ap── RF ┴ Gilbert ─mix─ RC filter ─bb─ slicer ─ DATA ─ logic ─ ERRORS, PASS, CAL_DONE, CODE[3:0]
+                                              CODE[3:0] from the logic                                     CLK ┘        CLK, TEST, RST_N, CAL, TRIM[2:0]
  IBIAS ─ bias ─ NBIAS, VCMI to every block
 ```
 
