@@ -288,10 +288,10 @@ def bench_cal(env):
 
 def bench_offset(env):
     code = trim_search(env)
-    # the centre sits near 79.8 MHz and the samples within 1.6 MHz of it, so the chirp covers
-    # 76.8 to 82.8 MHz; a flip outside that window fails the sample in flip_point
+    # the centre sits near 78.2 MHz and the samples within 1.6 MHz of it, so the chirp covers
+    # 75.2 to 81.2 MHz; a flip outside that window fails the sample in flip_point
     steps, settle = 16, 0.5e-6
-    points, frequencies = measure.chirp_phase_points(76.8e6, 82.8e6, steps, settle)
+    points, frequencies = measure.chirp_phase_points(75.2e6, 81.2e6, steps, settle)
     tstop = points[-1][0] + 0.2e-6
     extra = "\n".join([f".param trim={code}", ".param amplitude=20m", f".param tstop={tstop:.4e}", phase_source(points)])
     folder = Path(env["SIGNOFF_DIR"])

@@ -137,6 +137,8 @@ The CPU time of one run of each bench before and after, at the typical corner (o
 
 The centre of bench offset moved from 80.6 to 79.8 MHz at the slow corner once the cells were drawn, and one sample of the first run on the drawn cells flipped at 78.2 MHz, on the edge of the window then in use (77.6 to 83.6 MHz). The window was moved to 76.8 to 82.8 MHz, which leaves 3 MHz on either side of the centre.
 
+The half-step bit of the self-calibrated trim then raised the lattice lag by about 0.9 degrees at every code, and the centre fell to 78.2 MHz (``signoff sim signoff/ophfsk.toml offset --corner slow``, 40 samples). The lowest sample flipped at 77.4 MHz, with only the two decisions below it that the bench needs on the 0 side. The window was moved to 75.2 to 81.2 MHz, about the new centre.
+
 With every cut in place and all six configurations, a clean clone's ``bash .ci/run`` with an empty HOME took 1163 s on 8 cores and 6,933 s of CPU (115.6 core-minutes, from ``/usr/bin/time``). The spec check of signoff/ophfsk.toml took 878 s and its faults 264 s.
 
 Slicer offset above its budget

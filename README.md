@@ -58,7 +58,7 @@ Runs:
 
 The eye is the smallest slicer input at the decision instants over the 71 compared bits, signed so that a right decision is positive.
 
-The offset bench finds, in each sample, the input frequency at which the slicer's decision changes while the input sweeps from 76.8 MHz to 82.8 MHz in 0.4 MHz steps, one step a bit, after 0.5 us at the first frequency. That frequency is where the discriminator output crosses the slicer's own threshold, so its shift from the same corner without mismatch is the combined discriminator and slicer offset divided by the output slope (about 7 mV/MHz at the slow corner, printed by the bench). The centre without mismatch lies at 79.8 MHz, and a sample whose decision does not change inside the window fails.
+The offset bench finds, in each sample, the input frequency at which the slicer's decision changes while the input sweeps from 75.2 MHz to 81.2 MHz in 0.4 MHz steps, one step a bit, after 0.5 us at the first frequency. That frequency is where the discriminator output crosses the slicer's own threshold, so its shift from the same corner without mismatch is the combined discriminator and slicer offset divided by the output slope (about 7 mV/MHz at the slow corner, printed by the bench). The centre without mismatch lies at 78.2 MHz, and a sample whose decision does not change inside the window fails.
 
 The runs outside CI at the crossings of the corners (slow transistors with typical or low passives, fast transistors with high passives, fast and hot at 1.6 V) are recorded in the Crossings document, and the PRBS runs with mismatch at the slow and fast corners (`make mismatch`) in Design failures, section "Mismatch at 5 mV".
 
