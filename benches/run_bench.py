@@ -12,6 +12,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import fit  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -210,33 +212,23 @@ def bench_prbs(env, amplitude, corrupt=False):
         print(f"flag = {flag}")
 
 
-def code_lags(env, tag="codes"):
-    """Lattice lag from 70 to 82 MHz for each of the sixteen codes of the search, at the corner."""
-    simulate(env, tag, "ophfsk lag of every code", deck_body("codes").replace("codes_lag", f"{tag}_lag"),
-             extra=".param trim=0")
-    folder = Path(env["SIGNOFF_DIR"])
-    table = {}
-    for code in range(16):
-        lags = measure.read_table((folder / f"{tag}_lag{code}").read_text(), ["lag"])
-        if len(lags["time"]) != 13:
-            raise measure.MeasureError(f"{tag}_lag{code} does not hold 13 frequencies")
-        table[code] = {round(f / 1e6): measure.lag_degrees(-lag) for f, lag in zip(lags["time"], lags["lag"])}
-    return table
+def code_lags(env, megahertz=80):
+    """Lattice lag of each of the sixteen codes of the search at one frequency, at the corner."""
+    body = deck_body("model_lattice").replace("80meg", f"{megahertz}meg").replace("phase80_", f"phase{megahertz}_")
+    text = simulate(env, f"codes{megahertz}", "ophfsk lag of every code", body, extra=".param trim=0")
+    return dict(enumerate(fit.fit_code_lags(text, prefix=f"phase{megahertz}")))
 
 
 def bench_codes(env):
-    """Design-time: the step table, each code's lag at 80 MHz and near the calibration tone."""
-    table = code_lags(env)
-    for code in range(16):
-        print(f"lag80_code{code}_deg = {table[code][80]:.3f}")
-    for code in range(16):
-        for frequency in (72, 74, 76, 78):
-            print(f"lag{frequency}_code{code}_deg = {table[code][frequency]:.3f}")
+    """Design-time: each code's lag at 80 MHz and below it, where the calibration tone lies."""
+    for megahertz in (72, 74, 76, 78, 80):
+        lags = code_lags(env, megahertz)
+        for code in range(16):
+            print(f"lag{megahertz}_code{code}_deg = {lags[code]:.3f}")
 
 
 def bench_cal(env):
-    table = code_lags(env)
-    lags = {code: table[code][80] for code in range(16)}
+    lags = code_lags(env)
     for code in range(16):
         print(f"lag80_code{code}_deg = {lags[code]:.3f}")
     nearest = measure.choose_trim(lags)

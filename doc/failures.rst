@@ -55,6 +55,8 @@ Lattice magnitude below its floor at the slow corner
 
 The RF pair (20/0.15) and the level-shift sinks loaded each lattice output with about 40 fF against a cross arm of about 83 fF, and bench phase gave a lattice magnitude of 0.724 at 100 MHz at the slow corner, against the architecture's 0.75. The RF pair was narrowed to 12/0.15, which the step did not notice (238, 273 and 167 mV at typical, slow and fast), and the magnitude at the slow corner rose to 0.783 on the schematic (same run as above). On the extracted core it fell back to 0.738 (``signoff run signoff/ophfsk.toml``), because the wiring and the MIM cells' own plate capacitance add about 20 fF to each output, of which 8 fF goes to VSS. An RF pair of 8/0.15 left the step unchanged on the schematic (design-time run of bench step with ``--schematic`` at the three corners) but lowered the multiplier's tail node at the slow corner from 0.14 to 0.12 V (design-time operating point of the receive chain), so it was not taken, and the budget stays open.
 
+The half-step bit of the self-calibrated trim put one more unit behind a switch on each lattice output, the switched unit on OUTN and its balance unit on OUTP, and the magnitude at the slow corner fell from 0.740 to 0.726 (``signoff sim signoff/ophfsk.toml phase --corner slow``). The balance unit is kept, because without it the two outputs would carry unequal loads in static operation, and the budget stays open.
+
 LO swing short of its floor at the fast corner
 ----------------------------------------------
 

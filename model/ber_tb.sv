@@ -5,7 +5,8 @@ module ber_tb #(
     parameter real amplitude_v = 0.01,
     parameter integer bit_count = 10000,
     parameter integer settle_bits = 20,
-    parameter integer prbs_seed = 1
+    parameter integer prbs_seed = 1,
+    parameter integer trim_code = -1
 );
 
     logic symbol = 1'b0;
@@ -15,7 +16,11 @@ module ber_tb #(
 
     ophfsk_source #(.time_step_ns(time_step_ns), .amplitude_v(amplitude_v)) source (.symbol(symbol), .vin(vin));
 
-    ophfsk_model #(.time_step_ns(time_step_ns)) dut (.vin(vin), .CLK(clk), .baseband(baseband), .DATA(data));
+    // the static code with the half bit off; a code left unset reaches the model as unknown
+    logic [3:0] code = (trim_code >= 0 && trim_code < 8) ? 4'(2 * trim_code) : 4'bx;
+
+    ophfsk_model #(.time_step_ns(time_step_ns)) dut (
+        .vin(vin), .CLK(clk), .CODE(code), .baseband(baseband), .DATA(data));
 
     // the corner's fitted values and noise, written beside the build
     `include "model_parameters.svh"

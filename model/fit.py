@@ -38,6 +38,19 @@ def fit_phase(text):
     }, values["preamp_gain80"]
 
 
+def fit_code_lags(text, codes=16, prefix="phase80"):
+    """Lattice lag of every code, in order, from the phase80_codeN figures of the lattice deck (or those
+    of another frequency, under their own prefix)."""
+    figures = measure.parse_figures(text)
+    lags = []
+    for code in range(codes):
+        lag = measure.lag_degrees(_figure(figures, f"{prefix}_code{code}"))
+        if not 30 < lag < 150:
+            raise MeasureError(f"code {code} lags {lag:.1f} deg in {prefix}, not an all-pass near a quarter period")
+        lags.append(lag)
+    return lags
+
+
 def pole_hz(ratio60_to_100):
     """Pole of |H| = H0 / sqrt(1 + (f/fp)^2) through the points at 60 and 100 MHz, as the model takes it."""
     square = ratio60_to_100 ** 2

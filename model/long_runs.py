@@ -1,9 +1,13 @@
 #!/usr/bin/env python3
 """Long runs of the real-number model, outside CI: bit errors against input amplitude with noise on,
-and the settled discriminator output against input frequency with noise off, at each corner."""
+the settled discriminator output against input frequency with noise off, and the trim search of the
+logic around the model with noise on and off, at each corner. Also writes each corner's fit as named
+parameter assignments for ophfsk_model."""
 
 import argparse
 import json
+import math
+import re
 import subprocess
 import sys
 import time
@@ -15,6 +19,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import measure  # noqa: E402
 import model_bench  # noqa: E402
+import run_bench  # noqa: E402
 
 CORNERS = ("typical", "slow", "fast")
 TIME_STEP_NS = 0.5
@@ -28,39 +33,49 @@ CHUNK_BITS = 25000
 SETTLE_BITS = 20
 SWEEP_MHZ = [50 + 2.5 * k for k in range(25)]
 
+# searches at each corner and calibration tone amplitude, in chunks of their own first search
+CAL_AMPLITUDES_MV = (5.0, 20.0)
+CAL_SEARCHES = 1000
+CAL_CHUNK = 500
+CAL_WORKERS = 2
+CAL_DONE_CLOCKS = 40
+LOGIC = ("rtl/ophfsk_check.sv", "rtl/ophfsk_trim.sv", "rtl/ophfsk_logic.sv")
 
-def fit_corner(corner):
+
+def fit_corner(corner, schematic=False):
+    """The corner's fitted parameters and the static code that bench model chose."""
     out = ROOT / "build" / f"model_{corner}"
     command = ["signoff", "sim", "signoff/ophfsk.toml", "model", "--corner", corner, "--out", str(out.relative_to(ROOT))]
+    command += ["--schematic"] if schematic else []
     print(" ".join(command), flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log = out.parent / f"model_{corner}.log"
     log.write_text(done.stdout + done.stderr)
-    found = out / "spec" / "model" / corner / "model_params.json"
-    if done.returncode != 0 or not found.exists():
+    found = out / "spec" / "model" / corner
+    if done.returncode != 0 or not (found / "model_params.json").exists() or not (found / "model_trim.json").exists():
         raise measure.MeasureError(f"the model bench failed at {corner}: see {log}")
-    return json.loads(found.read_text())
+    return json.loads((found / "model_params.json").read_text()), json.loads((found / "model_trim.json").read_text())["trim_code"]
 
 
 def ber_chunk(job):
-    corner, parameters, amplitude_mv, bits, seed, folder = job
+    corner, (parameters, code), amplitude_mv, bits, seed, folder = job
     image = folder / f"ber_{corner}_{amplitude_mv:g}mv_{seed}.vvp"
     fitted = dict(parameters, noise_seed=seed)
     settings = dict(time_step_ns=TIME_STEP_NS, amplitude_v=amplitude_mv * 1e-3, bit_count=bits,
-                    settle_bits=SETTLE_BITS, prbs_seed=seed)
-    model_bench.build_model("ber_tb", "ber_tb.sv", image, fitted, settings)
+                    settle_bits=SETTLE_BITS, prbs_seed=seed, trim_code=code)
+    model_bench.build_model("ber_tb", "ber_tb.sv", image, {"dut": fitted}, settings)
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     figures = measure.parse_figures(run.stdout)
-    if run.returncode != 0 or figures.get("bits") != bits or "errors" not in figures:
+    if run.returncode != 0 or "ERROR" in run.stdout or figures.get("bits") != bits or "errors" not in figures:
         raise measure.MeasureError(f"the bit-error run {image.name} failed: {(run.stderr or run.stdout)[:300]}")
     return corner, amplitude_mv, bits, int(figures["errors"])
 
 
 def sweep_pair(job):
-    corner, parameters, low_mhz, high_mhz, folder = job
+    corner, (parameters, code), low_mhz, high_mhz, folder = job
     place = folder / f"sweep_{corner}_{low_mhz:g}"
     place.mkdir(parents=True, exist_ok=True)
-    low, high = model_bench.model_step(parameters, place, TIME_STEP_NS, tones=(low_mhz * 1e6, high_mhz * 1e6))
+    low, high = model_bench.model_step(parameters, code, place, TIME_STEP_NS, tones=(low_mhz * 1e6, high_mhz * 1e6))
     return corner, [(low_mhz, low), (high_mhz, high)]
 
 
@@ -81,7 +96,7 @@ def run_ber(fitted, folder):
             totals[(corner, amplitude_mv)] = (count + bits, wrong + errors)
     rows = ["corner,amplitude_mv,bits,errors,ber,noise_nv_per_rthz,time_step_ns"]
     for (corner, amplitude_mv), (bits, errors) in totals.items():
-        noise = fitted[corner]["input_noise_nv_per_rthz"]
+        noise = fitted[corner][0]["input_noise_nv_per_rthz"]
         rows.append(f"{corner},{amplitude_mv:g},{bits},{errors},{errors / bits:.3e},{noise:.3f},{TIME_STEP_NS:g}")
     (ROOT / "doc" / "model_ber.csv").write_text("\n".join(header("model-ber", rows)) + "\n")
 
@@ -100,17 +115,135 @@ def run_sweep(fitted, folder):
     (ROOT / "doc" / "model_sweep.csv").write_text("\n".join(header("model-sweep", rows)) + "\n")
 
 
+def fit_text(corner, parameters, schematic):
+    """A corner's fit as named parameter assignments for ophfsk_model, every fitted parameter in order."""
+    lines = [f"// generated by make model-fits (model/long_runs.py) from bench model at the {corner} corner"]
+    if schematic:
+        lines.append("// fitted on the schematics of every cell (signoff sim --schematic)")
+    values = []
+    for name in model_bench.PARAMETERS:
+        value = parameters.get(name)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise measure.MeasureError(f"the {corner} fit has no finite {name}")
+        values.append(f".{name}({float(value)!r})")
+    return "\n".join(lines + [",\n".join(values)]) + "\n"
+
+
+def run_fits(fitted, schematic):
+    place = ROOT / "model" / "fits"
+    place.mkdir(exist_ok=True)
+    for corner in CORNERS:
+        (place / f"{corner}.svh").write_text(fit_text(corner, fitted[corner][0], schematic))
+        print(f"model/fits/{corner}.svh written")
+
+
+def read_searches(text, first, count, done_clocks=CAL_DONE_CLOCKS):
+    """(found, clean, clocks) of each search that cal_tb printed, in order from search first."""
+    lines = re.findall(r"(?m)^search (\S+) found (\S+) clean (\S+) clocks (\S+)$", text)
+    if len(lines) != count or measure.parse_figures(text).get("searches") != count:
+        raise measure.MeasureError(f"cal_tb printed {len(lines)} searches of {count}")
+    searches = []
+    for index, fields in enumerate(lines, first):
+        if not all(field.isdigit() for field in fields):
+            raise measure.MeasureError(f"a search printed an unknown value: {' '.join(fields)}")
+        search, found, clean, clocks = map(int, fields)
+        if search != index:
+            raise measure.MeasureError(f"search {search} printed in place of search {index}")
+        if found > 15 or clean > 15:
+            raise measure.MeasureError(f"search {search} found a code outside 0 to 15")
+        if clocks >= done_clocks:
+            raise measure.MeasureError(f"search {search} raised no CAL_DONE within {done_clocks} clocks")
+        searches.append((found, clean, clocks))
+    return searches
+
+
+def search_figures(searches, lags, target=90.0):
+    """Figures of the searches at one corner and amplitude, each (found, clean, clocks), against the
+    code whose 80 MHz lag is nearest the target and against the same search without noise."""
+    if not searches:
+        raise measure.MeasureError("no searches to judge")
+    if len(lags) != 16:
+        raise measure.MeasureError(f"{len(lags)} lags given for 16 codes")
+    nearest = measure.choose_trim(dict(enumerate(lags)), target)
+    found = [each for each, _, _ in searches]
+    clean = [each for _, each, _ in searches]
+    mean = sum(found) / len(found)
+    return {
+        "searches": len(searches),
+        "nearest_code": nearest,
+        "nearest_lag_deg": lags[nearest],
+        "clean_low": min(clean),
+        "clean_high": max(clean),
+        "found_low": min(found),
+        "found_high": max(found),
+        "found_std": math.sqrt(sum((each - mean) ** 2 for each in found) / len(found)),
+        "off_nearest": sum(1 for each in found if each != nearest),
+        "off_clean": sum(1 for each, reference in zip(found, clean) if each != reference),
+        "worst_lag_error_deg": max(abs(lags[each] - target) for each in found),
+        "clocks_max": max(clocks for _, _, clocks in searches),
+    }
+
+
+def cal_chunk(job):
+    corner, (parameters, code), amplitude_mv, first, count, folder = job
+    image = folder / f"cal_{corner}_{amplitude_mv:g}mv_{first}.vvp"
+    clean = {name: value for name, value in parameters.items() if name != "input_noise_nv_per_rthz"}
+    settings = dict(time_step_ns=TIME_STEP_NS, amplitude_v=amplitude_mv * 1e-3, trim_code=code, first_search=first,
+                    searches=count, done_clocks=CAL_DONE_CLOCKS, cal_tone_hz=run_bench.CAL_TONE_HZ)
+    model_bench.build_model("cal_tb", "cal_tb.sv", image, {"noisy": parameters, "clean": clean}, settings, sources=LOGIC)
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    image.with_suffix(".log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "ERROR" in run.stdout + run.stderr:
+        raise measure.MeasureError(f"the search run {image.name} failed: {(run.stderr or run.stdout)[-300:]}")
+    tone = measure.parse_figures(run.stdout).get("cal_tone_hz")
+    if tone is None:
+        raise measure.MeasureError(f"the search run {image.name} printed no cal_tone_hz")
+    return corner, amplitude_mv, tone, read_searches(run.stdout, first, count)
+
+
+def run_cal(fitted, folder):
+    jobs = [(corner, fitted[corner], amplitude_mv, first, min(CAL_CHUNK, CAL_SEARCHES - first), folder)
+            for corner in CORNERS for amplitude_mv in CAL_AMPLITUDES_MV for first in range(0, CAL_SEARCHES, CAL_CHUNK)]
+    searches, tones = {}, set()
+    with ThreadPoolExecutor(max_workers=CAL_WORKERS) as pool:
+        for corner, amplitude_mv, tone, found in pool.map(cal_chunk, jobs):
+            searches.setdefault((corner, amplitude_mv), []).extend(found)
+            tones.add(tone)
+    if len(tones) != 1:
+        raise measure.MeasureError(f"the search runs used tones of {sorted(tones)} Hz")
+    tone_mhz = tones.pop() / 1e6
+    columns = ("searches", "nearest_code", "nearest_lag_deg", "clean_low", "clean_high", "found_low", "found_high",
+               "found_std", "off_nearest", "off_clean", "worst_lag_error_deg", "clocks_max")
+    rows = ["corner,amplitude_mv,tone_mhz," + ",".join(columns) + ",noise_nv_per_rthz,time_step_ns"]
+    for corner in CORNERS:
+        parameters = fitted[corner][0]
+        lags = [parameters[name] for name in model_bench.LAG_NAMES]
+        for amplitude_mv in CAL_AMPLITUDES_MV:
+            figures = search_figures(searches[(corner, amplitude_mv)], lags)
+            text = ",".join(f"{figures[name]:.3f}" if isinstance(figures[name], float) else str(figures[name])
+                            for name in columns)
+            rows.append(f"{corner},{amplitude_mv:g},{tone_mhz:g},{text},"
+                        f"{parameters['input_noise_nv_per_rthz']:.3f},{TIME_STEP_NS:g}")
+    print("\n".join(rows))
+    (ROOT / "doc" / "model_cal.csv").write_text("\n".join(header("model-cal", rows)) + "\n")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("run", choices=("ber", "sweep"))
-    run = parser.parse_args().run
+    parser.add_argument("run", choices=("ber", "sweep", "fits", "cal"))
+    parser.add_argument("--schematic", action="store_true", help="fit on the schematics of every cell")
+    arguments = parser.parse_args()
+    run = arguments.run
     folder = ROOT / "build" / f"model_{run}"
     folder.mkdir(parents=True, exist_ok=True)
     start = time.time()
     try:
-        fitted = {corner: fit_corner(corner) for corner in CORNERS}
-        print(f"fits done in {time.time() - start:.0f} s", flush=True)
-        (run_ber if run == "ber" else run_sweep)(fitted, folder)
+        fitted = {corner: fit_corner(corner, arguments.schematic) for corner in CORNERS}
+        print(f"bench model done at every corner in {time.time() - start:.0f} s", flush=True)
+        if run == "fits":
+            run_fits(fitted, arguments.schematic)
+        else:
+            {"ber": run_ber, "sweep": run_sweep, "cal": run_cal}[run](fitted, folder)
     except measure.MeasureError as error:
         print(f"long_runs: {error}", file=sys.stderr)
         return 1

@@ -23,10 +23,15 @@ CORE_TONES = ((60e6, 95e-6), (100e6, 95e-6), (60e6, 190e-6), (100e6, 190e-6))
 CORE_HOLD_S, CORE_WINDOW_S = 200e-9, 100e-9
 SLICER_LEVELS = [(-0.3 + 0.03 * k) * 1e-3 for k in range(21)]
 SLICER_SETTLE_BITS, SLICER_TOGGLE_BITS, SLICER_TOGGLE_V = 3, 6, 10e-3
+CODES = 16
+LAG_NAMES = tuple(f"lattice_lag80_code{code}_deg" for code in range(CODES))
 PARAMETERS = (
-    "preamp_gain60", "preamp_gain100", "preamp_limit_v", "lattice_lag80_deg", "lattice_magnitude60",
+    "preamp_gain60", "preamp_gain100", "preamp_limit_v", *LAG_NAMES, "lattice_magnitude60",
     "lattice_magnitude100", "multiplier_gain_v", "multiplier_delay_ns", "lo_port_v", "rf_port_v",
     "load_pole_mhz", "filter_pole_mhz", "slicer_offset_v", "clk_to_data_ns", "input_noise_nv_per_rthz")
+
+# the lattice deck and the phase deck run the same AC analysis at the static code
+SAME_LAG_DEG = 0.05
 
 
 def pwl(points):
@@ -61,6 +66,22 @@ def block_runs(env, code):
     # gains of the preamplifier and the trimmed lattice
     text = run_bench.simulate(env, "model_phase", "ophfsk model phase", run_bench.deck_body("phase"), extra=trim)
     parameters, gain80 = fit.fit_phase(text)
+
+    # lag of every code with the half bit, at the corner's own supply and temperature
+    text = run_bench.simulate(env, "model_lattice", "ophfsk model lattice", run_bench.deck_body("model_lattice"),
+                              extra=".param trim=0")
+    lags = fit.fit_code_lags(text, CODES)
+    static = lags[2 * code]
+    if abs(static - parameters["lattice_lag80_deg"]) > SAME_LAG_DEG:
+        raise measure.MeasureError(f"code {2 * code} lags {static:.3f} deg in the lattice deck and "
+                                   f"{parameters['lattice_lag80_deg']:.3f} deg in the phase deck")
+    parameters.update(zip(LAG_NAMES, lags))
+    for each, lag in enumerate(lags):
+        print(f"lag80_code{each}_deg = {lag:.3f}")
+    steps = [high - low for low, high in zip(lags, lags[1:])]
+    print(f"lag_step_min_deg = {min(steps):.3f}")
+    print(f"lag_step_max_deg = {max(steps):.3f}")
+    print(f"nearest_code = {measure.choose_trim(dict(enumerate(lags)))}")
 
     # limiting of the preamplifier at 80 MHz, where the discriminator output is near zero
     stop = len(PREAMP_LEVELS) * PREAMP_HOLD_S
@@ -114,33 +135,38 @@ def block_runs(env, code):
     return parameters
 
 
-def build_model(top, testbench, image, fitted, settings):
-    """Compiles a testbench of the model. Fitted values reach its instance dut by defparam from an
-    include beside the image, so the testbenches keep no copy of the model's defaults."""
+def build_model(top, testbench, image, instances, settings, sources=()):
+    """Compiles a testbench of the model. instances maps each model instance of the testbench to its
+    fitted values, which reach it by defparam from an include beside the image, so the testbenches
+    keep no copy of the model's defaults. sources are further files from the project's root."""
     include = image.with_suffix("")
     include.mkdir(parents=True, exist_ok=True)
-    lines = [f"defparam {top}.dut.{name} = {value!r};" for name, value in fitted.items()]
+    lines = [f"defparam {top}.{instance}.{name} = {value!r};"
+             for instance, fitted in instances.items() for name, value in fitted.items()]
     (include / "model_parameters.svh").write_text("\n".join(lines) + "\n")
     command = ["iverilog", "-g2012", "-I", str(include), "-o", str(image)]
     command += [f"-P{top}.{name}={value!r}" for name, value in settings.items()]
     command += [str(ROOT / "model" / source) for source in (testbench, "ophfsk_model.sv", "ophfsk_source.sv")]
+    command += [str(ROOT / source) for source in sources]
     built = subprocess.run(command, capture_output=True, text=True)
     if built.returncode != 0 or built.stderr.strip():
         raise measure.MeasureError(f"iverilog failed: {(built.stderr or built.stdout).strip()[:300]}")
 
 
-def model_step(parameters, folder, time_step_ns=0.25, tones=None):
-    """Baseband of the model averaged over the last window of each tone, in volts, noise off."""
-    fitted = {name: value for name, value in parameters.items() if name != "input_noise_nv_per_rthz"}
-    settings = {"time_step_ns": time_step_ns, "hold_ns": STEP_HOLD_S * 1e9, "window_ns": STEP_WINDOW_S * 1e9}
+def model_step(parameters, code, folder, time_step_ns=0.25, tones=None):
+    """Baseband of the model with the static code, averaged over the last window of each tone, in volts,
+    noise off."""
+    fitted = {name: parameters[name] for name in PARAMETERS if name != "input_noise_nv_per_rthz"}
+    settings = {"time_step_ns": time_step_ns, "hold_ns": STEP_HOLD_S * 1e9, "window_ns": STEP_WINDOW_S * 1e9,
+                "trim_code": code}
     if tones:
         settings.update(zero_hz=tones[0], one_hz=tones[1])
     image = folder / f"model_step_{time_step_ns:g}ns.vvp"
-    build_model("step_tb", "step_tb.sv", image, fitted, settings)
+    build_model("step_tb", "step_tb.sv", image, {"dut": fitted}, settings)
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
     image.with_suffix(".log").write_text(run.stdout + run.stderr)
     figures = measure.parse_figures(run.stdout)
-    if run.returncode != 0 or "model_zero_mv" not in figures or "model_one_mv" not in figures:
+    if run.returncode != 0 or "ERROR" in run.stdout or "model_zero_mv" not in figures or "model_one_mv" not in figures:
         raise measure.MeasureError(f"the model run failed: {(run.stderr or run.stdout).strip()[:300]}")
     return figures["model_zero_mv"] * 1e-3, figures["model_one_mv"] * 1e-3
 
@@ -158,12 +184,13 @@ def main():
             low, high = step.result()
 
         (folder / "model_params.json").write_text(json.dumps({name: parameters[name] for name in PARAMETERS}, indent=2) + "\n")
+        (folder / "model_trim.json").write_text(json.dumps({"trim_code": code}) + "\n")
         for name in PARAMETERS:
             print(f"fit_{name} = {parameters[name]:.6g}")
         corner = fit.two_pole_corner_hz(parameters["load_pole_mhz"] * 1e6, parameters["filter_pole_mhz"] * 1e6)
         print(f"baseband_3db_mhz = {corner / 1e6:.3f}")
 
-        model_low, model_high = model_step(parameters, folder)
+        model_low, model_high = model_step(parameters, code, folder)
         model_mv, step_mv = (model_low - model_high) * 1e3, (low - high) * 1e3
         if step_mv <= 0:
             raise measure.MeasureError(f"the transistor step is {step_mv:.2f} mV, not positive")
@@ -176,7 +203,7 @@ def main():
         print(f"step_error_pct = {100 * abs(model_mv - step_mv) / step_mv:.2f}")
 
         # the long runs take the model at twice the step
-        coarse_low, coarse_high = model_step(parameters, folder, time_step_ns=0.5)
+        coarse_low, coarse_high = model_step(parameters, code, folder, time_step_ns=0.5)
         coarse_mv = (coarse_low - coarse_high) * 1e3
         print(f"model_step_coarse_mv = {coarse_mv:.2f}")
         print(f"step_error_coarse_pct = {100 * abs(coarse_mv - step_mv) / step_mv:.2f}")

@@ -6,7 +6,8 @@ module step_tb #(
     parameter real zero_hz = 60e6,
     parameter real one_hz = 100e6,
     parameter real hold_ns = 1500.0,
-    parameter real window_ns = 400.0
+    parameter real window_ns = 400.0,
+    parameter integer trim_code = -1
 );
 
     logic symbol = 1'b0;
@@ -18,7 +19,11 @@ module step_tb #(
         .time_step_ns(time_step_ns), .amplitude_v(amplitude_v), .zero_hz(zero_hz), .one_hz(one_hz)
     ) source (.symbol(symbol), .vin(vin));
 
-    ophfsk_model #(.time_step_ns(time_step_ns)) dut (.vin(vin), .CLK(clk), .baseband(baseband), .DATA(data));
+    // the static code with the half bit off; a code left unset reaches the model as unknown
+    logic [3:0] code = (trim_code >= 0 && trim_code < 8) ? 4'(2 * trim_code) : 4'bx;
+
+    ophfsk_model #(.time_step_ns(time_step_ns)) dut (
+        .vin(vin), .CLK(clk), .CODE(code), .baseband(baseband), .DATA(data));
 
     // the corner's fitted values, written beside the build
     `include "model_parameters.svh"

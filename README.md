@@ -9,7 +9,7 @@ ophfsk is a 10 Mb/s FSK demodulator macro for the body-channel receiver of a wea
  IBIAS ─ bias ─ NBIAS, VCMI to every block
 ```
 
-A logical 1 is the 100 MHz tone. The all-pass has a 3-bit trim, chosen once per process corner at 1.8 V and 27 C and then held. With TEST high, a PRBS7 checker counts errors in the sliced bits and raises PASS. A real-number SystemVerilog model of the chain, fitted at each corner to block simulations of the transistors, carries the long bit-error runs. The datasheet (doc/datasheet.rst) gives the pins, operating conditions, every row of the specification and the main curves.
+A logical 1 is the 100 MHz tone. The all-pass has a 3-bit trim, chosen once per process corner at 1.8 V and 27 C and then held. In a second mode the macro finds its own code: with CAL high and a 74 MHz calibration tone at the input, a trim controller searches four bits (the three trim bits and a half-step bit that only the search uses) on the slicer's decisions, holds the found code while CAL stays high and shows it on CODE[3:0]. With TEST high, a PRBS7 checker counts errors in the sliced bits and raises PASS. A real-number SystemVerilog model of the chain, fitted at each corner to block simulations of the transistors, carries the long bit-error runs. The datasheet (doc/datasheet.rst) gives the pins, operating conditions, every row of the specification and the main curves.
 
 ## Results
 
@@ -76,7 +76,7 @@ Each cell is drawn by a short Magic Tcl script with the kit's device generators 
 |---|---|---|---|---|---|
 | bias | 47.1 x 21.0 | 1,000 | 132 | tail mirror 283.0 / 281.7 / 284.7 uA (255 to 310), VCMI 0.999 / 1.039 / 0.939 V (0.88 to 1.10) | `signoff run signoff/bias.toml` |
 | preamp | 160.8 x 55.7 | 8,958 | 681 | gain at 80 MHz into the core 25.7 / 33.9 / 18.5 V/V (14 to 42) | `signoff run signoff/preamp.toml` |
-| disc_core | 165.2 x 62.1 | 10,259 | 509 | lattice lag at 80 MHz 90.2 / 88.2 / 91.8 deg (82 to 98) | `signoff run signoff/disc_core.toml` |
+| disc_core | 170.3 x 62.1 | 10,576 | 553 | lattice lag at 80 MHz 91.0 / 89.1 / 92.7 deg (82 to 98) | `signoff run signoff/disc_core.toml` |
 | bbfilter | 37.9 x 51.8 | 1,983 | 88 | -3 dB 8.43 / 6.82 / 10.67 MHz (6 to 12) | `signoff run signoff/bbfilter.toml` |
 | slicer | 9.7 x 34.0 | 331 | 71 | wrong decisions of 16 at +-1 mV 0 / 0 / 0 (0), CLK to DATA 2.46 / 3.57 / 2.04 ns (at most 5) | `signoff run signoff/slicer.toml` |
 
@@ -100,14 +100,16 @@ The tools are those of the `chip` machine: ngspice 45 with d_cosim and Icarus Ve
 
 ```
 make demo        # the PRBS bench at the typical corner
-make logic       # the checker's testbench around the model and its reset test
-make flow        # the checker through the stock OpenROAD flow
+make logic       # the logic's testbench around the model at each corner's fit, and its reset test
+make flow        # the logic (checker and trim controller) through the stock OpenROAD flow
 make layout      # every cell into build/layout
 make model-ber   # bit errors against amplitude on the model, outside CI
 make model-sweep # discriminator output against frequency on the model, outside CI
+make model-fits  # each corner's fit of the model into model/fits, outside CI
+make model-cal   # 1000 trim searches a corner on the model with its noise estimate, outside CI
 make mismatch    # prbs and prbs_5mv on 16 mismatch samples at the slow and fast corners, outside CI
 make plots       # the datasheet's curves (needs matplotlib), outside CI
-make crossings   # the shortest benches at the crossings of the corners, outside CI
+make crossings   # the shortest benches and the calibration at the crossings of the corners, outside CI (BENCHES="phase cal" for some)
 bash .ci/run     # the tests as CI runs them: build, unit tests, signoff run on each configuration, open items
 ```
 
@@ -118,12 +120,12 @@ bash .ci/run     # the tests as CI runs them: build, unit tests, signoff run on 
 | path | contents |
 |---|---|
 | xschem/ | leaf cells: bias, preamp, allpass, gilbert, bbfilter, slicer (schematics and symbols) |
-| spice/ | disc_core.spice (all-pass and multiplier), ophfsk.spice (the macro, with the checker through d_cosim) |
+| spice/ | disc_core.spice (all-pass and multiplier), ophfsk.spice (the receive chain, and the macro with its logic through d_cosim) |
 | layout/ | one Magic Tcl script a cell (bias, preamp, bbfilter, slicer, and disc_core with allpass and gilbert), the shared helpers draw.tcl, and plot_layout.py for the pictures |
-| rtl/ | ophfsk_check.sv, the PRBS7 checker |
-| tb/ | the checker's testbench around the model, its reset test, and run.sh (bench logic) |
-| flow/ | the checker's ORFS configuration, SDC and run.sh (bench flow) |
-| model/ | the real-number model, its FSK source, the fit, the model bench, its testbenches and the long runs |
+| rtl/ | ophfsk_check.sv (the PRBS7 checker), ophfsk_trim.sv (the trim controller) and ophfsk_logic.sv, which holds both |
+| tb/ | the logic's testbench around the model, its reset test, and run.sh (bench logic) |
+| flow/ | the logic's ORFS configuration, SDC and run.sh (bench flow) |
+| model/ | the real-number model, its FSK source, the fit, the model bench, each corner's fit (fits/, generated), its testbenches and the long runs |
 | benches/ | ngspice decks, the bench driver and its measurements, and each cell's own deck |
 | tests/ | unit tests of the measurements and the model's fit, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | configurations of the macro (kind models) and of each drawn cell (kind analog), the locked limits and the list of open items |
@@ -139,6 +141,7 @@ The netlists, the layout, the compiled checker and every run are written under b
 | preamp_load_length | the second-stage loads drawn 1.85 um long instead of 18.5 um, in the schematic and the layout script | row step (signoff/ophfsk.toml); row gain80 (signoff/preamp.toml) |
 | preamp_tail_width | the second-stage tail drawn 6 um wide instead of 60 um (fingers of 0.5 um), in the schematic and the layout script | row model_step (signoff/ophfsk.toml); row gain80 (signoff/preamp.toml) |
 | checker_pass_recovers | PASS from 48 clean compares in a row, without the sticky error | row logic_bench (signoff/ophfsk.toml) |
+| trim_vote_short | the decision that ends each step of the trim search left out of the vote | row logic_bench (signoff/ophfsk.toml) |
 | trim_switch_bypass | the source strap of each trim switch drawn from the device centre, which ties bit 2's units to the input | row phase_lag (signoff/disc_core.toml) |
 | trim_pins_swapped | the TRIM1 and TRIM0 pin stubs of the core swapped | LVS (signoff/disc_core.toml) |
 | bbfilter_outputs_swapped | the filter's OUTP and OUTN labels drawn on each other's output track | LVS (signoff/bbfilter.toml) |
