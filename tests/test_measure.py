@@ -215,3 +215,42 @@ def test_log_faults_passes_a_clean_log_and_catches_errors():
     assert measure.log_faults((CASES / "ngspice_clean.log").read_text()) == []
     assert measure.log_faults("Error: no such vector v(xdut.xcore.app)\n") != []
     assert measure.log_faults("doAnalyses: TRAN:  Timestep too small\n") != []
+
+
+def test_rising_edge_finds_the_first_rise_after_the_instant():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    values = [0.0, 1.8, 0.0, 0.0, 1.8, 1.8]
+    assert measure.rising_edge(times, values, 0.9, 1.5) == 4.0
+    assert measure.rising_edge(times, values, 0.9, -1.0) == 1.0
+
+
+def test_rising_edge_ignores_a_fall_and_reports_none():
+    times = [0.0, 1.0, 2.0]
+    assert measure.rising_edge(times, [1.8, 0.0, 0.0], 0.9, -1.0) is None
+    assert measure.rising_edge(times, [0.0, 0.0, 0.0], 0.9, -1.0) is None
+
+
+def test_clock_edges_count_each_rise_once():
+    # rises at 70, 170, 270 ns ...
+    assert measure.clock_edges_between(1030e-9, 4130e-9) == 31
+    assert measure.clock_edges_between(1030e-9, 1069e-9) == 0
+    assert measure.clock_edges_between(1030e-9, 1070e-9) == 1
+    assert measure.clock_edges_between(1070e-9, 1270e-9) == 2
+
+
+def test_clock_edges_refuse_a_backward_span():
+    with pytest.raises(measure.MeasureError):
+        measure.clock_edges_between(2e-6, 1e-6)
+
+
+def test_code_at_reads_the_first_name_as_most_significant():
+    table = {"time": [0.0, 1.0], "a": [1.8, 1.8], "b": [0.0, 0.0], "c": [0.0, 1.8]}
+    assert measure.code_at(table, ["a", "b", "c"], 0.9, 0.0) == 4
+    assert measure.code_at(table, ["c", "b", "a"], 0.9, 1.0) == 5
+    assert measure.code_at(table, ["a", "c"], 0.9, 1.0) == 3
+
+
+def test_code_at_outside_the_waveform_fails():
+    table = {"time": [0.0, 1.0], "a": [1.8, 1.8]}
+    with pytest.raises(measure.MeasureError):
+        measure.code_at(table, ["a"], 0.9, 2.0)
