@@ -461,13 +461,13 @@ The run took the noise densities of its own fits (10.02, 8.78 and 11.65 nV/rtHz)
 Trim search
 ~~~~~~~~~~~
 
-``make model-cal`` runs ophfsk_logic, with the trim controller of rtl/ophfsk_trim.sv beside the checker, around the model in testbench cal_tb (model/cal_tb.sv) at each corner's fit. Two chains share the input and CLK, one with the corner's noise estimate and one without, each with its own copy of the logic, so every search is also run without noise. The calibration tone is the setting cal_tone_hz of cal_tb (76 MHz), one frequency for every corner, as the hub sends one tone. It is held at 5 and 20 mV peak differential, the open-circuit amplitude from 200 ohms a leg as in every bench. TRIM holds the corner's static code, TEST is low and RST_N is high.
+``make model-cal`` runs ophfsk_logic, with the trim controller of rtl/ophfsk_trim.sv beside the checker, around the model in testbench cal_tb (model/cal_tb.sv) at each corner's fit. Two chains share the input and CLK, one with the corner's noise estimate and one without, each with its own copy of the logic, so every search is also run without noise. The calibration tone is the setting cal_tone_hz of cal_tb, which long_runs.py sets to the transistor bench's CAL_TONE_HZ (74 MHz), one frequency for every corner, as the hub sends one tone. It is held at 5 and 20 mV peak differential, the open-circuit amplitude from 200 ohms a leg as in every bench. TRIM holds the corner's static code, TEST is low and RST_N is high.
 
 Each search holds CAL low for six clocks, raises it 20 ns after a rising CLK edge, reads CODE on the falling edge at which CAL_DONE rises, and lowers CAL on the next rising edge. Search k (0 to 999) draws its noise from seed k + 1. At the start of its six clocks the tone restarts at a phase of k times 0.618 of a turn (the fractional part of the golden ratio), taken modulo one turn, so that the tone's phase against CLK is spread evenly and any one search can be run again alone. Each corner and amplitude gets 1000 searches in two runs of 500, with at most two vvp processes at once.
 
 The nearest code is the code whose fitted lag at 80 MHz, at the corner's own supply and temperature, is nearest 90 degrees. doc/model_cal.csv gives for each corner and amplitude the nearest code, the lowest and highest code found without noise and with it, the standard deviation of the codes found with it, how many searches found a code other than the nearest (off_nearest) and other than the same search without noise (off_clean), the largest distance from 90 degrees of a found code's 80 MHz lag, and the most clocks from CAL to CAL_DONE.
 
-.. list-table:: Trim search on the model at a 76 MHz tone, 1000 searches at each corner and amplitude, schematic fits
+.. list-table:: Trim search on the model at a 74 MHz tone, 1000 searches at each corner and amplitude
    :header-rows: 1
 
    * - Corner
@@ -476,34 +476,42 @@ The nearest code is the code whose fitted lag at 80 MHz, at the corner's own sup
      - Code found without noise / with noise
      - Searches off the nearest code
      - Searches off the same search without noise
-     - Lag at 80 MHz of the found code (deg)
+     - Lag at 80 MHz of the found codes (deg)
      - CAL to CAL_DONE (clocks)
    * - typical
-     - 8 (89.08)
+     - 6 (91.02)
      - 5 and 20
-     - 8 / 8
+     - 6 / 6
      - 0
      - 0
-     - 89.08
+     - 91.02
      - 31
    * - slow
-     - 4 (88.82)
+     - 2 (89.10)
      - 5 and 20
-     - 4 / 4
+     - 2 / 2
      - 0
      - 0
-     - 88.82
+     - 89.10
      - 31
    * - fast
-     - 14 (88.99)
-     - 5 and 20
-     - 15 / 15
-     - 1000
-     - 0
-     - 91.21
+     - 11 (90.04)
+     - 5
+     - 11 / 11 or 12
+     - 22
+     - 22
+     - 90.04 or 92.65
+     - 31
+   * - fast
+     - 11 (90.04)
+     - 20
+     - 11 / 11 or 12
+     - 16
+     - 16
+     - 90.04 or 92.65
      - 31
 
-The figures come from ``python3 model/long_runs.py cal --schematic``, which took 935 s, of which 95 s were the three model benches. At each corner every search found the same code at both amplitudes, with the noise estimate on or off, so the noise estimate moved no decision, and the found code's lag at 80 MHz lies within 1.21 degrees of 90. At the typical and slow corners the search ends on the nearest code. At the fast corner it ends on code 15, one above the nearest, because even code 15 reads 0 at the tone, where the lattice lags less than at 80 MHz and the multiplier's RF path adds its delay. These are figures of the model, so the lag at the tone carries the error named below, and the noise leaves out the multiplier and the slicer.
+The figures come from ``make model-cal`` (``python3 model/long_runs.py cal``), which took 961 s, of which 256 s were the three model benches. At the typical and slow corners every search ends on the nearest code at both amplitudes, with the noise estimate on or off. At the fast corner the search without noise ends on the nearest code 11, and the noise estimate moves 22 of 1000 searches at 5 mV and 16 at 20 mV to code 12, half a step above, because code 12 lies within about 1 mV of the slicer's threshold at the tone. The found code's lag at 80 MHz lies within 2.65 degrees of 90 at every corner. At a 76 MHz tone, the first one tried, the same run ended every typical search without noise on code 5 (87.91 degrees), half a step below the nearest code, as bench cal did on the transistors. These are figures of the model, so the lag at the tone carries the error named below, and the noise leaves out the multiplier and the slicer.
 
 Limits of the model
 -------------------
