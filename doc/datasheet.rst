@@ -10,7 +10,7 @@ ophfsk is a 10 Mb/s FSK demodulator macro for the body-channel receiver of a wea
                                                  CODE[3:0] from the logic                                     CLK ┘        CLK, TEST, RST_N, CAL, TRIM[2:0]
     IBIAS ─ bias ─ NBIAS, VCMI to every block
 
-Every analog block is drawn in Magic: the bias (1,000 um2), the preamplifier (8,958 um2), the lattice all-pass with its trim array and the multiplier as one core (disc_core, 10,259 um2), the baseband filter (1,983 um2) and the slicer (331 um2). Each is also an xschem schematic, and the checker is synthesisable SystemVerilog.
+Every analog block is drawn in Magic: the bias (1,000 um2), the preamplifier (8,958 um2), the lattice all-pass with its trim array and the multiplier as one core (disc_core, 10,576 um2), the baseband filter (1,983 um2) and the slicer (331 um2). Each is also an xschem schematic, and the logic (the checker and the trim controller) is synthesisable SystemVerilog.
 
 Pins
 ----
@@ -132,24 +132,24 @@ Every row of the specification is listed with its limit and its figure at each c
    * - step
      - discriminator step at 20 mV (mV)
      - at least 100
-     - 245.9
-     - 278.2
-     - 187.6
+     - 244.6
+     - 277.2
+     - 185.5
      - extracted blocks
      - A, bench step
    * - phase_lag
      - all-pass lag at 80 MHz after the trim (deg)
      - 82 to 98
-     - 90.2
-     - 88.2
-     - 91.8
+     - 91.0
+     - 89.1
+     - 92.7
      - extracted blocks
      - A, bench phase; B, bench lattice
    * - offset
      - offset at the slow corner, mean -/+ 3 sigma of 40 samples (MHz)
      - within -5 and 5
      -
-     - -2.05 to 1.67
+     - -1.15 to 1.01
      -
      - extracted blocks
      - A, bench offset
@@ -167,7 +167,7 @@ Every row of the specification is listed with its limit and its figure at each c
      - 1
      - 1
      - 1
-     - extracted blocks with the checker RTL
+     - extracted blocks with the logic RTL
      - A, bench prbs
    * - flag_corrupted
      - PASS after a stream with flipped bits
@@ -175,24 +175,48 @@ Every row of the specification is listed with its limit and its figure at each c
      - 0
      - 0
      - 0
-     - extracted blocks with the checker RTL
+     - extracted blocks with the logic RTL
      - A, bench corrupt
    * - model_agreement
      - model step against the transistors' (%)
      - at most 15
-     - 0.37
      - 0.26
-     - 1.95
+     - 0.16
+     - 2.00
      - model against extracted blocks
      - A, bench model
    * - model_step
      - model step at 20 mV (mV), a row of the project
      - at least 100
-     - 246.8
-     - 278.9
-     - 184.0
+     - 245.3
+     - 277.6
+     - 181.8
      - model
      - A, bench model
+   * - cal_lag
+     - lag at 80 MHz after the self-calibrated search (deg), a row of the project
+     - 86 to 94
+     - 91.0
+     - 89.1
+     - 90.0
+     - extracted blocks with the logic RTL
+     - A, bench cal
+   * - cal_errors
+     - bit errors, 64-bit PRBS7 at 10 mV with the found code (bits), a row of the project
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted blocks with the logic RTL
+     - A, bench cal
+   * - cal_clocks
+     - CLK cycles from CAL to CAL_DONE, a row of the project
+     - at most 32
+     - 31
+     - 31
+     - 31
+     - extracted blocks with the logic RTL
+     - A, bench cal
    * - prbs_errors_5mv
      - bit errors at 5 mV, stretch (bits)
      - 0
@@ -210,12 +234,12 @@ Every row of the specification is listed with its limit and its figure at each c
      - extracted blocks
      - A, bench prbs
    * - logic_bench
-     - failed checks of the checker's testbench (of 146)
+     - failed checks of the logic's testbench (of 239)
      - 0
      - 0
      -
      -
-     - checker RTL with the model, Icarus
+     - logic RTL with the model, Icarus
      - A, bench logic
    * - logic_reset
      - output bits unknown after reset
@@ -223,7 +247,7 @@ Every row of the specification is listed with its limit and its figure at each c
      - 0
      -
      -
-     - checker RTL, Icarus
+     - logic RTL, Icarus
      - A, bench logic
    * - flow_violations
      - routing violations after the stock flow
@@ -231,39 +255,39 @@ Every row of the specification is listed with its limit and its figure at each c
      - 0
      -
      -
-     - checker, routed
+     - logic, routed
      - A, bench flow
    * - setup_slack_slow
      - setup slack, slow Liberty corner, 5% derate (ns)
      - at least 0
-     - 41.49
+     - 41.53
      -
      -
-     - checker, routed
+     - logic, routed
      - A, bench flow
    * - hold_slack_slow
      - hold slack, slow Liberty corner (ns)
      - at least 0
-     - 0.833
+     - 0.581
      -
      -
-     - checker, routed
+     - logic, routed
      - A, bench flow
    * - setup_slack_fast
      - setup slack, fast Liberty corner (ns)
      - at least 0
-     - 44.20
+     - 44.17
      -
      -
-     - checker, routed
+     - logic, routed
      - A, bench flow
    * - hold_slack_fast
      - hold slack, fast Liberty corner (ns)
      - at least 0
-     - 0.258
+     - 0.176
      -
      -
-     - checker, routed
+     - logic, routed
      - A, bench flow
 
 Runs:
@@ -288,51 +312,51 @@ Other figures
    * - eye at the slicer, 10 mV input (mV)
      -
      - 65.7
-     - 64.3
-     - 38.9
-     - extracted blocks
+     - 69.1
+     - 70.7
+     - 40.4
      - A, bench prbs
    * - eye at the slicer, 5 mV input (mV)
      -
      - 20.7
-     - 26.2
-     - 10.4
-     - extracted blocks
+     - 21.8
+     - 29.2
+     - 10.8
      - A, bench prbs_5mv
    * - preamplifier gain at 80 MHz, loaded by the core (V/V)
      - 14 at least
      - 24.8
-     - 33.9
+     - 24.7
+     - 33.8
      - 17.0
-     - extracted blocks
      - A, bench phase
    * - LO swing at 20 mV, 60 / 100 MHz tone (mV peak differential)
      - 250 at least
      - 454 / 394
-     - 579 / 503
+     - 454 / 394
+     - 578 / 503
      - 329 / 287
-     - extracted blocks
      - A, bench step
    * - LO swing at 10 mV, 60 / 100 MHz tone (mV peak differential)
      - 120 at least
      - 258 / 220
-     - 349 / 294
+     - 258 / 220
+     - 348 / 294
      - 178 / 154
-     - extracted blocks
      - A, bench step
    * - lattice magnitude at 60 / 100 MHz
      - 0.75 at least
      - 0.860 / 0.779
-     - 0.836 / 0.740
-     - 0.885 / 0.818
-     - extracted blocks
+     - 0.851 / 0.767
+     - 0.825 / 0.726
+     - 0.876 / 0.806
      - A, bench phase
    * - 2f ripple at the slicer, share of half the step (%)
      - 12 at most
      - 5.99
-     - 5.37
-     - 7.41
-     - extracted blocks
+     - 5.84
+     - 5.17
+     - 7.32
      - A, bench step
    * - baseband -3 dB, multiplier load and filter poles (MHz)
      - 5 to 10
@@ -365,9 +389,9 @@ Other figures
 
    * - spread of the two tones at the slicer at 10 mV (%)
      - 10 at most
-     - 16.1
-     - 25.6
-     - 7.7
+     - 7.1
+     - 16.0
+     - 2.7
      - extracted blocks
      - ``signoff sim signoff/ophfsk.toml tones --corner typical,slow,fast -j 3``
    * - multiplier tail node, operating point (V)
@@ -378,7 +402,7 @@ Other figures
      - schematic
      - ``signoff sim signoff/ophfsk.toml headroom --corner slow --schematic``
 
-The budgets are those of the architecture, and the tone spread is that of design review R5. The lattice magnitude at the slow corner, the multiplier's tail node at the slow corner and the tone spread at the typical and slow corners miss theirs, and the reasons stand in the list of open items. None of them costs a row of the specification.
+The budgets are those of the architecture, and the tone spread is that of design review R5. The lattice magnitude at the slow corner, the multiplier's tail node at the slow corner and the tone spread at the slow corner miss theirs, and the reasons stand in the list of open items. None of them costs a row of the specification.
 
 Curves
 ------
@@ -405,7 +429,7 @@ Curves
 
 .. figure:: disc_core_layout.png
 
-   The drawn core, 165.2 x 62.1 um: the lattice with its MIM array and trim switches on the left, the multiplier with its quad, RF pair, loads and load MIMs on the right.
+   The drawn core, 170.3 x 62.1 um: the lattice with its MIM array, trim switches and the half-step bit on the left, the multiplier with its quad, RF pair, loads and load MIMs on the right.
 
 .. figure:: slicer_layout.png
 
@@ -431,13 +455,13 @@ The all-pass lag depends on the product of the res_high_po series arms and the M
      - 1
      - 6
    * - lag at 80 MHz at 1.8 V, 27 C (deg)
+     - 91.0
      - 90.2
-     - 89.2
-     - 90.0
+     - 90.9
    * - lag at 80 MHz at the corner's supply and temperature (deg)
-     - 90.2
-     - 88.2
-     - 91.8
+     - 91.0
+     - 89.1
+     - 92.7
 
 No chosen code is an end code, so one code is left at each end for wiring and mismatch.
 
@@ -659,7 +683,7 @@ With TEST and RST_N high, the checker takes DATA on the falling edge of CLK, hal
 
 The tester sends the PRBS7 at 10 Mb/s, releases RST_N with TEST high between two falling CLK edges, and reads PASS and ERRORS after at least 55 bits.
 
-The checker is routed by the stock OpenROAD flow for sky130hd (bench flow in run A).
+The logic (ophfsk_logic, the checker and the trim controller) is routed by the stock OpenROAD flow for sky130hd (bench flow in run A).
 
 .. list-table::
    :header-rows: 1
@@ -668,13 +692,13 @@ The checker is routed by the stock OpenROAD flow for sky130hd (bench flow in run
    * - Item
      - Value
    * - standard cells (registers)
-     - 155 (24), 1,329 um2, with 27 tap cells
+     - 217 (40), 2,280 um2, with 46 tap cells
    * - die
-     - 47.55 x 47.55 um
+     - 61.34 x 61.34 um
    * - power at OpenSTA's default activity, slow / fast Liberty corner
-     - 14.8 / 22.0 uW
+     - 42.7 / 63.4 uW
 
-The checker's power is not part of the supply current rows, which are taken on the analog chain with the checker as RTL.
+The logic's power is not part of the supply current rows, which are taken on the analog chain with the logic as RTL.
 
 Noise
 -----

@@ -165,6 +165,8 @@ Over the PRBS run at 10 mV, the slicer input settled near 90 mV for the 60 MHz t
 
 The third was kept. With the lattice sinks at 5 uA (below) the spread is 11.0, 22.8 and 1.9% at the typical, slow and fast corners, and the preamplifier's gain at 60, 80 and 100 MHz is 28.3, 26.5 and 25.0 V/V at typical (bench phase). At the slow and typical corners the LO port limits at 10 mV (LO swings of 370 and 326 mV at slow), and the spread follows the RF port's amplitude, which falls between the tones by the preamplifier's roll-off (1.15 at slow) times the lattice's (1.13). A flat RF amplitude would need a preamplifier that rises by about 10% from 60 to 100 MHz. A source-degenerated peaking stage would give that, but a hand calculation puts its cost at about 30% of the stage's gain at 100 MHz, which the LO floor at the fast corner cannot spare within the supply current's stretch goal, so it was not simulated. On the drawn cells the spread is 16.1, 25.6 and 7.7%, because the extracted preamplifier loses 5 to 8% of its gain at 80 MHz to wiring capacitance. The budget stays open in signoff/pending. On the schematic leaves the eye at 10 mV rose from 60.9, 67.5 and 31.3 mV to 75.4, 72.5 and 44.5 mV at the typical, slow and fast corners, and the eye at 5 mV from 17.8, 25.0 and 8.1 mV to 25.8, 35.0 and 12.2 mV (``signoff sim signoff/ophfsk.toml prbs --corner typical,slow,fast -j 3`` and the same for prbs_5mv, on the schematic leaves and the extracted core). The supply current at typical rose from 0.687 to 0.780 mA.
 
+The half-step bit of the self-calibrated trim raised the lattice lag by about 0.9 degrees at every code, which lowers the 60 MHz tone's level and raises the 100 MHz tone's, and the spread on the drawn cells fell to 7.1, 16.0 and 2.7% (``signoff sim signoff/ophfsk.toml tones --corner typical,slow,fast -j 3``). The typical and fast corners now meet the 10%, and the slow corner stays open.
+
 Multiplier tail in triode at the slow corner
 --------------------------------------------
 
@@ -245,3 +247,38 @@ Fault patches stopped applying after the half bit was drawn
 -----------------------------------------------------------
 
 The first ``signoff run signoff/disc_core.toml`` with the half bit drawn ended in a faults error, because trim_pins_swapped.patch no longer applied to the changed pin line of layout/disc_core.tcl. Both layout patches were made again against the new scripts with the same slips, and the next run catches both (phase_lag at 110.3 degrees at the slow corner for trim_switch_bypass, and an LVS mismatch of bits 0 and 1 for trim_pins_swapped).
+
+Trim controller unknown after a power-up with CAL high
+------------------------------------------------------
+
+The reset test of the logic first powered up a variant with CAL already high, and its CODE and CAL_DONE stayed unknown. CAL low is the only thing that clears the controller, because RST_N acts on the checker alone, and a random state of its flops can look exactly like a finished search, so no logic can tell them apart. The datasheet therefore requires CAL low at power-up, and the reset test holds CAL low for the first nanosecond before it raises CAL in the variants that run a search. A control instance powered up with CAL high shows that its outputs stay unknown, so the test does see them.
+
+Icarus traps in the logic's testbenches
+---------------------------------------
+
+Icarus 13 stopped with an internal assertion (eval_tree.cc) where a string parameter set with -P was compared in a generate if, and printed blanks for a ?: between strings of different lengths. The parameter is now untyped and the strings are chosen with if and else. An `include of a corner's fit inside #( ) on one line gives "macro expansion cannot be directive keywords", so each fit file is included on a line of its own. $dist_uniform returns 0 as the first draw for seeds 1 to 7, so the model's calibration run spreads the tone's phase over the searches with a golden-ratio sequence instead of a seeded draw.
+
+A fault looked uncaught in a copy inside the repository
+--------------------------------------------------------
+
+To check the new controller fault by hand, the project was copied under build/ and the patches applied there with git apply, which silently skipped checker_pass_recovers.patch because the copy lies inside the repository's own work tree, so that fault looked uncaught. The copy is patched with patch -p1 instead. signoff applies each fault to its own copy and catches both.
+
+Output bound on the trim code cut the slack
+-------------------------------------------
+
+The first constraints put a 10 ns bound on the paths from CAL and TRIM to CODE, which cut the worst setup slack of the logic to 7.10 ns at the slow Liberty corner (bench flow). The paths now fall under the same 50 ns output bound as the checker's outputs, which also brings a code set on a falling edge to the all-pass before the next decision.
+
+Lattice deck run by hand read high
+----------------------------------
+
+The lattice deck run by hand with ngspice gave lags 0.4 degrees above those of signoff, because signoff's start-up file sets ngbehavior=hsa. With the same .spiceinit in the run folder the figures agree, so design-time decks are run through ``signoff sim`` or with that file.
+
+Calibration bench over the CI time
+----------------------------------
+
+The first clean-clone CI with bench cal (``bash .ci/run`` with an empty HOME, 8 cores) took 1240 s of wall time and 7,834 s of CPU (130.6 core-minutes, from ``/usr/bin/time``), 40 s over the 20 minutes that the drawn macro's CI was held to. The spec check of signoff/ophfsk.toml took 954 s and its faults 267 s, against 878 and 264 s before. signoff starts the cal runs after the benches of the locked rows, so the spec check ended with the three cal runs alone on the machine for about two minutes. Two cuts of the bench were tried at the three corners, each timed with ``/usr/bin/time`` around ``signoff sim signoff/ophfsk.toml cal --corner CORNER`` with other runs beside it:
+
+- CAL raised at bit 2 instead of bit 10 and 3 settling bits before the PRBS instead of 8, which shortens the transient from 12.5 to 11.1 us. It took 249 s at the typical corner against 250 s, found the same codes with no errors, and was not taken, because it saves nothing measurable.
+- A 400 ps step limit in place of 300 ps. It took 216 to 230 s a corner against 248 s at the fast corner, found the same codes with no errors, and moved the eyes by up to 0.6 mV. It was not taken, because the PRBS deck keeps 300 ps for its eye (see "Long benches over the CI time") and the 30 s it saves on the end of the spec check would still leave CI over 20 minutes.
+
+The CI time stays listed in signoff/pending.

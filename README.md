@@ -18,39 +18,43 @@ Every analog block is drawn: the bias, the preamplifier, the baseband filter and
 | figure | limit | typical | slow | fast | source | run |
 |---|---|---|---|---|---|---|
 | bit errors, 64-bit PRBS7 at 10 mV | 0 | 0 | 0 | 0 | extracted blocks | A, bench prbs |
-| eye at the slicer, 10 mV input (mV) | | 65.7 | 64.3 | 38.9 | extracted blocks | A, bench prbs |
+| eye at the slicer, 10 mV input (mV) | | 69.1 | 70.7 | 40.4 | extracted blocks | A, bench prbs |
 | test-mode PASS after the clean stream | 1 | 1 | 1 | 1 | extracted blocks | A, bench prbs |
 | test-mode PASS after the corrupted stream | 0 | 0 | 0 | 0 | extracted blocks | A, bench corrupt |
 | test-mode PASS with the input held at 60 MHz | 0 | 0 | 0 | 0 | extracted blocks | A, bench corrupt (flag_held) |
-| discriminator step at 20 mV (mV) | at least 100 | 245.9 | 278.2 | 187.6 | extracted blocks | A, bench step |
-| all-pass lag at 80 MHz after the trim (deg) | 82 to 98 | 90.2 | 88.2 | 91.8 | extracted blocks | A, bench phase; B, bench lattice |
+| discriminator step at 20 mV (mV) | at least 100 | 244.6 | 277.2 | 185.5 | extracted blocks | A, bench step |
+| all-pass lag at 80 MHz after the trim (deg) | 82 to 98 | 91.0 | 89.1 | 92.7 | extracted blocks | A, bench phase; B, bench lattice |
 | trim code chosen at 1.8 V, 27 C | | 3 | 1 | 6 | extracted blocks | A, bench phase; B, bench lattice |
 | supply current over the PRBS run (mA) | under 1.2 (typical) | 0.780 | 0.760 | 0.793 | extracted blocks | A, bench prbs |
-| offset at the slow corner, mean -/+ 3 sigma (MHz) | within -5 and 5 | | -2.05 to 1.67 | | extracted blocks | A, bench offset, 40 samples |
+| offset at the slow corner, mean -/+ 3 sigma (MHz) | within -5 and 5 | | -1.15 to 1.01 | | extracted blocks | A, bench offset, 40 samples |
+| lattice lag at 80 MHz after the self-calibrated search (deg), a row of the project | 86 to 94 | 91.0 | 89.1 | 90.0 | extracted blocks with the logic | A, bench cal |
+| code found by the search, half bit last | | 6 | 2 | 11 | extracted blocks with the logic | A, bench cal |
+| bit errors, 64-bit PRBS7 at 10 mV with the found code, a row of the project | 0 | 0 | 0 | 0 | extracted blocks with the logic | A, bench cal |
+| CLK cycles from CAL to CAL_DONE, a row of the project | at most 32 | 31 | 31 | 31 | extracted blocks with the logic | A, bench cal |
 | bit errors, 64-bit PRBS7 at 5 mV (stretch) | 0 | 0 | 0 | 0 | extracted blocks | A, bench prbs_5mv |
-| eye at the slicer, 5 mV input (mV) | | 20.7 | 26.2 | 10.4 | extracted blocks | A, bench prbs_5mv |
+| eye at the slicer, 5 mV input (mV) | | 21.8 | 29.2 | 10.8 | extracted blocks | A, bench prbs_5mv |
 | supply current (stretch, mA) | under 0.8 (typical) | 0.780 | | | extracted blocks | A, bench prbs |
-| preamplifier gain at 60 / 80 / 100 MHz, loaded by the core (V/V) | 14 at 80 MHz (architecture budget) | 26.9 / 24.8 / 22.9 | 37.2 / 33.9 / 31.0 | 18.4 / 17.0 / 15.8 | extracted blocks | A, bench phase |
-| lattice magnitude at 60 / 100 MHz | 0.75 (architecture budget) | 0.860 / 0.779 | 0.836 / 0.740 | 0.885 / 0.818 | extracted blocks | A, bench phase |
-| LO swing at 20 mV, 60 / 100 MHz tone (mV peak differential) | 250 (architecture budget) | 454 / 394 | 579 / 503 | 329 / 287 | extracted blocks | A, bench step |
-| LO swing at 10 mV, 60 / 100 MHz tone (mV peak differential) | 120 (architecture budget) | 258 / 220 | 349 / 294 | 178 / 154 | extracted blocks | A, bench step |
-| 2f ripple at the slicer, share of half the step (%) | 12 (architecture budget) | 5.99 | 5.37 | 7.41 | extracted blocks | A, bench step |
+| preamplifier gain at 60 / 80 / 100 MHz, loaded by the core (V/V) | 14 at 80 MHz (architecture budget) | 26.9 / 24.7 / 22.9 | 37.1 / 33.8 / 31.0 | 18.3 / 17.0 / 15.8 | extracted blocks | A, bench phase |
+| lattice magnitude at 60 / 100 MHz | 0.75 (architecture budget) | 0.851 / 0.767 | 0.825 / 0.726 | 0.876 / 0.806 | extracted blocks | A, bench phase |
+| LO swing at 20 mV, 60 / 100 MHz tone (mV peak differential) | 250 (architecture budget) | 454 / 394 | 578 / 503 | 329 / 287 | extracted blocks | A, bench step |
+| LO swing at 10 mV, 60 / 100 MHz tone (mV peak differential) | 120 (architecture budget) | 258 / 220 | 348 / 294 | 178 / 154 | extracted blocks | A, bench step |
+| 2f ripple at the slicer, share of half the step (%) | 12 (architecture budget) | 5.84 | 5.17 | 7.32 | extracted blocks | A, bench step |
 | baseband -3 dB of the fitted poles (MHz) | 5 to 10 (architecture budget) | 6.8 | 5.5 | 8.6 | fit to the extracted blocks | A, bench model |
-| real-number model against transistors, step at 20 mV (%) | within 15 | 0.37 | 0.26 | 1.95 | model against extracted blocks | A, bench model |
-| step of the real-number model at 20 mV (mV), a row of the project | at least 100 | 246.8 | 278.9 | 184.0 | model | A, bench model |
+| real-number model against transistors, step at 20 mV (%) | within 15 | 0.26 | 0.16 | 2.00 | model against extracted blocks | A, bench model |
+| step of the real-number model at 20 mV (mV), a row of the project | at least 100 | 245.3 | 277.6 | 181.8 | model | A, bench model |
 | input-referred noise density, 60 to 100 MHz (nV/rtHz, estimate) | | 7.5 | 6.6 | 8.7 | .noise, extracted blocks | A, bench model |
-| spread of the two tones at the slicer at 10 mV (%) | 10 (design review R5) | 16.1 | 25.6 | 7.7 | extracted blocks | C, bench tones |
+| spread of the two tones at the slicer at 10 mV (%) | 10 (design review R5) | 7.1 | 16.0 | 2.7 | extracted blocks | C, bench tones |
 | slicer input offset behind the filter, 1 sigma over 16 samples (mV) | 2 (architecture budget) | 1.8 / 1.3 | | | schematic / extracted slicer and filter | D, bench slicer_offset |
 | multiplier tail node, operating point (V) | 0.28 at slow (architecture budget) | | 0.216 | | schematic | E, bench headroom |
-| failed checks of the checker's testbench, of 146 | 0 | 0 | | | checker RTL with the model | A, bench logic |
-| output bits unknown after reset | 0 | 0 | | | checker RTL | A, bench logic |
-| routing violations of the checker | 0 | 0 | | | stock OpenROAD flow, sky130hd | A, bench flow |
-| setup / hold slack, slow Liberty corner, 5% derate (ns) | at least 0 | 41.49 / 0.833 | | | stock OpenROAD flow | A, bench flow |
-| setup / hold slack, fast Liberty corner, 5% derate (ns) | at least 0 | 44.20 / 0.258 | | | stock OpenROAD flow | A, bench flow |
+| failed checks of the logic's testbench, of 239 | 0 | 0 | | | logic RTL with the model at each corner's fit | A, bench logic |
+| output bits unknown after reset | 0 | 0 | | | logic RTL | A, bench logic |
+| routing violations of the logic | 0 | 0 | | | stock OpenROAD flow, sky130hd | A, bench flow |
+| setup / hold slack, slow Liberty corner, 5% derate (ns) | at least 0 | 41.53 / 0.581 | | | stock OpenROAD flow | A, bench flow |
+| setup / hold slack, fast Liberty corner, 5% derate (ns) | at least 0 | 44.17 / 0.176 | | | stock OpenROAD flow | A, bench flow |
 
 Runs:
 
-- A: `signoff run signoff/ophfsk.toml` (every bench at the three corners, the offset bench on 40 fixed-seed mismatch samples at the slow corner, each of which finds the trim code and the centre without mismatch in its own run, and the logic and flow benches once).
+- A: `signoff run signoff/ophfsk.toml` in the clean-clone CI run named below (every bench at the three corners, the offset bench on 40 fixed-seed mismatch samples at the slow corner, each of which finds the trim code and the centre without mismatch in its own run, and the logic and flow benches once). Bench cal runs the search with the logic in d_cosim on a 74 MHz tone, then the checker's sequence and the 64-bit PRBS at 10 mV with the found code.
 - B: `signoff run signoff/disc_core.toml`, the core alone driven from resistors equal to the preamplifier's second-stage loads and loaded by the baseband filter. It chooses the same codes as bench phase in run A.
 - C: `signoff sim signoff/ophfsk.toml tones --corner typical,slow,fast -j 3`, a design-time bench that holds each tone at 10 mV for 1.2 us and compares the settled slicer inputs.
 - D: `signoff sim signoff/ophfsk.toml slicer_offset --corner typical --samples 16`, first on the slicer and filter schematics before they were drawn, then on the drawn cells. The extraction splits the input pair into its six fingers a device, each with its own mismatch draw, so the drawn figure averages over more draws and may read low.
@@ -88,7 +92,7 @@ The preamplifier runs from the input MIMs on the left through stage 1, the inter
 
 ![disc_core layout](doc/disc_core_layout.png)
 
-The lattice stands on the left of the core, with its two series arms, the MIM array (the four fixed units in common centroid on the middle row, each bit's units beside its own switch, a ring of dummy units on VSS) and the trim switches above and below it. The multiplier stands on the right, with the quad in common centroid over two rows, the RF pair and tail below it, the loads above and the two load MIMs on the right. The lattice outputs run straight to the RF pair with a VSS shield between them, and the direct signal reaches the quad over the top of the lattice. Magic's extraction adds the MIM cells' own plate-to-plate capacitance beside each MIM device (0.6 fF for a 2 x 2.4 um unit and 1.3 fF for a 3.4 um square unit), which may count part of the model's own edge term twice. The core is sized on the extraction as it stands.
+The lattice stands on the left of the core, with its two series arms, the MIM array (the four fixed units in common centroid on the middle row, each bit's units beside its own switch, the half-step bit's unit and its balance unit mirrored at the end of the two bit rows, a ring of dummy units on VSS) and the trim switches above and below it. The multiplier stands on the right, with the quad in common centroid over two rows, the RF pair and tail below it, the loads above and the two load MIMs on the right. The lattice outputs run straight to the RF pair with a VSS shield between them, and the direct signal reaches the quad over the top of the lattice. Magic's extraction adds the MIM cells' own plate-to-plate capacitance beside each MIM device (0.6 fF for a 2 x 2.4 um unit and 1.3 fF for a 3.4 um square unit), which may count part of the model's own edge term twice. The core is sized on the extraction as it stands.
 
 ![slicer layout](doc/slicer_layout.png) ![bbfilter layout](doc/bbfilter_layout.png) ![bias layout](doc/bias_layout.png)
 
@@ -113,7 +117,7 @@ make crossings   # the shortest benches and the calibration at the crossings of 
 bash .ci/run     # the tests as CI runs them: build, unit tests, signoff run on each configuration, open items
 ```
 
-`make check` is the test command that `.ci/run` calls after installing what it needs. It runs the configurations in signoff/ at the same time, each into its own log, and prints the logs in turn. CI prints its own wall time at the end: a clean clone with an empty HOME took 1163 s on 8 cores and 6,933 s of CPU (115.6 core-minutes, from /usr/bin/time around `bash .ci/run`), against 1787 to 2638 s before the cells were drawn. `make sim BENCH=step CORNER=slow` runs one bench at one corner, and `make picture` renders every cell's layout into doc/.
+`make check` is the test command that `.ci/run` calls after installing what it needs. It runs the configurations in signoff/ at the same time, each into its own log, and prints the logs in turn. CI prints its own wall time at the end: a clean clone with an empty HOME took 1240 s on 8 cores and 7,834 s of CPU (130.6 core-minutes, from /usr/bin/time around `bash .ci/run`) with the self-calibrated trim, against 1163 s before it and 1787 to 2638 s before the cells were drawn. That is over the 20-minute target, which is listed in signoff/pending. `make sim BENCH=step CORNER=slow` runs one bench at one corner, and `make picture` renders every cell's layout into doc/.
 
 ## Layout of the repository
 
@@ -132,7 +136,7 @@ bash .ci/run     # the tests as CI runs them: build, unit tests, signoff run on 
 | crossings/ | the configuration and script of the crossing runs |
 | doc/ | datasheet, model reference, design review, design failures, crossing runs, the long runs' CSV files, the curves with their generator plots.py, and the layout pictures |
 
-The netlists, the layout, the compiled checker and every run are written under build/, which is not committed.
+The netlists, the layout, the compiled logic and every run are written under build/, which is not committed.
 
 ## Planted faults
 
