@@ -292,7 +292,7 @@ Every row of the specification is listed with its limit and its figure at each c
 
 Runs:
 
-- A: ``signoff run signoff/ophfsk.toml``. Every bench of the rows runs at the three corners, except bench offset (40 fixed-seed mismatch samples at the slow corner) and benches logic and flow (once). Each bench chooses the trim code for its corner in its own run. The rows taken at one corner are those that the specification names at one corner. signoff's own table labels the transistor rows "met on the schematic" because the configuration is of kind models; every analog cell in them is its extracted layout.
+- A: ``signoff run signoff/ophfsk.toml``. Every bench of the rows runs at the three corners, except bench offset (40 fixed-seed mismatch samples at the slow corner) and benches logic and flow (once). Each bench chooses the trim code for its corner in its own run, except bench cal, whose code comes from the search on the transistors with the logic. The rows taken at one corner are those that the specification names at one corner. signoff's own table labels the transistor rows "met on the schematic" because the configuration is of kind models; every analog cell in them is its extracted layout.
 - B: ``signoff run signoff/disc_core.toml``, the core alone driven from resistors equal to the preamplifier's second-stage loads and loaded by the baseband filter, with DRC, LVS and extraction. It chooses the same codes as bench phase in run A.
 
 Other figures

@@ -241,7 +241,7 @@ The plan for the second mode, in which the macro finds its own all-pass code, wa
      - Every code adds the same capacitance, so the lag per code falls from about 9 degrees at the bottom of the range to 4 at the top, and one threshold cannot place the nearest of eight codes within 4 degrees of 90.
      - high
      - A half-step bit, one bit unit switched into the INP to OUTN cross arm only, with an identical unit behind a switch held off in the other arm so that both outputs carry the same load with the bit off. The search runs over four bits, and static operation keeps TRIM[2:0] with the half bit off. The fine steps near 90 degrees are 2.2 to 4.6 degrees on the drawn core.
-     - Bench ``codes`` (the step table in the datasheet). Row ``phase_lag`` of ``signoff/disc_core.toml`` with the half bit drawn, and every static row of ``signoff/ophfsk.toml``.
+     - Bench ``cal`` prints each code's lag at 80 MHz (the step table in the datasheet) and bench ``codes`` each code's lag from 72 to 80 MHz. Row ``phase_lag`` of ``signoff/disc_core.toml`` with the half bit drawn, and every static row of ``signoff/ophfsk.toml``.
    * - C4
      - If RST_N reset the controller, the test-mode sequence after a search would return the all-pass to TRIM[2:0], and a part that never pulses RST_N would power up on an unknown code.
      - high
