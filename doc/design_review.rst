@@ -235,7 +235,7 @@ The plan for the second mode, in which the macro finds its own all-pass code, wa
    * - C1
      - The slicer decides on the discriminator's own zero, which adds the multiplier's RF path (about 70 ps, 2 degrees) to the lattice lag. A tone 4 MHz below the centre buys about 3 degrees, so at the fast corner the search ends one code below the nearest one.
      - high
-     - The tone frequency is set from measured figures. Bench ``codes`` gives each code's lag from 70 to 82 MHz at every corner (0.70 to 0.73 degrees per MHz near 90 degrees), and the slicer inputs during the search of bench ``cal`` place the discriminator's zero. At 76 MHz the zero sat 0.5 to 0.8 degrees of 80 MHz lag above 90 degrees and the typical corner ended a code low. At 74 MHz it sits near 92 degrees, about half a fine step above 90, at every corner.
+     - The tone frequency is set from measured figures. Bench ``codes`` gives each code's lag at 72, 74, 76, 78 and 80 MHz at every corner (0.72 to 0.75 degrees per MHz near 90 degrees, ``signoff sim signoff/ophfsk.toml codes --corner typical,slow,fast -j 3``), and the slicer inputs during the search of bench ``cal`` place the discriminator's zero. At 76 MHz the zero sat 0.5 to 0.8 degrees of 80 MHz lag above 90 degrees and the typical corner ended a code low. At 74 MHz it sits near 92 degrees, about half a fine step above 90, at every corner.
      - Bench ``cal`` prints the found code, its lag at 80 MHz, the nearest code at the corner's own supply and temperature and the static code there. Row ``cal_lag`` (86 to 94 degrees) at every corner, and ``make crossings`` at the six crossings.
    * - C2
      - Every code adds the same capacitance, so the lag per code falls from about 9 degrees at the bottom of the range to 4 at the top, and one threshold cannot place the nearest of eight codes within 4 degrees of 90.
