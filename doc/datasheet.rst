@@ -490,7 +490,7 @@ A decision of 1 means that the discriminator lags the tone by more than 90 degre
 3. CAL rises with TEST low, and the tone is held until CAL_DONE rises.
 4. With CAL still high, the checker's sequence runs (TEST high, RST_N released, the PRBS), and PASS and ERRORS are read as in the test mode.
 
-The slicer sees the discriminator's own zero, which is the lattice lag at the tone plus the lag of the multiplier's RF path, so the tone is placed from figures measured on the drawn blocks. Near 90 degrees the lattice lag rises by 0.72 to 0.75 degrees per MHz at every corner (design-time bench codes, ``signoff sim signoff/ophfsk.toml codes --corner typical,slow,fast -j 3``). With a 76 MHz tone the slicer inputs during the search put the discriminator's zero at 90.5 to 90.8 degrees of 80 MHz lag, and the typical corner ended one code below the nearest. At 74 MHz the zero moves near 92 degrees, about half of the fine steps of 2.2 to 4.6 degrees above 90, so the search ends on the code nearest 90 degrees at 80 MHz. At 74 MHz the 2f ripple at 148 MHz also advances by 0.8 of its period from one decision to the next, so five decisions sample it at five evenly spaced phases.
+The slicer sees the discriminator's own zero, which is the lattice lag at the tone plus the lag of the multiplier's RF path, so the tone is placed from figures measured on the drawn blocks. Near 90 degrees the lattice lag rises by 0.72 to 0.75 degrees per MHz at every corner (design-time bench codes, ``signoff sim signoff/ophfsk.toml codes --corner typical,slow,fast -j 3``). With a 76 MHz tone the slicer inputs during the search put the discriminator's zero at 90.5 to 90.8 degrees of 80 MHz lag, and the typical corner ended one code below the nearest (run C with the tone at 76 MHz, read from the slicer input at each trial code). At 74 MHz the zero moves to 92.0 to 92.5 degrees in run C, about half of the fine steps of 2.2 to 4.6 degrees (the step table below) above 90, so the search ends on the code nearest 90 degrees at 80 MHz. At 74 MHz the 2f ripple at 148 MHz also advances by 0.8 of its period from one decision to the next, so five decisions sample it at five evenly spaced phases.
 
 Each code's lag at 80 MHz at each corner's own supply and temperature is given below (bench cal, run C).
 
