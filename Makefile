@@ -5,9 +5,9 @@ CONFIG := signoff/ophfsk.toml
 CORNER ?= typical
 PYTHON ?= python3
 
-.PHONY: all netlists core layout picture rtl logic flow lock test unit signoff check demo sim crossings plots model-ber model-sweep model-fits model-cal mismatch clean
+.PHONY: all netlists core rx layout picture rtl logic flow lock test unit signoff check demo sim crossings plots model-ber model-sweep model-fits model-cal mismatch clean
 
-all: netlists core layout rtl
+all: netlists core rx layout rtl
 
 netlists: $(NETLISTS)
 
@@ -18,6 +18,18 @@ build/core/disc_core.spice: build/xschem/allpass.spice build/xschem/gilbert.spic
 	@mkdir -p build/core
 	cat $^ > $@
 
+# the receive chain's schematic: with every leaf netlist for its own sign-off, and with the two
+# leaves that no other listed cell defines for the macro's, which lists the other leaves beside it
+rx: build/rx/ophfsk_rx.spice build/rx/ophfsk_rx_level.spice
+
+build/rx/ophfsk_rx.spice: $(NETLISTS) spice/ophfsk_rx.spice
+	@mkdir -p build/rx
+	cat $^ > $@
+
+build/rx/ophfsk_rx_level.spice: build/xschem/allpass.spice build/xschem/gilbert.spice spice/ophfsk_rx.spice
+	@mkdir -p build/rx
+	cat $^ > $@
+
 # several xschem runs at once need their undo in memory
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
@@ -25,15 +37,25 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $*\b' $@ || { echo "xschem wrote no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # every drawn cell, one magic script each; magic reads no terminal, so a script error ends the run
-LAYOUTS := disc_core bias preamp bbfilter slicer
+LAYOUTS := disc_core bias preamp bbfilter slicer ophfsk_rx
+LEAF_SCRIPTS := layout/bias.tcl layout/preamp.tcl layout/allpass.tcl layout/gilbert.tcl layout/disc_core.tcl \
+	layout/bbfilter.tcl layout/slicer.tcl
 
-layout: $(LAYOUTS:%=build/layout/%.gds)
+layout: $(LAYOUTS:%=build/layout/%.gds) build/layout/ophfsk_rx.lef
 
 build/layout/disc_core.gds: layout/allpass.tcl layout/gilbert.tcl
 
+# the receive chain sources every leaf script, so a patched leaf rebuilds it; its script writes the LEF too
+build/layout/ophfsk_rx.gds: $(LEAF_SCRIPTS)
+
+# a LEF lost on its own is remade with its GDS
+build/layout/ophfsk_rx.lef: build/layout/ophfsk_rx.gds
+	@test -s $@ || { rm -f $<; $(MAKE) --no-print-directory $<; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
-	rm -f $@
+	rm -f $@ build/layout/$*.lef
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/$*.log 2>&1
 	@if grep -q '^Error' build/layout/$*.log || [ ! -s $@ ]; then \
 	    cat build/layout/$*.log; rm -f $@; echo "magic did not finish $@"; exit 1; fi
@@ -42,7 +64,10 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 picture: $(LAYOUTS:%=doc/%_layout.png)
 
 doc/%_layout.png: build/layout/%.gds layout/plot_layout.py
-	$(PYTHON) layout/plot_layout.py $< $@
+	$(PYTHON) layout/plot_layout.py $< $@ $(PICTURE_SIZE)
+
+# the receive chain is four times as wide as it is tall
+doc/ophfsk_rx_layout.png: PICTURE_SIZE = 1500x490
 
 RTL := rtl/ophfsk_check.sv rtl/ophfsk_trim.sv rtl/ophfsk_logic.sv
 

@@ -17,7 +17,7 @@ foreach code 0 1 2 3 4 5 6 7
   alter vt1 dc = $&level1
   alter vt0 dc = $&level0
   ac lin 33 40meg 120meg
-  let lag = -180 / pi * cph((v(xdut.xcore.app) - v(xdut.xcore.apn)) / (v(xdut.prep) - v(xdut.pren)))
+  let lag = -180 / pi * cph((v(xdut.app) - v(xdut.apn)) / (v(xdut.prep) - v(xdut.pren)))
   wrdata lag_code$code lag
 end
 .endc

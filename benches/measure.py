@@ -209,17 +209,22 @@ def spread_percent(first, second):
     return 100.0 * abs(first - second) / max(first, second)
 
 
-def eye_margin(times, values, sent, first_bit, offset_ns):
-    """Smallest slicer input at the decision instants, signed so that a right decision is positive."""
-    if not sent:
-        raise MeasureError("no bits to measure the eye on")
+def bit_margins(times, values, sent, first_bit, offset_ns):
+    """Slicer input at each decision instant, signed so that a right decision is positive."""
     if any(bit not in (0, 1) for bit in sent):
         raise MeasureError("a sent bit is neither 0 nor 1")
     margins = []
     for index, bit in enumerate(sent, first_bit):
         level = value_at(times, values, (index * BIT_NS + offset_ns) * 1e-9)
         margins.append(level if bit else -level)
-    return min(margins)
+    return margins
+
+
+def eye_margin(times, values, sent, first_bit, offset_ns):
+    """Smallest slicer input at the decision instants, signed so that a right decision is positive."""
+    if not sent:
+        raise MeasureError("no bits to measure the eye on")
+    return min(bit_margins(times, values, sent, first_bit, offset_ns))
 
 
 LOG_FAULTS = re.compile(
@@ -229,6 +234,67 @@ LOG_FAULTS = re.compile(
 def log_faults(text):
     """Lines of an ngspice log that void its run; a redefined subcircuit means a stale copy was simulated."""
     return [match.group(0).strip() for match in LOG_FAULTS.finditer(text)]
+
+
+OP_FAULTS = re.compile(
+    r"(?im)^.*(source stepping failed|transient op started|transient op failed|operating point could not be simulated).*$")
+
+
+def op_failures(text):
+    """Lines of an ngspice log that show its operating point failed.
+
+    Once gmin and source stepping have failed, ngspice falls back to a transient op (a ramp of the sources)
+    and carries on with exit code 0. A failed gmin stepping alone is no failure, because source stepping
+    follows it and may complete.
+    """
+    return [match.group(0).strip() for match in OP_FAULTS.finditer(text)]
+
+
+def first_run(flags, length):
+    """Index of the first of `length` true flags in a row, or None."""
+    if length < 1:
+        raise MeasureError("a run needs at least one bit")
+    run = 0
+    for index, flag in enumerate(flags):
+        run = run + 1 if flag else 0
+        if run == length:
+            return index - length + 1
+    return None
+
+
+def first_clean_run(sent, received, length):
+    """Index of the first of `length` bits in a row that came back right, or None."""
+    if len(sent) != len(received):
+        raise MeasureError(f"{len(sent)} bits sent and {len(received)} received")
+    return first_run([a == b for a, b in zip(sent, received)], length)
+
+
+def held_level(times, values, threshold, start, stop):
+    """The logic level that a waveform keeps from start to stop, or None if it crosses the threshold."""
+    if not stop > start:
+        raise MeasureError("a held level needs stop after start")
+    if start < times[0] or stop > times[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the waveform")
+    levels = [value_at(times, values, start), value_at(times, values, stop)]
+    levels += [v for t, v in zip(times, values) if start < t < stop]
+    high = [level > threshold for level in levels]
+    if all(high):
+        return 1
+    if not any(high):
+        return 0
+    return None
+
+
+def settling_time(times, values, start, band):
+    """Time after start at which a waveform last leaves a band about its final value, or 0 if it never does."""
+    if start < times[0] or start >= times[-1]:
+        raise MeasureError(f"time {start:g} s lies outside the waveform")
+    final = values[-1]
+    last = start
+    for time, value in zip(times, values):
+        if time > start and abs(value - final) > band:
+            last = time
+    return last - start
 
 
 def parse_figures(text):

@@ -27,7 +27,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter vt0 dc = $&level0
   alter vth dc = $&levelh
   ac lin 1 80meg 80meg
-  let angle = 180 / pi * cph((v(xdut.xcore.app) - v(xdut.xcore.apn)) / (v(xdut.prep) - v(xdut.pren)))
+  let angle = 180 / pi * cph((v(xdut.app) - v(xdut.apn)) / (v(xdut.prep) - v(xdut.pren)))
   echo phase80_code$code = $&angle
 end
 .endc

@@ -10,7 +10,7 @@ xdut vdd 0 inp inn ibias clk t2 t1 t0 0 data ophfsk_rx
 .control
 set num_threads=1
 ac lin 3 60meg 100meg
-let gain = (v(xdut.xcore.app) - v(xdut.xcore.apn)) / (v(xdut.prep) - v(xdut.pren))
+let gain = (v(xdut.app) - v(xdut.apn)) / (v(xdut.prep) - v(xdut.pren))
 let angle = 180 / pi * cph(gain)
 let size = mag(gain)
 let preamp = mag(v(xdut.prep) - v(xdut.pren))

@@ -7,7 +7,7 @@ xdut vdd 0 inp inn ibias clk t2 t1 t0 0 data ophfsk_rx
 .control
 set num_threads=1
 op
-let tail_a = @m.xdut.xcore.xgilbert.xm7.msky130_fd_pr__nfet_01v8[id]
+let tail_a = @m.xdut.xmultiplier.xm7.msky130_fd_pr__nfet_01v8[id]
 let load_drop_v = v(vdd) - v(xdut.mixp)
 print tail_a load_drop_v
 run
@@ -17,7 +17,7 @@ linearize mix pre
 wrdata nominal.txt mix pre
 
 * one quad device moved by 1 mV
-alter @m.xdut.xcore.xgilbert.xm3.msky130_fd_pr__nfet_01v8_lvt[delvto] = 1m
+alter @m.xdut.xmultiplier.xm3.msky130_fd_pr__nfet_01v8_lvt[delvto] = 1m
 run
 let mix = v(xdut.mixp) - v(xdut.mixn)
 let pre = v(xdut.prep) - v(xdut.pren)

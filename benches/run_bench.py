@@ -21,6 +21,7 @@ F0, F1 = 60e6, 100e6
 SETTLE_BITS = 8
 FILL_BITS = 7
 COMPARED_BITS = 64
+PASS_COMPARES = 48
 CHECKER_SAMPLE_NS = 120.0  # falling clock edge, one bit after the slicer decision edge at 70 ns
 
 # calibration: one tone for every corner, CAL raised 30 ns into a bit, just after a falling edge,
@@ -29,6 +30,37 @@ CAL_TONE_HZ = 74e6
 CAL_RISE_BITS = 10
 CAL_CLOCK_LIMIT = 32
 CAL_PRBS_BITS = CAL_RISE_BITS + CAL_CLOCK_LIMIT + 2
+
+# the wake time that the datasheet states, the largest of bench wake's corners in whole bits
+# (0.7 us at the slow corner on the extracted chain); CAL after a wake rises this long after the
+# bias step, 30 ns into a bit as above
+CAL_WAKE_BITS = 7
+CAL_LOW_BITS = 3
+CAL_WAKE_STEP = "300p"
+
+# standby
+STANDBY_BITS = 8
+STANDBY_JUDGED_BITS = 4
+# NBIAS decays as C nVT / t, so at 10 us the mirrors still carry about 0.25 uA
+STANDBY_READ_US = 10.0
+STANDBY_RUN_US = 20.0
+STANDBY_WINDOW_NS = 200.0
+STANDBY_TRACE_US = (2.0, 5.0, 20.0)
+STANDBY_REST_US = 1.0
+# the step is left to the truncation error under a 10 ns cap; on the extracted chain at the typical
+# corner the decisions and every current agree with a 400 ps cap within 0.03%
+STANDBY_STEP = "10n"
+
+# wake, with clock and prbs on the dead chain for two bits, and room for a wake at the row's
+# 2.5 us followed by the clean bits
+WAKE_LEAD_BITS = 2
+WAKE_LIMIT_BITS = 25
+WAKE_CLEAN_BITS = 32
+WAKE_SETTLE_SHARE = 0.01
+WAKE_STEP = "300p"
+# the simulated slicer has neither offset nor noise and decides microvolts right, so a second
+# figure also asks for about three sigma of its offset behind the filter (1.8 mV)
+WAKE_MARGIN_MV = 6.0
 
 
 def environment():
@@ -65,7 +97,8 @@ def simulate(env, tag, title, body, search=False, extra="", levels=("ophfsk",)):
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    bad = measure.log_faults(text)
+    # a failed operating point falls back to a transient one with exit code 0
+    bad = measure.log_faults(text) + measure.op_failures(text)
     if done.returncode != 0 or bad:
         raise measure.MeasureError(f"ngspice failed in {log}: {bad[:2] or done.returncode}")
     return text
@@ -114,31 +147,27 @@ def bench_phase(env):
 def bench_step(env):
     code = trim_search(env)
     folder = Path(env["SIGNOFF_DIR"])
-    for tag, amplitude, hold, window in (("step", "20m", 1.0e-6, 0.4e-6), ("step10", "10m", 0.5e-6, 0.2e-6)):
-        points = [(0.0, 0.0), (hold, 2 * math.pi * F0 * hold), (2 * hold, 2 * math.pi * (F0 + F1) * hold)]
-        extra = "\n".join([f".param trim={code}", f".param amplitude={amplitude}", f".param tstop={2 * hold:.4e}",
-                           phase_source(points)])
-        simulate(env, tag, f"ophfsk {tag}", deck_body("step").replace("step.txt", f"{tag}.txt"), extra=extra)
-        table = measure.read_table((folder / f"{tag}.txt").read_text(), ["mix", "bb", "pre"])
-        swings = [measure.peak_from_rms(table["time"], table["pre"], stop - window, stop) for stop in (hold, 2 * hold)]
-        if tag == "step10":
-            # lo swing only: the baseband has not settled in this short run
-            print(f"lo60_10mv_mv = {swings[0] * 1e3:.1f}")
-            print(f"lo100_10mv_mv = {swings[1] * 1e3:.1f}")
-            continue
-        low = measure.average(table["time"], table["mix"], hold - window, hold)
-        high = measure.average(table["time"], table["mix"], 2 * hold - window, 2 * hold)
-        print(f"mix60_mv = {low * 1e3:.2f}")
-        print(f"mix100_mv = {high * 1e3:.2f}")
-        print(f"step_mv = {(low - high) * 1e3:.2f}")
-        print(f"lo60_mv = {swings[0] * 1e3:.1f}")
-        print(f"lo100_mv = {swings[1] * 1e3:.1f}")
+    # the lo swing at 10 mV is bench tones' (design-time), which holds each tone longer
+    hold, window = 1.0e-6, 0.4e-6
+    points = [(0.0, 0.0), (hold, 2 * math.pi * F0 * hold), (2 * hold, 2 * math.pi * (F0 + F1) * hold)]
+    extra = "\n".join([f".param trim={code}", ".param amplitude=20m", f".param tstop={2 * hold:.4e}",
+                       phase_source(points)])
+    simulate(env, "step", "ophfsk step", deck_body("step"), extra=extra)
+    table = measure.read_table((folder / "step.txt").read_text(), ["mix", "bb", "pre"])
+    swings = [measure.peak_from_rms(table["time"], table["pre"], stop - window, stop) for stop in (hold, 2 * hold)]
+    low = measure.average(table["time"], table["mix"], hold - window, hold)
+    high = measure.average(table["time"], table["mix"], 2 * hold - window, 2 * hold)
+    print(f"mix60_mv = {low * 1e3:.2f}")
+    print(f"mix100_mv = {high * 1e3:.2f}")
+    print(f"step_mv = {(low - high) * 1e3:.2f}")
+    print(f"lo60_mv = {swings[0] * 1e3:.1f}")
+    print(f"lo100_mv = {swings[1] * 1e3:.1f}")
 
-        # 2f ripple at the slicer against half the step there
-        settled = [measure.average(table["time"], table["bb"], stop - window, stop) for stop in (hold, 2 * hold)]
-        ripples = [measure.peak_from_rms(table["time"], table["bb"], stop - window, stop) for stop in (hold, 2 * hold)]
-        print(f"bb_step_mv = {(settled[0] - settled[1]) * 1e3:.2f}")
-        print(f"ripple_pct = {100 * max(ripples) / (abs(settled[0] - settled[1]) / 2):.2f}")
+    # 2f ripple at the slicer against half the step there
+    settled = [measure.average(table["time"], table["bb"], stop - window, stop) for stop in (hold, 2 * hold)]
+    ripples = [measure.peak_from_rms(table["time"], table["bb"], stop - window, stop) for stop in (hold, 2 * hold)]
+    print(f"bb_step_mv = {(settled[0] - settled[1]) * 1e3:.2f}")
+    print(f"ripple_pct = {100 * max(ripples) / (abs(settled[0] - settled[1]) / 2):.2f}")
 
 
 def bench_tones(env):
@@ -196,7 +225,9 @@ def bench_prbs(env, amplitude, corrupt=False):
     first, count = SETTLE_BITS, FILL_BITS + COMPARED_BITS
     for tag, held in runs:
         body = deck_body("prbs").replace("prbs.txt", f"{tag}.txt")
-        simulate(env, tag, f"ophfsk {tag}", body, extra=stream_source(bits, code, amplitude, held))
+        # the held tone runs a few bits past the compare at which a clean stream raises PASS
+        sent_bits = bits if held is None else bits[:SETTLE_BITS + FILL_BITS + PASS_COMPARES + 3]
+        simulate(env, tag, f"ophfsk {tag}", body, extra=stream_source(sent_bits, code, amplitude, held))
         table = measure.read_table((folder / f"{tag}.txt").read_text(), ["data", "pass", "supply", "bb"])
         flag = 1 if table["pass"][-1] > vdd / 2 else 0
         if tag == "held":
@@ -284,7 +315,8 @@ def bench_offset(env):
     # 75.2 to 81.2 MHz; a flip outside that window fails the sample in flip_point
     steps, settle = 16, 0.5e-6
     points, frequencies = measure.chirp_phase_points(75.2e6, 81.2e6, steps, settle)
-    tstop = points[-1][0] + 0.2e-6
+    # the run ends just after the last step's decision has reached DATA
+    tstop = points[-1][0] + (CHECKER_SAMPLE_NS - measure.BIT_NS + 10.0) * 1e-9
     extra = "\n".join([f".param trim={code}", ".param amplitude=20m", f".param tstop={tstop:.4e}", phase_source(points)])
     folder = Path(env["SIGNOFF_DIR"])
     centre_header = folder / "centre_header.spice"
@@ -304,6 +336,27 @@ def bench_offset(env):
         print(f"flip_{tag}_mhz = {flips[tag] / 1e6:.3f}")
         print(f"slope_{tag}_mv_per_mhz = {slope * 1e9:.3f}")
     print(f"offset_mhz = {(flips['sample'] - flips['centre']) / 1e6:.3f}")
+
+
+def bench_rx(env):
+    """The drawn receive chain alone: decisions on each tone held at 10 mV, after the trim."""
+    code = trim_search(env)
+    hold_bits, judged_bits = 6, 3
+    # one more bit of the 100 MHz tone, so that the input runs on past the last decision
+    bits = [0] * hold_bits + [1] * (hold_bits + 1)
+    points = measure.fsk_phase_points(bits, F0, F1)
+    stop = (2 * hold_bits * measure.BIT_NS + CHECKER_SAMPLE_NS + 10.0) * 1e-9
+    extra = "\n".join([f".param trim={code}", ".param amplitude=10m", f".param tstop={stop:.4e}", phase_source(points)])
+    simulate(env, "rx", "ophfsk_rx tones", deck_body("offset").replace("offset.txt", "rx.txt"), extra=extra)
+    table = measure.read_table((Path(env["SIGNOFF_DIR"]) / "rx.txt").read_text(), ["data", "bb"])
+    vdd = float(env["SIGNOFF_VDD"])
+    wrong = 0
+    for tone, first in ((0, hold_bits - judged_bits), (1, 2 * hold_bits - judged_bits)):
+        decisions = measure.sample_bits(table["time"], table["data"], vdd / 2, first, judged_bits, CHECKER_SAMPLE_NS)
+        wrong += sum(1 for decision in decisions if decision != tone)
+        level = measure.value_at(table["time"], table["bb"], ((first + judged_bits - 1) * measure.BIT_NS + measure.CLOCK_RISE_NS) * 1e-9)
+        print(f"bb{60 if tone == 0 else 100}_mv = {level * 1e3:.2f}")
+    print(f"wrong_decisions = {wrong}")
 
 
 def bench_quadvos(env):
@@ -385,9 +438,131 @@ def bench_supply_sweep(env):
     print(f"supply_ma = {supply * 1e3:.4f}")
 
 
+def bench_standby(env):
+    code = trim_search(env)
+    # the stop lies 10 ns after the last falling clock edge, 40 ns before the next rise would be.
+    # a slicer that never decided resolves high at the fast corner and towards the input's tone at
+    # the others, so the held decision is the 60 MHz tone's 0 and the input turns to 100 MHz at the
+    # stop, for the first microsecond while the mirrors still carry current
+    stop = ((STANDBY_BITS - 1) * measure.BIT_NS + CHECKER_SAMPLE_NS + 10.0) * 1e-9
+    read, end = stop + STANDBY_READ_US * 1e-6, stop + STANDBY_RUN_US * 1e-6
+    tstop = end + 10e-9
+    points = [(0.0, 0.0), (stop, 2 * math.pi * F0 * stop), (tstop, 2 * math.pi * (F0 * stop + F1 * (tstop - stop)))]
+    extra = "\n".join([
+        f".param trim={code}", ".param amplitude=10m", f".param pulses={STANDBY_BITS}", f".param stop={stop:.4e}",
+        ".param ramp=10n", f".param rest={stop + STANDBY_REST_US * 1e-6:.4e}", f".param tstop={tstop:.4e}",
+        f".param step={STANDBY_STEP}", phase_source(points)])
+    simulate(env, "standby", "ophfsk standby", deck_body("standby"), extra=extra, levels=())
+
+    table = measure.read_table((Path(env["SIGNOFF_DIR"]) / "standby.txt").read_text(),
+                               ["data", "supply", "nbias", "vcmi", "bb"])
+    vdd = float(env["SIGNOFF_VDD"])
+    first = STANDBY_BITS - STANDBY_JUDGED_BITS
+    decisions = measure.sample_bits(table["time"], table["data"], vdd / 2, first, STANDBY_JUDGED_BITS, CHECKER_SAMPLE_NS)
+    last_sample = ((STANDBY_BITS - 1) * measure.BIT_NS + CHECKER_SAMPLE_NS) * 1e-9
+    before = decisions[-1]
+    after = 1 if measure.value_at(table["time"], table["data"], end) > vdd / 2 else 0
+    held = measure.held_level(table["time"], table["data"], vdd / 2, last_sample, end)
+    right = decisions.count(0)
+    window = STANDBY_WINDOW_NS * 1e-9
+
+    def current(at):
+        return -measure.average(table["time"], table["supply"], at - window, at)
+
+    print(f"right_decisions = {right}")
+    print(f"data_before = {before}")
+    print(f"data_after = {after}")
+    print(f"data_held = {1 if right == STANDBY_JUDGED_BITS and held == before == after else 0}")
+    print(f"active_ua = {current(stop - 10e-9) * 1e6:.2f}")
+    print(f"standby_time_us = {STANDBY_READ_US:.1f}")
+    print(f"standby_ua = {current(read) * 1e6:.4f}")
+    for after_us in STANDBY_TRACE_US:
+        print(f"standby_{after_us:.0f}us_ua = {current(stop + after_us * 1e-6) * 1e6:.4f}")
+    for name in ("nbias", "vcmi"):
+        print(f"{name}_standby_v = {measure.value_at(table['time'], table[name], read):.4f}")
+
+
+def bench_wake(env):
+    code = trim_search(env)
+    bit_s = measure.BIT_NS * 1e-9
+    wake = WAKE_LEAD_BITS * bit_s
+    bits = measure.prbs7(WAKE_LEAD_BITS + WAKE_LIMIT_BITS + WAKE_CLEAN_BITS + 2)
+    stop = (len(bits) - 1) * bit_s
+    extra = "\n".join([
+        f".param trim={code}", ".param amplitude=10m", f".param wake={wake:.4e}", ".param ramp=10n",
+        f".param tstop={stop:.4e}", f".param step={WAKE_STEP}", phase_source(measure.fsk_phase_points(bits, F0, F1))])
+    simulate(env, "wake", "ophfsk wake", deck_body("wake"), extra=extra, levels=())
+
+    table = measure.read_table((Path(env["SIGNOFF_DIR"]) / "wake.txt").read_text(),
+                               ["data", "supply", "nbias", "vcmi", "bb"])
+    vdd = float(env["SIGNOFF_VDD"])
+    count = WAKE_LIMIT_BITS + WAKE_CLEAN_BITS
+    received = measure.sample_bits(table["time"], table["data"], vdd / 2, WAKE_LEAD_BITS, count, CHECKER_SAMPLE_NS)
+    sent = bits[WAKE_LEAD_BITS:WAKE_LEAD_BITS + count]
+    first = measure.first_clean_run(sent, received, WAKE_CLEAN_BITS)
+    if first is None:
+        raise measure.MeasureError(f"no {WAKE_CLEAN_BITS} error-free bits within {count} bits of the bias step")
+    margins = measure.bit_margins(table["time"], table["bb"], sent, WAKE_LEAD_BITS, measure.CLOCK_RISE_NS)
+    steady = [a == b and margin >= WAKE_MARGIN_MV * 1e-3 for a, b, margin in zip(sent, received, margins)]
+    settled = measure.first_run(steady, WAKE_CLEAN_BITS)
+    if settled is None:
+        raise measure.MeasureError(f"no {WAKE_CLEAN_BITS} bits with {WAKE_MARGIN_MV} mV at the slicer after the bias step")
+    print(f"wake_us = {first * bit_s * 1e6:.2f}")
+    print(f"wake_bits = {first}")
+    print(f"wake_margin_us = {settled * bit_s * 1e6:.2f}")
+    print(f"eye_mv = {min(margins[settled:]) * 1e3:.2f}")
+    print(f"errors_after_wake = {measure.count_errors(sent[first:], received[first:])}")
+    for name in ("nbias", "vcmi"):
+        settle = measure.settling_time(table["time"], table[name], wake, WAKE_SETTLE_SHARE * table[name][-1])
+        print(f"{name}_standby_v = {table[name][0]:.4f}")
+        print(f"{name}_final_v = {table[name][-1]:.4f}")
+        print(f"{name}_settle_us = {settle * 1e6:.3f}")
+    start = (WAKE_LEAD_BITS + first) * bit_s
+    print(f"supply_ma = {-measure.average(table['time'], table['supply'], start, table['time'][-1]) * 1e3:.4f}")
+
+
+def bench_cal_wake(env):
+    lags = code_lags(env)
+    link_checker(env)
+    bit_s = measure.BIT_NS * 1e-9
+    wake = WAKE_LEAD_BITS * bit_s
+    cal_rise = wake + (CAL_WAKE_BITS * measure.BIT_NS + 30.0) * 1e-9
+    cal_fall = cal_rise + (CAL_CLOCK_LIMIT + 2) * bit_s
+    cal_again = cal_fall + CAL_LOW_BITS * bit_s
+    stop = cal_again + (CAL_CLOCK_LIMIT + 2) * bit_s
+    points = [(0.0, 0.0), (stop, 2 * math.pi * CAL_TONE_HZ * stop)]
+    extra = "\n".join([
+        ".param trim=3", ".param amplitude=20m", f".param wake={wake:.4e}", ".param ramp=10n",
+        f".param cal_rise={cal_rise:.4e}", f".param cal_fall={cal_fall:.4e}", f".param cal_again={cal_again:.4e}",
+        f".param tstop={stop:.4e}", f".param step={CAL_WAKE_STEP}", phase_source(points)])
+    simulate(env, "cal_wake", "ophfsk calibration after a wake", deck_body("cal_wake"), extra=extra)
+
+    vdd = float(env["SIGNOFF_VDD"])
+    names = ["done", "code3", "code2", "code1", "code0", "nbias", "vcmi"]
+    trace = measure.read_table((Path(env["SIGNOFF_DIR"]) / "cal_wake.txt").read_text(), names)
+    found = []
+    for start, end in ((cal_rise, cal_fall), (cal_again, stop)):
+        done_at = measure.rising_edge(trace["time"], trace["done"], vdd / 2, start)
+        if done_at is None or done_at > end:
+            raise measure.MeasureError(f"CAL_DONE did not rise within the search that CAL started at {start:.4e} s")
+        code = measure.code_at(trace, ["code3", "code2", "code1", "code0"], vdd / 2, done_at + 20e-9)
+        found.append((code, measure.clock_edges_between(start, done_at)))
+    (code, clocks), (settled, settled_clocks) = found
+    print(f"cal_after_wake_us = {(cal_rise - wake) * 1e6:.3f}")
+    print(f"vcmi_at_cal_v = {measure.value_at(trace['time'], trace['vcmi'], cal_rise):.4f}")
+    print(f"vcmi_final_v = {trace['vcmi'][-1]:.4f}")
+    print(f"code = {code}")
+    print(f"code_settled = {settled}")
+    print(f"code_shift = {abs(code - settled)}")
+    print(f"clocks = {clocks}")
+    print(f"clocks_settled = {settled_clocks}")
+    print(f"lag_deg = {lags[code]:.3f}")
+    print(f"lag_settled_deg = {lags[settled]:.3f}")
+
+
 def main(argv):
     if len(argv) != 2:
-        raise SystemExit("usage: run_bench.py phase|step|prbs|prbs_5mv|corrupt|offset|cal|codes|quadvos|slicer_offset|lag_sweep|supply_sweep|tones|headroom")
+        raise SystemExit("usage: run_bench.py phase|step|prbs|prbs_5mv|corrupt|offset|cal|rx|codes|quadvos|slicer_offset|lag_sweep|supply_sweep|tones|headroom|standby|wake|cal_wake")
     env = environment()
     benches = {
         "phase": lambda: bench_phase(env),
@@ -397,6 +572,7 @@ def main(argv):
         "corrupt": lambda: bench_prbs(env, "10m", corrupt=True),
         "offset": lambda: bench_offset(env),
         "cal": lambda: bench_cal(env),
+        "rx": lambda: bench_rx(env),
         "codes": lambda: bench_codes(env),
         "quadvos": lambda: bench_quadvos(env),
         "slicer_offset": lambda: bench_slicer_offset(env),
@@ -404,6 +580,9 @@ def main(argv):
         "supply_sweep": lambda: bench_supply_sweep(env),
         "tones": lambda: bench_tones(env),
         "headroom": lambda: bench_headroom(env),
+        "standby": lambda: bench_standby(env),
+        "wake": lambda: bench_wake(env),
+        "cal_wake": lambda: bench_cal_wake(env),
     }
     if argv[1] not in benches:
         raise SystemExit(f"unknown bench {argv[1]}")

@@ -1,6 +1,3 @@
 * supply, bias current from vdd and static trim pins
-vdd vdd 0 {vdd}
+.include rails.inc
 ib vdd ibias 20u
-vt2 t2 0 {vdd * floor(trim / 4)}
-vt1 t1 0 {vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
-vt0 t0 0 {vdd * (trim - 2 * floor(trim / 2))}

@@ -18,7 +18,7 @@ while code < 8
   alter vt1 dc = $&level1
   alter vt0 dc = $&level0
   ac lin 1 80meg 80meg
-  let gain = (v(xdut.xcore.app) - v(xdut.xcore.apn)) / (v(xdut.prep) - v(xdut.pren))
+  let gain = (v(xdut.app) - v(xdut.apn)) / (v(xdut.prep) - v(xdut.pren))
   let angle = 180 / pi * cph(gain)
   echo phase_code$&code = $&angle
   let code = code + 1

@@ -10,7 +10,7 @@ ophfsk is a 10 Mb/s FSK demodulator macro for the body-channel receiver of a wea
                                                  CODE[3:0] from the logic                                     CLK ┘        CLK, TEST, RST_N, CAL, TRIM[2:0]
     IBIAS ─ bias ─ NBIAS, VCMI to every block
 
-Every analog block is drawn in Magic: the bias (1,000 um2), the preamplifier (8,958 um2), the lattice all-pass with its trim array and the multiplier as one core (disc_core, 10,576 um2), the baseband filter (1,983 um2) and the slicer (331 um2). Each is also an xschem schematic, and the logic (the checker and the trim controller) is synthesisable SystemVerilog.
+The analog receive chain is one hard macro, ophfsk_rx, drawn in Magic (419.4 x 102.4 um, 42,966 um2) from five drawn cells: the bias (1,000 um2), the preamplifier (8,958 um2), the lattice all-pass with its trim array and the multiplier as one core (disc_core, 10,576 um2), the baseband filter (1,983 um2) and the slicer (331 um2). Each cell is also an xschem schematic, and the logic (the checker and the trim controller, ophfsk_logic) is synthesisable SystemVerilog, placed and routed apart from the analog macro (see Hard macro and logic).
 
 Pins
 ----
@@ -665,6 +665,55 @@ Runs:
 
 The model's long run of 1000 searches a corner with the input noise estimate on is described in the model reference (``make model-cal``).
 
+Power-down and wake-up
+----------------------
+
+The receiver is turned off by stopping IBIAS and CLK, with no pin of its own. CLK must stop low, after a falling edge. With IBIAS at zero the bias diode discharges NBIAS, every tail and the VCMI replica turn off, and DATA holds the slicer's last decision. NBIAS decays as C nVT / t, so the mirrors carry a falling share of current for several microseconds after the stop, and the standby current is given at a stated time after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Quantity
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+   * - supply current 10 us after IBIAS and CLK stop (uA)
+     - at most 5
+     - 0.276
+     - 0.239
+     - 0.593
+   * - supply current 2 / 5 / 20 us after the stop (uA)
+     -
+     - 1.69 / 0.58 / 0.13
+     - 1.58 / 0.51 / 0.11
+     - 2.14 / 0.94 / 0.43
+   * - DATA held from the stop to 20 us after it
+     - held
+     - held
+     - held
+     - held
+   * - wake time, from IBIAS returning to the first of 32 error-free bits at 10 mV (us)
+     - at most 2.5
+     - 0.6
+     - 0.7
+     - 0.6
+   * - the same, with at least 6 mV at the slicer on every one of the 32 bits (us)
+     -
+     - 0.8
+     - 0.9
+     - 0.8
+   * - search after a wake: code found with CAL raised 0.7 us after IBIAS returns, and on the settled chain
+     - equal
+     -
+     - 2, 2
+     - 11, 11
+
+Bench standby decides four bits on the 60 MHz tone, stops IBIAS (a 10 ns ramp) and CLK 10 ns after a falling edge, and turns the input to the 100 MHz tone for the first microsecond after the stop, so that a latch that lost its state would show it. Bench wake starts from the operating point with IBIAS at zero, which is the state after a long standby (VCMI near VSS), and steps IBIAS to 20 uA with CLK and the 10 mV PRBS running. The chain decides right once VCMI passes about 0.65 to 0.72 V, well before VCMI settles (2.2 to 3.1 us to within 1%). The simulated slicer has neither offset nor noise, so the second wake figure also asks for about three sigma of the slicer's offset behind the filter. A faster wake would need a stronger VCMI source, which costs current.
+
+CAL must be low across a power-down, and must be raised no earlier than 0.7 us (seven bit periods) after IBIAS returns. A search that decides inside the wake ramp can take a wrong most significant bit and move the code by half the range. Bench cal_wake raises CAL exactly 0.7 us after IBIAS returns, at the slow and fast corners, then lowers CAL and searches again on the settled chain in the same run, and row cal_wake_shift holds the two codes equal. No figure of this section comes from a DC operating point, because with CLK held low the set-reset latch's operating point is metastable, with both outputs near mid-rail and tens of uA of crowbar current, and every bench fails when ngspice reports that its operating point failed. The figures are those of run A, on the whole extracted chain.
+
 Test mode
 ---------
 
@@ -709,3 +758,75 @@ Real-number model
 -----------------
 
 The SystemVerilog model (model/ophfsk_model.sv) follows the chain's equations: a one-pole preamplifier with tanh limiting, the lattice's roll-off and all-pass lag, the multiplier as the product of two tanh ports, the multiplier load and filter poles, and the slicer's offset and decision on CLK. Its parameters are fitted at each corner by the model bench from block simulations of the transistors, and its step is compared with that of the transistors in the same run (row model_agreement). The model reference page gives its equations, parameters and long runs.
+
+Hard macro and logic
+--------------------
+
+.. figure:: ophfsk_rx_layout.png
+
+   The receive chain ophfsk_rx, 419.4 x 102.4 um: the preamplifier on the west, the bias cell under the east end of the preamplifier, the core, the filter and the slicer (turned a quarter turn so that its inputs face the filter) on one axis, the supply rails along the north and south edges, and the trim bits and the slicer's CLK and DATA on the east edge.
+
+ophfsk_rx is one Magic cell built by layout/ophfsk_rx.tcl, which sources the five cell scripts and draws the straps between them by hand. Each cell is placed from the outlines and pin positions of its neighbours, and each differential pair runs as two mirrored straps of equal length on the same layers. NBIAS runs on metal4 with VSS on both sides, VCMI with VSS on its west side, and the trim bits cross under the NBIAS run at right angles with a grounded metal3 plate between. No clock or logic net runs beside the signal pairs. ``make layout`` writes build/layout/ophfsk_rx.gds and its LEF, build/layout/ophfsk_rx.lef (Magic's ``lef write`` with every other metal under obstructions). signoff/ophfsk_rx.toml signs the macro off with DRC, LVS against spice/ophfsk_rx.spice and the cells' schematics, extraction, the LEF and one row on the whole extracted chain (rx_decisions, no wrong decision on either tone held at 10 mV).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 54
+
+   * - Pin
+     - Metal
+     - Edge
+     - Position (um from the lower left corner)
+   * - VDD
+     - met5
+     - north
+     - rail, x 0 to 419.43, y 99.44 to 102.44
+   * - VSS
+     - met5
+     - south
+     - rail, x 0 to 419.43, y 0 to 3.00
+   * - INP, INN
+     - met4
+     - west
+     - y 71.06, 46.66
+   * - IBIAS
+     - met2
+     - south
+     - x 168.02
+   * - CLK
+     - met4
+     - east
+     - y 72.36
+   * - DATA
+     - met3
+     - east
+     - y 70.93
+   * - TRIM2, TRIM1, TRIM0, TRIMH
+     - met3
+     - east
+     - y 26.70, 27.50, 28.30, 29.10
+
+IBIAS enters on the south edge under the bias cell, on one short metal2 run clear of every signal pair and of the logic pins. A second VDD rail runs inside the south edge (y 4.6 to 7.6 um) and is joined to the north rail beyond the slicer; it is not a pin.
+
+The logic is not part of the hard macro. ophfsk_logic is synthesised and routed in standard cells (flow/), and the chip connects the two as the macro's SPICE level spice/ophfsk.spice does:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - ophfsk_logic
+     - ophfsk_rx
+     - Note
+   * - CODE3, CODE2, CODE1, CODE0
+     - TRIM2, TRIM1, TRIM0, TRIMH
+     - the code that the all-pass has, half bit last
+   * - DATA (input)
+     - DATA
+     - the sliced bit, taken on the falling CLK edge
+   * - CLK
+     - CLK
+     - the same 10 MHz clock for both
+   * - TRIM2..TRIM0, CAL, TEST, RST_N, ERRORS, PASS, CAL_DONE
+     -
+     - the chip's own pins or registers
+
+The views handed over are the GDS and LEF of ophfsk_rx (built by ``make layout``, not committed), its extracted netlist (signoff's), the SPICE levels and xschem symbols, the real-number model as its behavioural view, and ophfsk_logic as RTL with its constraints and its flow run.

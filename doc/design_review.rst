@@ -247,3 +247,43 @@ The plan for the second mode, in which the macro finds its own all-pass code, wa
      - high
      - CAL is a level. With CAL low every flop of the controller is cleared and CODE is TRIM[2:0] with the half bit off, from power-up and with no clock. RST_N and TEST reach the checker alone. The tester raises CAL with TEST low and runs the checker's sequence with CAL still high.
      - Bench ``logic`` covers CAL falling mid-search, RST_N and TEST during and after a search, CAL with TEST high and power-up with CAL low, and the reset test covers every output of the logic. Bench ``cal`` runs the search, then TEST, RST_N and the 64-bit PRBS at 10 mV with CAL high (row ``cal_errors``).
+
+Receive chain drawn as one macro
+--------------------------------
+
+The plan to draw the receive chain as one hard macro and to characterise power-down and wake-up was reviewed in the same way before it was built. Runs named here use ``signoff/ophfsk.toml`` or ``signoff/ophfsk_rx.toml`` on the whole extracted chain unless stated otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Fault
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - The trim search and benches phase and lag_sweep read the lattice outputs through the core's level (xcore.app), which a flat extraction of the whole chain no longer has, so every bench would stop at its trim search, and a layout fault of the top would only crash it.
+     - high
+     - spice/ophfsk_rx.spice instantiates the lattice and the multiplier itself, so APP and APN are nets of ophfsk_rx in the schematic and in the extraction. The top cell labels them with the other nets between cells, and the decks probe v(xdut.app) and v(xdut.apn).
+     - ``signoff sim signoff/ophfsk.toml phase --corner slow`` on the extracted chain (89.1 degrees, code 1). The top's layout fault rx_nbias_shield_short fails LVS of ``signoff/ophfsk_rx.toml``.
+   * - M2
+     - The model bench's block decks instantiate bias, disc_core, bbfilter and slicer, which a configuration that lists the flat chain alone does not define, so model_agreement and model_step would fail at every corner and the preamplifier's tail fault would become a crash.
+     - high
+     - ``signoff/ophfsk.toml`` lists ophfsk_rx with its layout key and keeps the five cells listed beside it. The chain benches name ophfsk_rx, and the model bench names ophfsk_rx and the cells that its block decks use. The flat ophfsk_rx calls no subcircuit, so nothing is defined twice.
+     - ``signoff sim signoff/ophfsk.toml model --corner typical`` on the drawn chain (0.52% against the transistors), and rows model_agreement and model_step at every corner in run A of the README.
+   * - M3
+     - With CLK held low the set-reset latch's operating point is metastable, so a standby figure from an operating point reads tens of uA of crowbar current, and a short transient still carries the mirrors' 1/t tail from NBIAS.
+     - high
+     - Bench standby decides bits on a held tone, then stops IBIAS and CLK in the same transient and reads the current 10 us after the stop. Every bench fails when ngspice reports that its operating point failed and fell back on a transient one.
+     - Rows standby_current and standby_data at every corner. A design-time run of the standby deck on the schematic, with IBIAS at zero and CLK low from the operating point on, read 30.4 uA at typical and 101 uA at fast with DATA near mid-rail. The unit tests hold ngspice logs of a failed operating point.
+   * - M4
+     - The chain is ready only once VCMI has recharged through the replica, so a bench sized on a few bits would never see 32 clean bits, and a search raised inside the wake ramp could take a wrong most significant bit.
+     - medium
+     - Bench wake runs 2.5 us plus 32 bits after IBIAS returns. The datasheet requires CAL low across a power-down and raised no earlier than the measured wake time (0.7 us). The wake came out at 0.6 to 0.7 us, faster than the 1 to 1.5 us of the charge estimate, because the chain decides right long before VCMI settles.
+     - Row wake_time at every corner. Bench cal_wake at the slow and fast corners raises CAL 0.7 us after IBIAS returns and searches again on the settled chain in the same run (row cal_wake_shift). Design-time runs of bench cal_wake on the schematic with CAL raised 30 and 230 ns after the wake still found the settled codes, so the wrong MSB was not seen at these corners.
+   * - M5
+     - The cell scripts ended with a GDS write and quit at file scope, so a top script could not source them, and a patched cell would not rebuild the top's GDS, so the preamplifier's faults would reach no row.
+     - medium
+     - Each cell script draws its cell alone only when it is run alone (a standalone guard), and the top's GDS rule in the Makefile lists every cell script and draw.tcl. The cells' own GDS are unchanged by the guards (compared shape by shape).
+     - Faults preamp_load_length (row step) and preamp_tail_width (row model_step) of ``signoff/ophfsk.toml``, which rebuild the top's GDS.

@@ -282,3 +282,19 @@ The first clean-clone CI with bench cal (``bash .ci/run`` with an empty HOME, 8 
 - A 400 ps step limit in place of 300 ps. It took 216 to 230 s a corner against 248 s at the fast corner, found the same codes with no errors, and moved the eyes by up to 0.6 mV. It was not taken, because the PRBS deck keeps 300 ps for its eye (see "Long benches over the CI time") and the 30 s it saves on the end of the spec check would still leave CI over 20 minutes.
 
 The CI time stays listed in signoff/pending.
+
+Receive chain drawn as one cell
+-------------------------------
+
+The first DRC of the drawn receive chain (``signoff run signoff/ophfsk_rx.toml``) failed capm.2b_a and capm.11, because the via stack that ties the south VSS shield of the NBIAS run put metal3 0.75 um from the bottom plate of a MIM in the turned bias cell, where the rules ask for 1.2 um from the plate and 1.34 um from the MIM. The tie now sits 1.25 um above the plate, and the NBIAS run moved up 0.2 um to keep the metal4 spacing. A met2.2 error followed from the via that drops the NBIAS run onto the core's NBIAS pin, which left a 0.1 um notch to the core's own NBIAS channel just above the pin. The via now sits at the pin's top, where its pad merges with the channel. The top script's first probe of the preamplifier's bias tracks read their rectangles with ``select save``, which left "Magic error: writing out-of-date timestamp for __SELECT__" in the build log. The probe now selects metal2 along the net's east edge, and the log is clean. LVS matched at the first attempt.
+
+Offset bench and CI time with the chain drawn
+---------------------------------------------
+
+The drawn receive chain adds its own configuration and three power-down benches to a CI that already took 1240 s (see "Calibration bench over the CI time"). Three of the existing runs were made shorter, each checked against the previous setting:
+
+- Bench offset ended its transient 0.2 us after the last chirp step, although the last decision reaches DATA 20 ns after it. It now ends 30 ns after the step. Four samples at the slow corner gave the same flips and slopes to the printed digit as before (``signoff sim signoff/ophfsk.toml offset --corner slow --samples 4 -j 4``, centre 78.2 MHz, offsets -0.8, 0, -0.4 and -0.8 MHz).
+- Bench step also ran a second transient at 10 mV that printed only the LO swing at 10 mV, which no row uses and bench tones prints with longer holds. It was removed, so that bench step and the preamplifier fault that reruns it take one transient a corner.
+- Bench corrupt held the 60 MHz tone over the whole 81-bit stream. It now ends three bits after the compare at which a clean stream raises PASS (66 bits), which keeps the case of design review D3.
+
+A larger step limit for bench offset was tried and not taken. At 600 and 800 ps the centre without mismatch moved from 78.2 to 77.8 and 77.4 MHz (the same four samples), so the 400 ps limit stays.

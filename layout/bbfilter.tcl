@@ -126,4 +126,9 @@ proc draw_bbfilter {} {
     box values 0 0 0 0
 }
 
-draw_standalone bbfilter
+if {![info exists ::bbfilter_standalone]} {
+    set ::bbfilter_standalone 1
+}
+if {$::bbfilter_standalone} {
+    draw_standalone bbfilter
+}

@@ -195,4 +195,9 @@ proc draw_bias {} {
     box values 0 0 0 0
 }
 
-draw_standalone bias
+if {![info exists ::bias_standalone]} {
+    set ::bias_standalone 1
+}
+if {$::bias_standalone} {
+    draw_standalone bias
+}

@@ -119,8 +119,13 @@ proc draw_disc_core {} {
     box values 0 0 0 0
 }
 
-drc off
-draw_disc_core
-file mkdir build/layout
-gds write build/layout/disc_core.gds
-quit -noprompt
+if {![info exists ::disc_core_standalone]} {
+    set ::disc_core_standalone 1
+}
+if {$::disc_core_standalone} {
+    drc off
+    draw_disc_core
+    file mkdir build/layout
+    gds write build/layout/disc_core.gds
+    quit -noprompt
+}

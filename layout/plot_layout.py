@@ -7,9 +7,10 @@ import klayout.lay as lay
 
 
 def main(argv):
-    if len(argv) != 3:
-        raise SystemExit("usage: plot_layout.py LAYOUT.gds PICTURE.png")
+    if len(argv) not in (3, 4):
+        raise SystemExit("usage: plot_layout.py LAYOUT.gds PICTURE.png [WIDTHxHEIGHT]")
     layout, picture = argv[1], argv[2]
+    width, height = (int(side) for side in argv[3].split("x")) if len(argv) == 4 else (900, 700)
     if not os.path.exists(layout):
         raise SystemExit(f"no layout at {layout}: run make layout")
     colours = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
@@ -25,7 +26,7 @@ def main(argv):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
-    view.save_image(picture, 900, 700)
+    view.save_image(picture, width, height)
 
 
 if __name__ == "__main__":

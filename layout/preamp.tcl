@@ -406,4 +406,9 @@ proc draw_preamp {} {
     box values 0 0 0 0
 }
 
-draw_standalone preamp
+if {![info exists ::preamp_standalone]} {
+    set ::preamp_standalone 1
+}
+if {$::preamp_standalone} {
+    draw_standalone preamp
+}

@@ -1,25 +1,6 @@
 * ophfsk: body-channel fsk demodulator macro
 
-* analog receive chain
-.subckt ophfsk_rx VDD VSS INP INN IBIAS CLK TRIM2 TRIM1 TRIM0 TRIMH DATA
-xbias VDD VSS IBIAS NBIAS VCMI bias
-xpre VDD VSS INP INN VCMI NBIAS PREP PREN preamp
-xcore VDD VSS PREP PREN TRIM2 TRIM1 TRIM0 TRIMH NBIAS MIXP MIXN disc_core
-xfilter VSS MIXP MIXN BBP BBN bbfilter
-* the 100 MHz tone drives MIXP below MIXN and must read as 1
-xslicer VDD VSS BBN BBP CLK DATA slicer
-
-* estimated loads of the wires between the drawn blocks, which no extraction covers until a top level is drawn
-cw_prep PREP VSS 40f
-cw_pren PREN VSS 40f
-cw_mixp MIXP VSS 15f
-cw_mixn MIXN VSS 15f
-cw_bbp BBP VSS 15f
-cw_bbn BBN VSS 15f
-cw_nbias NBIAS VSS 60f
-cw_vcmi VCMI VSS 20f
-cw_data DATA VSS 5f
-.ends ophfsk_rx
+* the analog receive chain, ophfsk_rx, is in spice/ophfsk_rx.spice
 
 * macro with its logic (checker and trim controller), which runs as its rtl in icarus;
 * the controller's code drives the all-pass and shows on CODE3..CODE0, half bit last

@@ -254,3 +254,81 @@ def test_code_at_outside_the_waveform_fails():
     table = {"time": [0.0, 1.0], "a": [1.8, 1.8]}
     with pytest.raises(measure.MeasureError):
         measure.code_at(table, ["a"], 0.9, 2.0)
+
+
+def test_op_failures_catch_a_fallback_to_a_transient_op():
+    failures = measure.op_failures((CASES / "ngspice_op_fallback.log").read_text())
+    assert failures == ["Warning: source stepping failed", "Note: Transient op started"]
+
+
+def test_op_failures_pass_a_point_that_source_stepping_completes():
+    assert measure.op_failures((CASES / "ngspice_op_stepping.log").read_text()) == []
+    assert measure.op_failures((CASES / "ngspice_clean.log").read_text()) == []
+
+
+def test_op_failures_catch_a_transient_op_that_fails():
+    text = "Error: Transient op failed, timestep too small\nError: The operating point could not be simulated successfully.\n"
+    assert len(measure.op_failures(text)) == 2
+
+
+def test_first_run_finds_the_first_long_enough_run():
+    assert measure.first_run([False, True, True, False, True, True, True, True], 3) == 4
+    assert measure.first_run([True, True, True, True, False, True, True], 3) == 0
+    assert measure.first_run([False, True, True, False, True, True], 3) is None
+    assert measure.first_run([False, False, True], 1) == 2
+
+
+def test_first_run_refuses_a_run_of_nothing():
+    with pytest.raises(measure.MeasureError):
+        measure.first_run([True], 0)
+
+
+def test_first_clean_run_compares_bit_by_bit():
+    sent = [0, 1, 1, 0, 1, 0, 0, 1]
+    assert measure.first_clean_run(sent, [1, 0, 1, 0, 1, 0, 0, 1], 4) == 2
+    assert measure.first_clean_run(sent, [0, 1, 1, 1, 1, 0, 0, 0], 4) is None
+    assert measure.first_clean_run(sent, sent, 8) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.first_clean_run(sent, sent[1:], 4)
+
+
+def test_held_level_of_a_steady_and_a_crossing_waveform():
+    times = [0.0, 1.0, 2.0, 3.0]
+    assert measure.held_level(times, [1.8, 1.7, 1.8, 1.8], 0.9, 0.5, 3.0) == 1
+    assert measure.held_level(times, [0.0, 0.1, 0.0, 0.0], 0.9, 0.5, 3.0) == 0
+    # a glitch inside the window, and a change just before its end
+    assert measure.held_level(times, [1.8, 0.2, 1.8, 1.8], 0.9, 0.5, 3.0) is None
+    assert measure.held_level(times, [0.0, 0.0, 0.0, 1.8], 0.9, 0.5, 2.9) is None
+    assert measure.held_level(times, [0.0, 0.0, 0.0, 1.8], 0.9, 0.5, 2.4) == 0
+
+
+def test_held_level_refuses_a_window_outside_the_waveform():
+    with pytest.raises(measure.MeasureError):
+        measure.held_level([0.0, 1.0], [0.0, 0.0], 0.9, 0.5, 1.5)
+    with pytest.raises(measure.MeasureError):
+        measure.held_level([0.0, 1.0], [0.0, 0.0], 0.9, 0.8, 0.2)
+
+
+def test_settling_time_of_an_exponential():
+    # 1 - exp(-t / tau) from 0.2 us with tau = 0.1 us enters a 1% band after tau ln(100)
+    times = [k * 1e-9 for k in range(2001)]
+    values = [0.0 if t < 0.2e-6 else 1.0 - math.exp(-(t - 0.2e-6) / 0.1e-6) for t in times]
+    settle = measure.settling_time(times, values, 0.2e-6, 0.01 * values[-1])
+    assert settle == pytest.approx(0.1e-6 * math.log(100), abs=2e-9)
+    falling = [1.0 - value for value in values]
+    assert measure.settling_time(times, falling, 0.2e-6, 0.01) == pytest.approx(0.1e-6 * math.log(100), abs=2e-9)
+
+
+def test_settling_time_of_a_settled_waveform_and_outside_it():
+    times = [0.0, 1.0, 2.0]
+    assert measure.settling_time(times, [0.5, 0.5, 0.5], 0.5, 0.01) == 0.0
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(times, [0.5, 0.5, 0.5], 2.5, 0.01)
+
+
+def test_bit_margins_are_signed_by_the_bit_sent():
+    times, values = eye_waveform([0.08, -0.03, 0.05, -0.12])
+    margins = measure.bit_margins(times, values, [1, 0, 0, 1], 0, 70.0)
+    assert margins == pytest.approx([0.08, 0.03, -0.05, -0.12])
+    with pytest.raises(measure.MeasureError):
+        measure.bit_margins(times, values, [1, 3], 0, 70.0)
