@@ -31,9 +31,9 @@ CAL_RISE_BITS = 10
 CAL_CLOCK_LIMIT = 32
 CAL_PRBS_BITS = CAL_RISE_BITS + CAL_CLOCK_LIMIT + 2
 
-# the wake time that the datasheet states, the largest of bench wake's corners in whole bits
-# (0.7 us at the slow corner on the extracted chain); CAL after a wake rises this long after the
-# bias step, 30 ns into a bit as above
+# the largest wake time of bench wake's corners in whole bits (0.7 us at the slow corner on the
+# extracted chain); CAL after a wake rises this long after the bias step, 30 ns into a bit as above,
+# earlier than the datasheet's rule allows
 CAL_WAKE_BITS = 7
 CAL_LOW_BITS = 3
 CAL_WAKE_STEP = "300p"

@@ -99,7 +99,7 @@ The corners of every figure below are typical (tt, 1.8 V, 27 C), slow (ss, resis
 Performance
 -----------
 
-Every row of the specification is listed with its limit and its figure at each corner. The source column says whether a figure comes from the extracted blocks (every analog cell as Magic extracts it, capacitance only, with estimated loads on the wires between cells), from the schematic alone, from the real-number model, or from the checker's RTL and flow. A row taken at one corner shows its figure in that corner's column only.
+Every row of the specification is listed with its limit and its figure at each corner. The source column says whether a figure comes from the extracted chain (the receive chain drawn as one macro, as Magic extracts it, capacitance only, with the wiring between the cells), from the schematic alone, from the real-number model, or from the checker's RTL and flow. A row taken at one corner shows its figure in that corner's column only.
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +119,7 @@ Every row of the specification is listed with its limit and its figure at each c
      - 0
      - 0
      - 0
-     - extracted blocks
+     - extracted chain
      - A, bench prbs
    * - prbs_errors_typical
      - bit errors at the typical corner (bits)
@@ -127,15 +127,15 @@ Every row of the specification is listed with its limit and its figure at each c
      - 0
      -
      -
-     - extracted blocks
+     - extracted chain
      - A, bench prbs
    * - step
      - discriminator step at 20 mV (mV)
      - at least 100
-     - 244.6
-     - 277.2
-     - 185.5
-     - extracted blocks
+     - 245.2
+     - 276.9
+     - 187.0
+     - extracted chain
      - A, bench step
    * - phase_lag
      - all-pass lag at 80 MHz after the trim (deg)
@@ -143,15 +143,15 @@ Every row of the specification is listed with its limit and its figure at each c
      - 91.0
      - 89.1
      - 92.7
-     - extracted blocks
+     - extracted chain
      - A, bench phase; B, bench lattice
    * - offset
      - offset at the slow corner, mean -/+ 3 sigma of 40 samples (MHz)
      - within -5 and 5
      -
-     - -1.15 to 1.01
+     - -1.54 to 1.84
      -
-     - extracted blocks
+     - extracted chain
      - A, bench offset
    * - supply_current
      - supply current over the PRBS run (mA)
@@ -159,7 +159,7 @@ Every row of the specification is listed with its limit and its figure at each c
      - 0.780
      -
      -
-     - extracted blocks
+     - extracted chain
      - A, bench prbs
    * - flag_clean
      - PASS after a clean PRBS stream
@@ -167,7 +167,7 @@ Every row of the specification is listed with its limit and its figure at each c
      - 1
      - 1
      - 1
-     - extracted blocks with the logic RTL
+     - extracted chain with the logic RTL
      - A, bench prbs
    * - flag_corrupted
      - PASS after a stream with flipped bits
@@ -175,22 +175,22 @@ Every row of the specification is listed with its limit and its figure at each c
      - 0
      - 0
      - 0
-     - extracted blocks with the logic RTL
+     - extracted chain with the logic RTL
      - A, bench corrupt
    * - model_agreement
      - model step against the transistors' (%)
      - at most 15
-     - 0.26
-     - 0.16
-     - 2.00
-     - model against extracted blocks
+     - 0.52
+     - 0.59
+     - 1.97
+     - model against the extracted chain
      - A, bench model
    * - model_step
      - model step at 20 mV (mV), a row of the project
      - at least 100
-     - 245.3
-     - 277.6
-     - 181.8
+     - 246.4
+     - 278.6
+     - 183.3
      - model
      - A, bench model
    * - cal_lag
@@ -199,7 +199,7 @@ Every row of the specification is listed with its limit and its figure at each c
      - 91.0
      - 89.1
      - 90.0
-     - extracted blocks with the logic RTL
+     - extracted chain with the logic RTL
      - A, bench cal
    * - cal_errors
      - bit errors, 64-bit PRBS7 at 10 mV with the found code (bits), a row of the project
@@ -207,7 +207,7 @@ Every row of the specification is listed with its limit and its figure at each c
      - 0
      - 0
      - 0
-     - extracted blocks with the logic RTL
+     - extracted chain with the logic RTL
      - A, bench cal
    * - cal_clocks
      - CLK cycles from CAL to CAL_DONE, a row of the project
@@ -215,15 +215,47 @@ Every row of the specification is listed with its limit and its figure at each c
      - 31
      - 31
      - 31
-     - extracted blocks with the logic RTL
+     - extracted chain with the logic RTL
      - A, bench cal
+   * - standby_current
+     - supply current 10 us after IBIAS and CLK stop (uA), a row of the project
+     - at most 5
+     - 0.276
+     - 0.239
+     - 0.593
+     - extracted chain
+     - A, bench standby
+   * - standby_data
+     - DATA held through standby, a row of the project
+     - 1
+     - 1
+     - 1
+     - 1
+     - extracted chain
+     - A, bench standby
+   * - wake_time
+     - IBIAS returning to the first of 32 error-free bits at 10 mV (us), a row of the project
+     - at most 2.5
+     - 0.6
+     - 0.7
+     - 0.6
+     - extracted chain
+     - A, bench wake
+   * - cal_wake_shift
+     - code found with CAL 0.73 us after a wake, less the settled chain's (codes), a row of the project
+     - 0
+     -
+     - 0
+     - 0
+     - extracted chain with the logic RTL
+     - A, bench cal_wake
    * - prbs_errors_5mv
      - bit errors at 5 mV, stretch (bits)
      - 0
      - 0
      - 0
      - 0
-     - extracted blocks
+     - extracted chain
      - A, bench prbs_5mv
    * - supply_current_stretch
      - supply current, stretch (mA)
@@ -231,7 +263,7 @@ Every row of the specification is listed with its limit and its figure at each c
      - 0.780
      -
      -
-     - extracted blocks
+     - extracted chain
      - A, bench prbs
    * - logic_bench
      - failed checks of the logic's testbench (of 239)
@@ -292,7 +324,7 @@ Every row of the specification is listed with its limit and its figure at each c
 
 Runs:
 
-- A: ``signoff run signoff/ophfsk.toml``. Every bench of the rows runs at the three corners, except bench offset (40 fixed-seed mismatch samples at the slow corner) and benches logic and flow (once). Each bench chooses the trim code for its corner in its own run, except bench cal, whose code comes from the search on the transistors with the logic. The rows taken at one corner are those that the specification names at one corner. signoff's own table labels the transistor rows "met on the schematic" because the configuration is of kind models; every analog cell in them is its extracted layout.
+- A: ``signoff run signoff/ophfsk.toml`` in the clean-clone CI run named in the README. Every bench of the rows runs at the three corners, except bench offset (40 fixed-seed mismatch samples at the slow corner), bench cal_wake (the slow and fast corners) and benches logic and flow (once). Each bench chooses the trim code for its corner in its own run, except bench cal, whose code comes from the search on the transistors with the logic. The rows taken at one corner are those that the specification names at one corner. signoff's own table labels the transistor rows "met on the schematic" because the configuration is of kind models; every analog cell in them is its extracted layout.
 - B: ``signoff run signoff/disc_core.toml``, the core alone driven from resistors equal to the preamplifier's second-stage loads and loaded by the baseband filter, with DRC, LVS and extraction. It chooses the same codes as bench phase in run A.
 
 Other figures
@@ -311,66 +343,66 @@ Other figures
      - Run
    * - eye at the slicer, 10 mV input (mV)
      -
-     - 65.7
-     - 69.1
-     - 70.7
-     - 40.4
+     - 70.9
+     - 72.2
+     - 41.4
+     - extracted chain
      - A, bench prbs
    * - eye at the slicer, 5 mV input (mV)
      -
-     - 20.7
-     - 21.8
-     - 29.2
-     - 10.8
+     - 22.6
+     - 30.6
+     - 11.2
+     - extracted chain
      - A, bench prbs_5mv
    * - preamplifier gain at 80 MHz, loaded by the core (V/V)
      - 14 at least
-     - 24.8
-     - 24.7
-     - 33.8
-     - 17.0
+     - 25.0
+     - 34.2
+     - 17.1
+     - extracted chain
      - A, bench phase
    * - LO swing at 20 mV, 60 / 100 MHz tone (mV peak differential)
      - 250 at least
-     - 454 / 394
-     - 454 / 394
-     - 578 / 503
-     - 329 / 287
+     - 458 / 400
+     - 583 / 511
+     - 331 / 291
+     - extracted chain
      - A, bench step
    * - LO swing at 10 mV, 60 / 100 MHz tone (mV peak differential)
      - 120 at least
-     - 258 / 220
-     - 258 / 220
-     - 348 / 294
-     - 178 / 154
-     - A, bench step
+     - 259 / 223
+     - 351 / 299
+     - 179 / 156
+     - extracted chain
+     - E, bench tones
    * - lattice magnitude at 60 / 100 MHz
      - 0.75 at least
-     - 0.860 / 0.779
      - 0.851 / 0.767
      - 0.825 / 0.726
      - 0.876 / 0.806
+     - extracted chain
      - A, bench phase
    * - 2f ripple at the slicer, share of half the step (%)
      - 12 at most
-     - 5.99
-     - 5.84
-     - 5.17
-     - 7.32
+     - 5.96
+     - 5.28
+     - 7.45
+     - extracted chain
      - A, bench step
    * - baseband -3 dB, multiplier load and filter poles (MHz)
      - 5 to 10
      - 6.8
      - 5.5
      - 8.6
-     - fit to the extracted blocks
+     - fit to the extracted cells
      - A, bench model
    * - CLK to DATA (ns)
      - 5 at most
      - 1.93
      - 2.73
      - 1.64
-     - extracted blocks
+     - extracted cells
      - A, bench model
    * - slicer input offset, 1 sigma of 16 samples (mV)
      - 2 at most
@@ -384,16 +416,15 @@ Other figures
      - 7.5
      - 6.6
      - 8.7
-     - extracted blocks, .noise
+     - extracted chain, .noise
      - A, bench model
-
    * - spread of the two tones at the slicer at 10 mV (%)
      - 10 at most
-     - 7.1
-     - 16.0
-     - 2.7
-     - extracted blocks
-     - ``signoff sim signoff/ophfsk.toml tones --corner typical,slow,fast -j 3``
+     - 6.1
+     - 15.6
+     - 3.8
+     - extracted chain
+     - E, bench tones
    * - multiplier tail node, operating point (V)
      - 0.28 at least
      -
@@ -402,6 +433,8 @@ Other figures
      - schematic
      - ``signoff sim signoff/ophfsk.toml headroom --corner slow --schematic``
 
+Run E: ``signoff sim signoff/ophfsk.toml tones --corner typical,slow,fast -j 3``, a design-time bench on the extracted chain that holds each tone at 10 mV for 1.2 us.
+
 The budgets are those of the architecture, and the tone spread is that of design review R5. The lattice magnitude at the slow corner, the multiplier's tail node at the slow corner and the tone spread at the slow corner miss theirs, and the reasons stand in the list of open items. None of them costs a row of the specification.
 
 Curves
@@ -409,19 +442,19 @@ Curves
 
 .. figure:: discriminator_output.png
 
-   Settled output of the filter against input frequency at 20 mV, at the three corners, from the real-number model with each corner's fit. From ``make model-sweep``, which writes doc/model_sweep.csv. The output crosses zero at 76.6, 78.7 and 75.0 MHz at the typical, slow and fast corners, below 80 MHz because the multiplier's RF path adds about 2 degrees of lag to the lattice's.
+   Settled output of the filter against input frequency at 20 mV, at the three corners, from the real-number model with each corner's fit. From ``make model-sweep``, which writes doc/model_sweep.csv. The output crosses zero at 75.4, 77.3 and 73.8 MHz at the typical, slow and fast corners, below 80 MHz because the multiplier's RF path adds about 2 degrees of lag to the lattice's.
 
 .. figure:: lattice_lag.png
 
-   Lag of the lattice inside the extracted core against frequency for each trim code, at the typical corner and 1.8 V, from ``signoff sim signoff/ophfsk.toml lag_sweep --corner typical``. Code 3 gives 90.0 degrees at 80 MHz.
+   Lag of the lattice inside the whole extracted chain against frequency for each trim code, at the typical corner and 1.8 V, from ``signoff sim signoff/ophfsk.toml lag_sweep --corner typical``. Code 3 gives 91.0 degrees at 80 MHz.
 
 .. figure:: ber.png
 
-   Bit-error ratio against input amplitude from the real-number model with its noise estimate, at the three corners. From ``make model-ber``, which writes doc/model_ber.csv: a PRBS15 at 10 Mb/s with each corner's noise estimate, 1e5 bits a point at 0.6, 0.8 and 1.0 mV and 2e4 bits elsewhere. No error was counted in 1e5 bits at 0.8 mV at the typical and slow corners, nor at 1.0 mV at the fast corner. The model has no mismatch and none of the multiplier's or slicer's own noise, so these curves are bounds that the input noise estimate alone sets, more than a decade below the 10 mV of the specification.
+   Bit-error ratio against input amplitude from the real-number model with its noise estimate, at the three corners. From ``make model-ber``, which writes doc/model_ber.csv: a PRBS15 at 10 Mb/s with each corner's noise estimate, 1e5 bits a point at 0.6, 0.8 and 1.0 mV and 2e4 bits elsewhere. No error was counted in 2e4 bits at 0.5 mV at the typical and slow corners, nor in 1e5 bits at 0.8 mV at the fast corner. At the fast corner 39 to 50% of the bits are wrong from 0.2 to 0.5 mV. The model has no mismatch and none of the multiplier's or slicer's own noise, so these curves are bounds that the input noise estimate alone sets, more than a decade below the 10 mV of the specification.
 
 .. figure:: supply_current.png
 
-   Average supply current of the receive chain (bias current included, checker excluded) over 16 bits of alternating tones at 10 mV, against supply, at each corner's process and temperature, from ``signoff sim signoff/ophfsk.toml supply_sweep --corner typical,slow,fast --at vdd=1.6,1.7,1.8,1.9,1.98``. It stays between 0.66 mA and 0.70 mA.
+   Average supply current of the receive chain (bias current included, checker excluded) over 16 bits of alternating tones at 10 mV, against supply, at each corner's process and temperature, from ``signoff sim signoff/ophfsk.toml supply_sweep --corner typical,slow,fast --at vdd=1.6,1.7,1.8,1.9,1.98`` on the whole extracted chain. It stays between 0.760 mA and 0.794 mA.
 
 .. figure:: preamp_layout.png
 
@@ -435,7 +468,7 @@ Curves
 
    The slicer, 9.7 x 34.0 um: the input pair in common centroid at the bottom, the latch mirrored about the vertical axis, and the set-reset latch, clock buffer and output inverter at the top.
 
-The plots are generated by ``doc/plots.py`` (``make plots``) from the runs named above, and the layout pictures by ``layout/plot_layout.py`` (``make picture``). The four curves were taken before the budget changes of the drawn macro (the preamplifier's first stage at 200 uA, the filter's 19 um MIMs, the lattice sinks at 5 uA and the slicer's 24 um pair) and on the schematic leaves, and have not been taken again. They show the shape of each quantity, and the tables above give the figures of the design as drawn. The supply current in particular is now near 0.780 mA at 1.8 V.
+The plots are generated by ``doc/plots.py`` (``make plots``) from the runs named above, and the layout pictures by ``layout/plot_layout.py`` (``make picture``). The four curves were taken on the receive chain drawn as one macro, the model's from its fits to the whole extracted chain.
 
 Trim
 ----
@@ -450,7 +483,7 @@ The all-pass lag depends on the product of the res_high_po series arms and the M
      - Typical
      - Slow
      - Fast
-   * - code chosen at 1.8 V, 27 C (extracted blocks)
+   * - code chosen at 1.8 V, 27 C (extracted chain)
      - 3
      - 1
      - 6
@@ -704,15 +737,15 @@ The receiver is turned off by stopping IBIAS and CLK, with no pin of its own. CL
      - 0.8
      - 0.9
      - 0.8
-   * - search after a wake: code found with CAL raised 0.7 us after IBIAS returns, and on the settled chain
+   * - search after a wake: code found with CAL raised 0.73 us after IBIAS returns, and on the settled chain
      - equal
      -
      - 2, 2
      - 11, 11
 
-Bench standby decides four bits on the 60 MHz tone, stops IBIAS (a 10 ns ramp) and CLK 10 ns after a falling edge, and turns the input to the 100 MHz tone for the first microsecond after the stop, so that a latch that lost its state would show it. Bench wake starts from the operating point with IBIAS at zero, which is the state after a long standby (VCMI near VSS), and steps IBIAS to 20 uA with CLK and the 10 mV PRBS running. The chain decides right once VCMI passes about 0.65 to 0.72 V, well before VCMI settles (2.2 to 3.1 us to within 1%). The simulated slicer has neither offset nor noise, so the second wake figure also asks for about three sigma of the slicer's offset behind the filter. A faster wake would need a stronger VCMI source, which costs current.
+Bench standby decides four bits on the 60 MHz tone, stops IBIAS (a 10 ns ramp) and CLK 10 ns after a falling edge, and turns the input to the 100 MHz tone for the first microsecond after the stop, so that a latch that lost its state would show it. Bench wake starts from the operating point with IBIAS at zero, which is the state after a long standby (VCMI near VSS), and steps IBIAS to 20 uA with CLK and the 10 mV PRBS running. VCMI settles to within 1% of its final level only 2.2 to 3.1 us after IBIAS returns, so the chain decides right well before VCMI has settled. When CAL rises in bench cal_wake, 0.73 us after IBIAS returns, VCMI stands at 0.728 V of its final 1.039 V at the slow corner and at 0.688 V of 0.939 V at the fast corner. The simulated slicer has neither offset nor noise, so the second wake figure also asks for about three sigma of the slicer's offset behind the filter. A faster wake would need a stronger VCMI source, which costs current.
 
-CAL must be low across a power-down, and must be raised no earlier than 0.7 us (seven bit periods) after IBIAS returns. A search that decides inside the wake ramp can take a wrong most significant bit and move the code by half the range. Bench cal_wake raises CAL exactly 0.7 us after IBIAS returns, at the slow and fast corners, then lowers CAL and searches again on the settled chain in the same run, and row cal_wake_shift holds the two codes equal. No figure of this section comes from a DC operating point, because with CLK held low the set-reset latch's operating point is metastable, with both outputs near mid-rail and tens of uA of crowbar current, and every bench fails when ngspice reports that its operating point failed. The figures are those of run A, on the whole extracted chain.
+CAL must be low across a power-down, and must be raised no earlier than 1 us (ten bit periods) after IBIAS returns, which covers the wake time with the slicer's offset allowed for. A search that decides inside the wake ramp can take a wrong most significant bit and move the code by half the range. Bench cal_wake raises CAL 0.73 us after IBIAS returns, at the largest wake time of bench wake (0.7 us) and 30 ns into a bit as bench cal does, at the slow and fast corners, then lowers CAL and searches again on the settled chain in the same run, and row cal_wake_shift holds the two codes equal. No figure of this section comes from a DC operating point, because with CLK held low the set-reset latch's operating point is metastable, with both outputs near mid-rail and tens of uA of crowbar current, and every bench fails when ngspice reports that its operating point failed. The figures are those of run A, on the whole extracted chain.
 
 Test mode
 ---------

@@ -16,7 +16,7 @@ The plan was reviewed against the specification before design work began. Each f
      - One resistively loaded pair at the fast corner gives about 4 V/V, an LO swing near 65 mV and a step near 50 mV against the 100 mV row.
      - high
      - Two cascaded pairs, AC-coupled between them, second-stage loads 2 kohm, 20 kohm lattice arms with 10 uA sinks.
-     - Bench ``phase`` prints the preamplifier gain at 60, 80 and 100 MHz loaded by the real core at every corner. Bench ``step`` prints the LO swing at 20 mV input (``lo60_mv``, ``lo100_mv``) and at 10 mV input (``lo60_10mv_mv``, ``lo100_10mv_mv``). Row ``step`` at every corner.
+     - Bench ``phase`` prints the preamplifier gain at 60, 80 and 100 MHz loaded by the real core at every corner. Bench ``step`` prints the LO swing at 20 mV input (``lo60_mv``, ``lo100_mv``), and the design-time bench ``tones`` at 10 mV input (``lo60_10mv_mv``, ``lo100_10mv_mv``). Row ``step`` at every corner.
    * - D2
      - 4 um2 quad devices with a 120 mV LO give 9.7 MHz of offset at 3 sigma.
      - high
@@ -100,7 +100,7 @@ The plan for drawing the discriminator core, with the first-cut netlists and the
    * - R3
      - At the fast corner a 10 mV input reaches the slicer as about 30 mV, which the error count alone hides.
      - medium
-     - Benches ``prbs`` and ``prbs_5mv`` print ``eye_mv``, the smallest slicer input at the decision instants over the compared bits, signed so that a right decision is positive. Bench ``step`` prints the LO swing at 10 mV input.
+     - Benches ``prbs`` and ``prbs_5mv`` print ``eye_mv``, the smallest slicer input at the decision instants over the compared bits, signed so that a right decision is positive. The design-time bench ``tones`` prints the LO swing at 10 mV input.
      - Unit tests of ``eye_margin`` with known answers, both signs and garbled inputs. The README gives the eye at every corner.
 
 Test mode and flow
@@ -280,8 +280,8 @@ The plan to draw the receive chain as one hard macro and to characterise power-d
    * - M4
      - The chain is ready only once VCMI has recharged through the replica, so a bench sized on a few bits would never see 32 clean bits, and a search raised inside the wake ramp could take a wrong most significant bit.
      - medium
-     - Bench wake runs 2.5 us plus 32 bits after IBIAS returns. The datasheet requires CAL low across a power-down and raised no earlier than the measured wake time (0.7 us). The wake came out at 0.6 to 0.7 us, faster than the 1 to 1.5 us of the charge estimate, because the chain decides right long before VCMI settles.
-     - Row wake_time at every corner. Bench cal_wake at the slow and fast corners raises CAL 0.7 us after IBIAS returns and searches again on the settled chain in the same run (row cal_wake_shift). Design-time runs of bench cal_wake on the schematic with CAL raised 30 and 230 ns after the wake still found the settled codes, so the wrong MSB was not seen at these corners.
+     - Bench wake runs 2.5 us plus 32 bits after IBIAS returns. The datasheet requires CAL low across a power-down and raised no earlier than 1 us after IBIAS returns, which covers the largest wake time (0.7 us) and the wake with 6 mV at the slicer (0.9 us). The wake came out at 0.6 to 0.7 us, faster than the 1 to 1.5 us of the charge estimate, because the chain decides right long before VCMI settles.
+     - Row wake_time at every corner. Bench cal_wake at the slow and fast corners raises CAL 0.73 us after IBIAS returns (the largest wake time, 30 ns into a bit) and searches again on the settled chain in the same run (row cal_wake_shift). Design-time runs of bench cal_wake on the schematic with CAL raised 30 and 230 ns after the wake still found the settled codes, so the wrong MSB was not seen at these corners.
    * - M5
      - The cell scripts ended with a GDS write and quit at file scope, so a top script could not source them, and a patched cell would not rebuild the top's GDS, so the preamplifier's faults would reach no row.
      - medium

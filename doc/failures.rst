@@ -256,7 +256,7 @@ The reset test of the logic first powered up a variant with CAL already high, an
 Icarus traps in the logic's testbenches
 ---------------------------------------
 
-Icarus 13 stopped with an internal assertion (eval_tree.cc) where a string parameter set with -P was compared in a generate if, and printed blanks for a ?: between strings of different lengths. The parameter is now untyped and the strings are chosen with if and else. An `include of a corner's fit inside #( ) on one line gives "macro expansion cannot be directive keywords", so each fit file is included on a line of its own. $dist_uniform returns 0 as the first draw for seeds 1 to 7, so the model's calibration run spreads the tone's phase over the searches with a golden-ratio sequence instead of a seeded draw.
+Icarus 13 stopped with an internal assertion (eval_tree.cc) where a string parameter set with -P was compared in a generate if, and printed blanks for a ?: between strings of different lengths. The parameter is now untyped and the strings are chosen with if and else. An ```include`` of a corner's fit inside #( ) on one line gives "macro expansion cannot be directive keywords", so each fit file is included on a line of its own. $dist_uniform returns 0 as the first draw for seeds 1 to 7, so the model's calibration run spreads the tone's phase over the searches with a golden-ratio sequence instead of a seeded draw.
 
 A fault looked uncaught in a copy inside the repository
 --------------------------------------------------------
@@ -297,4 +297,13 @@ The drawn receive chain adds its own configuration and three power-down benches 
 - Bench step also ran a second transient at 10 mV that printed only the LO swing at 10 mV, which no row uses and bench tones prints with longer holds. It was removed, so that bench step and the preamplifier fault that reruns it take one transient a corner.
 - Bench corrupt held the 60 MHz tone over the whole 81-bit stream. It now ends three bits after the compare at which a clean stream raises PASS (66 bits), which keeps the case of design review D3.
 
-A larger step limit for bench offset was tried and not taken. At 600 and 800 ps the centre without mismatch moved from 78.2 to 77.8 and 77.4 MHz (the same four samples), so the 400 ps limit stays.
+A larger step limit for bench offset was tried and not taken. At 600 and 800 ps the centre without mismatch moved from 78.2 to 77.8 and 77.4 MHz (the same four samples), so the 400 ps limit stays. With these cuts, the drawn chain, its configuration and the power-down benches, a clean clone's ``bash .ci/run`` with an empty HOME took 1158 s of wall time on 8 cores and 8,162 s of CPU (136.0 core-minutes, from ``/usr/bin/time -v``). The spec check of signoff/ophfsk.toml took 952 s and its faults 184 s, against 954 and 267 s before, and the checks of signoff/ophfsk_rx.toml, which ran beside it, took 180 s together.
+
+Power-down benches
+------------------
+
+The first cut of bench cal_wake stopped with "time reversal" from d_cosim at the fall of CAL, with a 300 ps step limit. CAL's fall clears the trim controller without a clock edge and Icarus answers at once, and when ngspice then rejects a step longer than d_cosim's 100 ps delay it has to go back behind a time that Icarus has already passed. The fall of CAL is now drawn in ten segments of 100 ps, each a breakpoint, so that every step through it is within the delay. A 100 ps limit over the whole run also worked, but took 395 s a corner on the extracted chain.
+
+Bench standby first held the 100 MHz tone before the stop, so that DATA held a 1. In runs with no clock at all, the latch that the operating point leaves metastable resolved to 1 at the fast corner whatever the tone, and towards the input tone's decision at the other corners, so a held 1 would show little. The bench now decides on the 60 MHz tone and turns the input to the 100 MHz tone for the first microsecond after the stop. It also took 208 s a corner on the extracted chain, because a 400 ps limit over 20 us is about 50,000 steps. The input now comes to rest 1 us after the stop and the step limit is 10 ns. At the typical corner the decisions are the same and every current agrees with the 400 ps run within 0.03% (0.2755 uA 10 us after the stop in both).
+
+Bench wake counts its wake time on DATA alone, and the simulated slicer has neither offset nor noise, so it decided an input of 0.08 mV right. The run of zeros of the PRBS right after the bias step also had the sign of the settling chain. The bench therefore also prints wake_margin_us, the start of the first 32 right bits with at least 6 mV at the slicer, about three sigma of the slicer's offset behind the filter.

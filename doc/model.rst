@@ -49,7 +49,7 @@ Input noise is a density e_n added to vin. It is an estimate. ngspice has no per
 Parameters and fits
 -------------------
 
-The model bench is ``python3 model/model_bench.py``, the command bench model of signoff/ophfsk.toml with the cells bias, preamp, disc_core (extracted), bbfilter and slicer. It chooses the trim code as every bench does, runs the block decks below through the corner's header and netlist, fits the parameters with model/fit.py, writes them to model_params.json in its run folder and prints each as fit_NAME. The static code goes to model_trim.json beside it, because it is a setting of the testbenches and not a parameter of the model. The transistor step runs in a second ngspice process beside the block decks, with bench step's deck and stimulus (20 mV peak from 200 ohms a leg, 1 us of the 60 MHz tone, then 1 us of the 100 MHz tone, each averaged over its last 0.4 us). Nothing is taken from that run for the fit. The model's step runs in step_tb with CODE held at the static code and the half bit off.
+The model bench is ``python3 model/model_bench.py``, the command bench model of signoff/ophfsk.toml with the receive chain ophfsk_rx and the cells bias, preamp, disc_core, bbfilter and slicer, each as Magic extracts it. The block decks instantiate single cells, and the transistor step runs on the whole chain. It chooses the trim code as every bench does, runs the block decks below through the corner's header and netlist, fits the parameters with model/fit.py, writes them to model_params.json in its run folder and prints each as fit_NAME. The static code goes to model_trim.json beside it, because it is a setting of the testbenches and not a parameter of the model. The transistor step runs in a second ngspice process beside the block decks, with bench step's deck and stimulus (20 mV peak from 200 ohms a leg, 1 us of the 60 MHz tone, then 1 us of the 100 MHz tone, each averaged over its last 0.4 us). Nothing is taken from that run for the fit. The model's step runs in step_tb with CODE held at the static code and the half bit off.
 
 .. list-table:: Block runs of the model bench
    :header-rows: 1
@@ -84,7 +84,7 @@ The model bench is ``python3 model/model_bench.py``, the command bench model of 
 
 The limit is fitted to the compression of the 80 MHz swing against the smallest level, with the model's own pole roll-off at 80 MHz. The port scales are the least-squares fit of G tanh(x / V_LO) tanh(x / V_RF) to the even part of the DC sweep. The DC sweep cannot tell the two ports apart, so V_RF is taken as the larger. The gain and delay are fitted to the four tone points with the lattice of the phase run and the port scales of the DC sweep, on a 1 ps grid of delays. The slicer offset is taken without mismatch, so it is near zero and resolved to 0.015 mV. The clock-to-DATA delay is the mean over the six toggling bits, from CLK at the slicer pin to DATA, both at half the supply.
 
-The fitted values below are those of the fit files, made by ``python3 model/long_runs.py fits``, the command of ``make model-fits``, on the drawn cells with the core that has the half bit. Bench model refits every parameter at every run, so the figures of the specification's rows come from the design as drawn, and the datasheet gives them. The defaults of ophfsk_model are the typical corner's fit, with the noise off.
+The fitted values below are those of the fit files, made by ``python3 model/long_runs.py fits``, the command of ``make model-fits``, on the receive chain drawn as one macro (its flat extraction for the preamplifier's runs, the cells' own extractions for the block decks). Bench model refits every parameter at every run, so the figures of the specification's rows come from the design as drawn, and the datasheet gives them. The defaults of ophfsk_model are the typical corner's fit, with the noise off.
 
 .. list-table:: Model parameters at each corner
    :header-rows: 1
@@ -96,14 +96,14 @@ The fitted values below are those of the fit files, made by ``python3 model/long
      - Fast
    * - preamp_gain60, preamp_gain100
      - preamplifier gain loaded by the core at 60 and 100 MHz (V/V)
-     - 26.89, 22.86
-     - 37.09, 30.98
-     - 18.33, 15.84
+     - 27.09, 23.18
+     - 37.41, 31.47
+     - 18.45, 16.03
    * - preamp_limit_v
      - second-stage limiting level ahead of the load pole (V)
-     - 0.662
-     - 0.744
-     - 0.577
+     - 0.664
+     - 0.746
+     - 0.579
    * - lattice_lag80_code0_deg to lattice_lag80_code15_deg
      - lattice lag at 80 MHz of each code (deg)
      - table below
@@ -277,31 +277,31 @@ Agreement
      - 60 MHz tone, transistors / model (mV)
      - 100 MHz tone, transistors / model (mV)
    * - typical
-     - 244.63
-     - 245.26
-     - 0.26
-     - 247.43
-     - 1.14
-     - 111.14 / 112.76
-     - -133.49 / -132.50
+     - 245.15
+     - 246.44
+     - 0.52
+     - 248.60
+     - 1.41
+     - 111.89 / 113.27
+     - -133.26 / -133.17
    * - slow
-     - 277.18
-     - 277.61
-     - 0.16
-     - 279.90
-     - 0.98
-     - 143.04 / 138.43
-     - -134.14 / -139.18
+     - 276.93
+     - 278.56
+     - 0.59
+     - 280.80
+     - 1.40
+     - 144.76 / 139.17
+     - -132.17 / -139.40
    * - fast
-     - 185.52
-     - 181.82
-     - 2.00
-     - 183.56
-     - 1.06
-     - 80.86 / 79.62
-     - -104.66 / -102.20
+     - 187.01
+     - 183.33
+     - 1.97
+     - 185.08
+     - 1.04
+     - 81.29 / 80.05
+     - -105.73 / -103.28
 
-The figures come from the run that made the fit files, with CODE held at the static code, in which the three corners took 255 s of wall time together, most of it the transistor steps, with the block decks running beside them. The row model_agreement holds the error at the 0.25 ns step within 15% at every corner. The bench also runs the model at 0.5 ns (model_step_coarse_mv, step_error_coarse_pct), the step of the long runs. The step agrees within 2.0% at every corner, and the level of each tone within 5.1 mV. At the slow corner the model's output is 4.6 and 5.0 mV lower than the transistors' for the two tones. On the schematics of every cell (``python3 model/long_runs.py fits --schematic``) the errors at the 0.25 ns step are 1.71, 2.45 and 1.61% and the model's steps 257.59, 295.42 and 195.73 mV at the typical, slow and fast corners.
+The figures come from the run that made the fit files, with CODE held at the static code, in which the three corners took 263 s of wall time together, most of it the transistor steps, with the block decks running beside them. The row model_agreement holds the error at the 0.25 ns step within 15% at every corner. The bench also runs the model at 0.5 ns (model_step_coarse_mv, step_error_coarse_pct), the step of the long runs. The step agrees within 2.0% at every corner, and the level of each tone within 7.3 mV. At the slow corner the model's 60 MHz level is 5.6 mV below the transistors' and its 100 MHz level 7.2 mV further from zero. On the schematics of every cell (``python3 model/long_runs.py fits --schematic``) the errors at the 0.25 ns step are 1.71, 2.45 and 1.61% and the model's steps 257.59, 295.42 and 195.73 mV at the typical, slow and fast corners.
 
 Noise estimate
 --------------
@@ -333,12 +333,12 @@ The figures come from the run that made the fit files.
 Long runs
 ---------
 
-The long runs are make targets outside CI. Each first runs the model bench at every corner (``signoff sim signoff/ophfsk.toml model --corner C --out build/model_C``, with ``--schematic`` when model/long_runs.py is given it) to get that corner's parameters and static code, and then runs the model in Icarus at a 0.5 ns step, with at most four vvp processes at once (two for the trim search). The results are written to doc/model_sweep.csv, doc/model_ber.csv and doc/model_cal.csv. The sweep and the bit-error runs below were made on the extracted core and the schematic leaves before the macro's other cells were drawn and resized and before the model took CODE, and have not been taken again.
+The long runs are make targets outside CI. Each first runs the model bench at every corner (``signoff sim signoff/ophfsk.toml model --corner C --out build/model_C``, with ``--schematic`` when model/long_runs.py is given it) to get that corner's parameters and static code, and then runs the model in Icarus at a 0.5 ns step, with at most four vvp processes at once (two for the trim search). The results are written to doc/model_sweep.csv, doc/model_ber.csv and doc/model_cal.csv. The sweep and the bit-error runs below were made on the receive chain drawn as one macro.
 
 Discriminator output against frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make model-sweep`` holds a tone at 20 mV for the model bench's hold (1 us) at each frequency from 50 to 110 MHz in 2.5 MHz steps, with the noise off, and averages the baseband over the last 0.4 us. The run below was made with a hold of 1.5 us and took 329 s, of which 328 s were the three model benches.
+``make model-sweep`` holds a tone at 20 mV for the model bench's hold (1 us) at each frequency from 50 to 110 MHz in 2.5 MHz steps, with the noise off, and averages the baseband over the last 0.4 us. The run below took 302 s, of which 301 s were the three model benches.
 
 .. list-table:: Settled baseband at 20 mV, model (mV)
    :header-rows: 1
@@ -348,59 +348,59 @@ Discriminator output against frequency
      - Slow
      - Fast
    * - 50
-     - 204.53
-     - 236.69
-     - 150.02
+     - 200.34
+     - 233.23
+     - 150.41
    * - 55
-     - 160.52
-     - 189.77
-     - 114.98
+     - 156.07
+     - 185.57
+     - 114.46
    * - 60
-     - 118.94
-     - 145.17
-     - 82.33
+     - 114.10
+     - 140.06
+     - 80.73
    * - 65
-     - 79.93
-     - 102.97
-     - 52.23
+     - 74.51
+     - 96.78
+     - 49.36
    * - 70
-     - 43.55
-     - 63.24
-     - 24.76
+     - 37.37
+     - 55.79
+     - 20.41
    * - 75
-     - 9.85
-     - 26.01
-     - -0.07
+     - 2.69
+     - 17.14
+     - -6.10
    * - 80
-     - -21.18
-     - -8.69
-     - -22.30
+     - -29.52
+     - -19.14
+     - -30.21
    * - 85
-     - -49.55
-     - -40.89
-     - -42.04
+     - -59.28
+     - -53.05
+     - -51.98
    * - 90
-     - -75.33
-     - -70.63
-     - -59.39
+     - -86.65
+     - -84.62
+     - -71.52
    * - 95
-     - -98.60
-     - -97.96
-     - -74.51
+     - -111.70
+     - -113.88
+     - -88.93
    * - 100
-     - -119.46
-     - -122.98
-     - -87.56
+     - -134.49
+     - -140.74
+     - -104.35
    * - 105
-     - -138.01
-     - -145.71
-     - -98.71
+     - -155.17
+     - -165.75
+     - -117.89
    * - 110
-     - -154.39
-     - -166.30
-     - -108.12
+     - -173.79
+     - -188.53
+     - -129.71
 
-The CSV holds every 2.5 MHz step. The output crosses zero at 76.6, 78.7 and 75.0 MHz at the typical, slow and fast corners, below 80 MHz although the trim puts the lattice's lag within 2.2 degrees of 90 there. The multiplier's RF-path delay adds about 2 degrees at 80 MHz, and the lattice's lag falls by about 0.6 degrees per MHz, so the crossing moves down by about 3 MHz besides each corner's trim residue.
+The CSV holds every 2.5 MHz step. The output crosses zero at 75.4, 77.3 and 73.8 MHz at the typical, slow and fast corners, below 80 MHz although the trim puts the lattice's lag within 2.7 degrees of 90 there. The multiplier's RF-path delay adds about 2 degrees at 80 MHz, and the lattice's lag falls by about 0.6 degrees per MHz, so the crossing moves down by about 3 MHz besides each corner's trim residue.
 
 Bit errors against amplitude
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -417,34 +417,34 @@ Bit errors against amplitude
      - Fast, errors (BER)
    * - 0.2
      - 20,000
-     - 3480 (1.7e-01)
-     - 4533 (2.3e-01)
-     - 5192 (2.6e-01)
+     - 8679 (4.3e-01)
+     - 417 (2.1e-02)
+     - 10051 (5.0e-01)
    * - 0.3
      - 20,000
-     - 1228 (6.1e-02)
-     - 1967 (9.8e-02)
-     - 2306 (1.2e-01)
+     - 1698 (8.5e-02)
+     - 25 (1.3e-03)
+     - 10047 (5.0e-01)
    * - 0.4
      - 20,000
-     - 325 (1.6e-02)
-     - 566 (2.8e-02)
-     - 790 (4.0e-02)
+     - 2 (1.0e-04)
+     - 3 (1.5e-04)
+     - 9938 (5.0e-01)
    * - 0.5
      - 20,000
-     - 66 (3.3e-03)
-     - 108 (5.4e-03)
-     - 187 (9.4e-03)
+     - 0
+     - 0
+     - 7725 (3.9e-01)
    * - 0.6
      - 100,000
-     - 39 (3.9e-04)
-     - 55 (5.5e-04)
-     - 174 (1.7e-03)
+     - 0
+     - 0
+     - 6654 (6.7e-02)
    * - 0.8
      - 100,000
      - 0
      - 0
-     - 3 (3.0e-05)
+     - 0
    * - 1
      - 100,000
      - 0
@@ -456,7 +456,7 @@ Bit errors against amplitude
      - 0
      - 0
 
-The run took the noise densities of its own fits (10.02, 8.78 and 11.65 nV/rtHz), on the extracted core and the schematic leaves before the macro's other cells were drawn and resized. It took 1437 s, of which 375 s were the three model benches. No error was counted in 100,000 bits at 0.8 mV at the typical and slow corners and at 1.0 mV at the fast corner, which bounds the BER there below 3e-5 at 95% confidence. The slow corner has less noise than the typical one but more errors at the same amplitude. Its baseband poles are the lowest (9.6 and 11.7 MHz), but the cause was not looked into. These limits are those that the input noise estimate alone sets. The slicer's offset with mismatch (2.15 mV at 1 sigma in bench slicer_offset) and its own noise are not in the model.
+The run took the noise densities of its own fits (7.53, 6.61 and 8.73 nV/rtHz), on the receive chain drawn as one macro. It took 1367 s, of which 315 s were the three model benches. No error was counted in 20,000 bits at 0.5 mV at the typical and slow corners, nor in 100,000 bits at 0.6 mV there and at 0.8 mV at the fast corner, which bounds the BER at those 100,000-bit points below 3e-5 at 95% confidence. At the fast corner 39 to 50% of the bits are wrong from 0.2 to 0.5 mV, where the run on the extracted core and the schematic leaves before the other cells were drawn counted 26% at 0.2 mV and 0.94% at 0.5 mV with a higher noise density (11.65 nV/rtHz). The cause of the change was not looked into. These limits are those that the input noise estimate alone sets. The slicer's offset with mismatch (2.15 mV at 1 sigma in bench slicer_offset) and its own noise are not in the model.
 
 Trim search
 ~~~~~~~~~~~

@@ -80,7 +80,7 @@ def supply_current():
         axes.plot([float(vdd) for vdd in SUPPLIES], current, marker="o", markersize=3, label=CORNER_LABELS[corner])
     axes.set_xlabel("supply (V)")
     axes.set_ylabel("supply current (mA)")
-    axes.set_ylim(0.60, 0.75)
+    axes.set_ylim(0.70, 0.85)
     axes.set_title("supply current, 16 bits of alternating tones at 10 mV", fontsize=9)
     axes.legend(fontsize=7)
     save(fig, "supply_current.png")

@@ -13,37 +13,43 @@ A logical 1 is the 100 MHz tone. The all-pass has a 3-bit trim, chosen once per 
 
 ## Results
 
-Every analog block is drawn: the bias, the preamplifier, the baseband filter and the slicer as one Magic cell each, and the lattice all-pass with its trim array and the Gilbert multiplier as one core, disc_core. Every transistor row below is taken on the five cells as Magic extracts them (capacitance only), with estimated loads on the wires between them. The corners are typical (tt, 1.8 V, 27 C), slow (ss, resistors and MIM high, 1.6 V, -20 C) and fast (ff, resistors and MIM low, 1.98 V, 85 C). signoff's own table (build/signoff/ophfsk/spec/table.md) says "met on the schematic" for the transistor rows because the configuration is of kind models; every cell in those runs is an extracted layout.
+Every analog block is drawn, and the receive chain is one hard macro, ophfsk_rx: the bias, the preamplifier, the core (the lattice all-pass with its trim array and the Gilbert multiplier, disc_core), the baseband filter and the slicer, placed and strapped in one Magic cell. Every transistor row below is taken on the whole chain as Magic extracts it (capacitance only), wiring between the cells included, which the source column calls the extracted chain. The corners are typical (tt, 1.8 V, 27 C), slow (ss, resistors and MIM high, 1.6 V, -20 C) and fast (ff, resistors and MIM low, 1.98 V, 85 C). signoff's own table (build/signoff/ophfsk/spec/table.md) says "met on the schematic" for the transistor rows because the configuration is of kind models; every cell in those runs is the extracted layout.
 
 | figure | limit | typical | slow | fast | source | run |
 |---|---|---|---|---|---|---|
-| bit errors, 64-bit PRBS7 at 10 mV | 0 | 0 | 0 | 0 | extracted blocks | A, bench prbs |
-| eye at the slicer, 10 mV input (mV) | | 69.1 | 70.7 | 40.4 | extracted blocks | A, bench prbs |
-| test-mode PASS after the clean stream | 1 | 1 | 1 | 1 | extracted blocks | A, bench prbs |
-| test-mode PASS after the corrupted stream | 0 | 0 | 0 | 0 | extracted blocks | A, bench corrupt |
-| test-mode PASS with the input held at 60 MHz | 0 | 0 | 0 | 0 | extracted blocks | A, bench corrupt (flag_held) |
-| discriminator step at 20 mV (mV) | at least 100 | 244.6 | 277.2 | 185.5 | extracted blocks | A, bench step |
-| all-pass lag at 80 MHz after the trim (deg) | 82 to 98 | 91.0 | 89.1 | 92.7 | extracted blocks | A, bench phase; B, bench lattice |
-| trim code chosen at 1.8 V, 27 C | | 3 | 1 | 6 | extracted blocks | A, bench phase; B, bench lattice |
-| supply current over the PRBS run (mA) | under 1.2 (typical) | 0.780 | 0.760 | 0.793 | extracted blocks | A, bench prbs |
-| offset at the slow corner, mean -/+ 3 sigma (MHz) | within -5 and 5 | | -1.15 to 1.01 | | extracted blocks | A, bench offset, 40 samples |
-| lattice lag at 80 MHz after the self-calibrated search (deg), a row of the project | 86 to 94 | 91.0 | 89.1 | 90.0 | extracted blocks with the logic | A, bench cal |
-| code found by the search, half bit last | | 6 | 2 | 11 | extracted blocks with the logic | A, bench cal |
-| bit errors, 64-bit PRBS7 at 10 mV with the found code, a row of the project | 0 | 0 | 0 | 0 | extracted blocks with the logic | A, bench cal |
-| CLK cycles from CAL to CAL_DONE, a row of the project | at most 32 | 31 | 31 | 31 | extracted blocks with the logic | A, bench cal |
-| bit errors, 64-bit PRBS7 at 5 mV (stretch) | 0 | 0 | 0 | 0 | extracted blocks | A, bench prbs_5mv |
-| eye at the slicer, 5 mV input (mV) | | 21.8 | 29.2 | 10.8 | extracted blocks | A, bench prbs_5mv |
-| supply current (stretch, mA) | under 0.8 (typical) | 0.780 | | | extracted blocks | A, bench prbs |
-| preamplifier gain at 60 / 80 / 100 MHz, loaded by the core (V/V) | 14 at 80 MHz (architecture budget) | 26.9 / 24.7 / 22.9 | 37.1 / 33.8 / 31.0 | 18.3 / 17.0 / 15.8 | extracted blocks | A, bench phase |
-| lattice magnitude at 60 / 100 MHz | 0.75 (architecture budget) | 0.851 / 0.767 | 0.825 / 0.726 | 0.876 / 0.806 | extracted blocks | A, bench phase |
-| LO swing at 20 mV, 60 / 100 MHz tone (mV peak differential) | 250 (architecture budget) | 454 / 394 | 578 / 503 | 329 / 287 | extracted blocks | A, bench step |
-| LO swing at 10 mV, 60 / 100 MHz tone (mV peak differential) | 120 (architecture budget) | 258 / 220 | 348 / 294 | 178 / 154 | extracted blocks | A, bench step |
-| 2f ripple at the slicer, share of half the step (%) | 12 (architecture budget) | 5.84 | 5.17 | 7.32 | extracted blocks | A, bench step |
-| baseband -3 dB of the fitted poles (MHz) | 5 to 10 (architecture budget) | 6.8 | 5.5 | 8.6 | fit to the extracted blocks | A, bench model |
-| real-number model against transistors, step at 20 mV (%) | within 15 | 0.26 | 0.16 | 2.00 | model against extracted blocks | A, bench model |
-| step of the real-number model at 20 mV (mV), a row of the project | at least 100 | 245.3 | 277.6 | 181.8 | model | A, bench model |
-| input-referred noise density, 60 to 100 MHz (nV/rtHz, estimate) | | 7.5 | 6.6 | 8.7 | .noise, extracted blocks | A, bench model |
-| spread of the two tones at the slicer at 10 mV (%) | 10 (design review R5) | 7.1 | 16.0 | 2.7 | extracted blocks | C, bench tones |
+| bit errors, 64-bit PRBS7 at 10 mV | 0 | 0 | 0 | 0 | extracted chain | A, bench prbs |
+| eye at the slicer, 10 mV input (mV) | | 70.9 | 72.2 | 41.4 | extracted chain | A, bench prbs |
+| test-mode PASS after the clean stream | 1 | 1 | 1 | 1 | extracted chain | A, bench prbs |
+| test-mode PASS after the corrupted stream | 0 | 0 | 0 | 0 | extracted chain | A, bench corrupt |
+| test-mode PASS with the input held at 60 MHz | 0 | 0 | 0 | 0 | extracted chain | A, bench corrupt (flag_held) |
+| discriminator step at 20 mV (mV) | at least 100 | 245.2 | 276.9 | 187.0 | extracted chain | A, bench step |
+| all-pass lag at 80 MHz after the trim (deg) | 82 to 98 | 91.0 | 89.1 | 92.7 | extracted chain | A, bench phase; B, bench lattice |
+| trim code chosen at 1.8 V, 27 C | | 3 | 1 | 6 | extracted chain | A, bench phase; B, bench lattice |
+| supply current over the PRBS run (mA) | under 1.2 (typical) | 0.780 | 0.761 | 0.793 | extracted chain | A, bench prbs |
+| offset at the slow corner, mean -/+ 3 sigma (MHz) | within -5 and 5 | | -1.54 to 1.84 | | extracted chain | A, bench offset, 40 samples |
+| lattice lag at 80 MHz after the self-calibrated search (deg), a row of the project | 86 to 94 | 91.0 | 89.1 | 90.0 | extracted chain with the logic | A, bench cal |
+| code found by the search, half bit last | | 6 | 2 | 11 | extracted chain with the logic | A, bench cal |
+| bit errors, 64-bit PRBS7 at 10 mV with the found code, a row of the project | 0 | 0 | 0 | 0 | extracted chain with the logic | A, bench cal |
+| CLK cycles from CAL to CAL_DONE, a row of the project | at most 32 | 31 | 31 | 31 | extracted chain with the logic | A, bench cal |
+| supply current 10 us after IBIAS and CLK stop (uA), a row of the project | at most 5 | 0.276 | 0.239 | 0.593 | extracted chain | A, bench standby |
+| DATA held through standby, a row of the project | held | held | held | held | extracted chain | A, bench standby |
+| wake time to the first of 32 error-free bits at 10 mV (us), a row of the project | at most 2.5 | 0.6 | 0.7 | 0.6 | extracted chain | A, bench wake |
+| the same with 6 mV at the slicer on every bit (us) | | 0.8 | 0.9 | 0.8 | extracted chain | A, bench wake |
+| code found with CAL 0.73 us after a wake, against the settled chain's, a row of the project | equal | | 2, 2 | 11, 11 | extracted chain with the logic | A, bench cal_wake |
+| wrong decisions on each tone held at 10 mV, row of the receive chain | 0 | 0 | 0 | 0 | extracted chain | F, bench rx |
+| bit errors, 64-bit PRBS7 at 5 mV (stretch) | 0 | 0 | 0 | 0 | extracted chain | A, bench prbs_5mv |
+| eye at the slicer, 5 mV input (mV) | | 22.6 | 30.6 | 11.2 | extracted chain | A, bench prbs_5mv |
+| supply current (stretch, mA) | under 0.8 (typical) | 0.780 | | | extracted chain | A, bench prbs |
+| preamplifier gain at 60 / 80 / 100 MHz, loaded by the core (V/V) | 14 at 80 MHz (architecture budget) | 27.1 / 25.0 / 23.2 | 37.4 / 34.2 / 31.5 | 18.4 / 17.1 / 16.0 | extracted chain | A, bench phase |
+| lattice magnitude at 60 / 100 MHz | 0.75 (architecture budget) | 0.851 / 0.767 | 0.825 / 0.726 | 0.876 / 0.806 | extracted chain | A, bench phase |
+| LO swing at 20 mV, 60 / 100 MHz tone (mV peak differential) | 250 (architecture budget) | 458 / 400 | 583 / 511 | 331 / 291 | extracted chain | A, bench step |
+| LO swing at 10 mV, 60 / 100 MHz tone (mV peak differential) | 120 (architecture budget) | 259 / 223 | 351 / 299 | 179 / 156 | extracted chain | C, bench tones |
+| 2f ripple at the slicer, share of half the step (%) | 12 (architecture budget) | 5.96 | 5.28 | 7.45 | extracted chain | A, bench step |
+| baseband -3 dB of the fitted poles (MHz) | 5 to 10 (architecture budget) | 6.8 | 5.5 | 8.6 | fit to the extracted cells | A, bench model |
+| real-number model against transistors, step at 20 mV (%) | within 15 | 0.52 | 0.59 | 1.97 | model against the extracted chain | A, bench model |
+| step of the real-number model at 20 mV (mV), a row of the project | at least 100 | 246.4 | 278.6 | 183.3 | model | A, bench model |
+| input-referred noise density, 60 to 100 MHz (nV/rtHz, estimate) | | 7.5 | 6.6 | 8.7 | .noise, extracted chain | A, bench model |
+| spread of the two tones at the slicer at 10 mV (%) | 10 (design review R5) | 6.1 | 15.6 | 3.8 | extracted chain | C, bench tones |
 | slicer input offset behind the filter, 1 sigma over 16 samples (mV) | 2 (architecture budget) | 1.8 / 1.3 | | | schematic / extracted slicer and filter | D, bench slicer_offset |
 | multiplier tail node, operating point (V) | 0.28 at slow (architecture budget) | | 0.216 | | schematic | E, bench headroom |
 | failed checks of the logic's testbench, of 239 | 0 | 0 | | | logic RTL with the model at each corner's fit | A, bench logic |
@@ -54,11 +60,12 @@ Every analog block is drawn: the bias, the preamplifier, the baseband filter and
 
 Runs:
 
-- A: `signoff run signoff/ophfsk.toml` in the clean-clone CI run named below (every bench at the three corners, the offset bench on 40 fixed-seed mismatch samples at the slow corner, each of which finds the trim code and the centre without mismatch in its own run, and the logic and flow benches once). Bench cal runs the search with the logic in d_cosim on a 74 MHz tone, then the checker's sequence and the 64-bit PRBS at 10 mV with the found code.
+- A: `signoff run signoff/ophfsk.toml` in the clean-clone CI run named below (every bench at the three corners, the offset bench on 40 fixed-seed mismatch samples at the slow corner, each of which finds the trim code and the centre without mismatch in its own run, and the logic and flow benches once). Bench cal runs the search with the logic in d_cosim on a 74 MHz tone, then the checker's sequence and the 64-bit PRBS at 10 mV with the found code. Benches standby, wake and cal_wake stop and restart IBIAS (and CLK in standby) inside one transient each, never from a DC operating point with CLK held low, and each bench fails when ngspice reports that its operating point failed.
 - B: `signoff run signoff/disc_core.toml`, the core alone driven from resistors equal to the preamplifier's second-stage loads and loaded by the baseband filter. It chooses the same codes as bench phase in run A.
-- C: `signoff sim signoff/ophfsk.toml tones --corner typical,slow,fast -j 3`, a design-time bench that holds each tone at 10 mV for 1.2 us and compares the settled slicer inputs.
+- C: `signoff sim signoff/ophfsk.toml tones --corner typical,slow,fast -j 3` on the extracted chain, a design-time bench that holds each tone at 10 mV for 1.2 us, compares the settled slicer inputs and gives the LO swing at 10 mV.
 - D: `signoff sim signoff/ophfsk.toml slicer_offset --corner typical --samples 16`, first on the slicer and filter schematics before they were drawn, then on the drawn cells. The extraction splits the input pair into its six fingers a device, each with its own mismatch draw, so the drawn figure averages over more draws and may read low.
 - E: `signoff sim signoff/ophfsk.toml headroom --corner slow --schematic`, a design-time operating point that probes the multiplier inside the core.
+- F: `signoff run signoff/ophfsk_rx.toml` in the same CI run: DRC, LVS, extraction and the LEF of the drawn receive chain, and its own row on the whole extracted chain.
 
 The eye is the smallest slicer input at the decision instants over the 71 compared bits, signed so that a right decision is positive.
 
@@ -132,7 +139,7 @@ make crossings   # the shortest benches and the calibration at the crossings of 
 bash .ci/run     # the tests as CI runs them: build, unit tests, signoff run on each configuration, open items
 ```
 
-`make check` is the test command that `.ci/run` calls after installing what it needs. It runs the configurations in signoff/ at the same time, each into its own log, and prints the logs in turn. CI prints its own wall time at the end: a clean clone with an empty HOME took 1240 s on 8 cores and 7,834 s of CPU (130.6 core-minutes, from /usr/bin/time around `bash .ci/run`) with the self-calibrated trim, against 1163 s before it and 1787 to 2638 s before the cells were drawn. That is over the 20-minute target, which is listed in signoff/pending. `make sim BENCH=step CORNER=slow` runs one bench at one corner, and `make picture` renders every cell's layout into doc/.
+`make check` is the test command that `.ci/run` calls after installing what it needs. It runs the configurations in signoff/ at the same time, each into its own log, and prints the logs in turn. CI prints its own wall time at the end. The run that made the figures above (run A) was `bash .ci/run` on a clean clone of commit 97dd02c with an empty HOME, under `/usr/bin/time -v` on 8 cores: 1158 s of wall time and 8,162 s of CPU (136.0 core-minutes), with the receive chain drawn as one macro, its own configuration and the three power-down benches. The spec check of signoff/ophfsk.toml took 952 s and its faults 184 s. The run before the chain was drawn took 1240 s and 7,834 s of CPU. `make sim BENCH=step CORNER=slow` runs one bench at one corner, and `make picture` renders every cell's layout into doc/.
 
 ## Layout of the repository
 
