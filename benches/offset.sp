@@ -2,6 +2,8 @@ ophfsk offset
 .include $ROOT/benches/supply.inc
 .include $ROOT/benches/fsk_input.inc
 xdut vdd 0 inp inn ibias clk t2 t1 t0 0 data ophfsk_rx
+* DATA drives the logic's input and the wire to it, which lie outside the drawn macro
+cdata data 0 5f
 .tran 0.5n {tstop} 0 400p
 
 .control

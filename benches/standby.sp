@@ -16,6 +16,8 @@ rsn srcn inn 200
 vclk0 clk0 0 pulse(0 {vdd} 70n 1n 1n 49n 100n {pulses})
 rclk clk0 clk 500
 xdut vdd 0 inp inn ibias clk t2 t1 t0 0 data ophfsk_rx
+* DATA drives the logic's input and the wire to it, which lie outside the drawn macro
+cdata data 0 5f
 .tran {step} {tstop} 0 {step}
 
 .control

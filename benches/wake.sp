@@ -5,6 +5,8 @@ ophfsk wake
 * bias current returns from zero, so the operating point is the long standby
 ib vdd ibias pwl(0 0 {wake} 0 {wake + ramp} 20u)
 xdut vdd 0 inp inn ibias clk t2 t1 t0 0 data ophfsk_rx
+* DATA drives the logic's input and the wire to it, which lie outside the drawn macro
+cdata data 0 5f
 .tran 0.5n {tstop} 0 {step}
 
 .control

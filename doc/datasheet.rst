@@ -838,7 +838,7 @@ ophfsk_rx is one Magic cell built by layout/ophfsk_rx.tcl, which sources the fiv
      - east
      - y 26.70, 27.50, 28.30, 29.10
 
-IBIAS enters on the south edge under the bias cell, on one short metal2 run clear of every signal pair and of the logic pins. A second VDD rail runs inside the south edge (y 4.6 to 7.6 um) and is joined to the north rail beyond the slicer; it is not a pin.
+The positions are those of the pin rectangles in the LEF that ``make layout`` writes. IBIAS enters on the south edge under the bias cell, on one short metal2 run clear of every signal pair and of the logic pins. A second VDD rail runs inside the south edge (y 4.6 to 7.6 um) and is joined to the north rail beyond the slicer; it is not a pin.
 
 The logic is not part of the hard macro. ophfsk_logic is synthesised and routed in standard cells (flow/), and the chip connects the two as the macro's SPICE level spice/ophfsk.spice does:
 

@@ -307,3 +307,8 @@ The first cut of bench cal_wake stopped with "time reversal" from d_cosim at the
 Bench standby first held the 100 MHz tone before the stop, so that DATA held a 1. In runs with no clock at all, the latch that the operating point leaves metastable resolved to 1 at the fast corner whatever the tone, and towards the input tone's decision at the other corners, so a held 1 would show little. The bench now decides on the 60 MHz tone and turns the input to the 100 MHz tone for the first microsecond after the stop. It also took 208 s a corner on the extracted chain, because a 400 ps limit over 20 us is about 50,000 steps. The input now comes to rest 1 us after the stop and the step limit is 10 ns. At the typical corner the decisions are the same and every current agrees with the 400 ps run within 0.03% (0.2755 uA 10 us after the stop in both).
 
 Bench wake counts its wake time on DATA alone, and the simulated slicer has neither offset nor noise, so it decided an input of 0.08 mV right. The run of zeros of the PRBS right after the bias step also had the sign of the settling chain. The bench therefore also prints wake_margin_us, the start of the first 32 right bits with at least 6 mV at the slicer, about three sigma of the slicer's offset behind the filter.
+
+DATA left unloaded once the chain was drawn
+-------------------------------------------
+
+The estimated wire loads that the receive chain carried until it was drawn included 5 fF on DATA, which stood for the wire to the logic and the logic's input. Both lie outside the drawn macro, so the extraction of ophfsk_rx does not replace that load, and the first runs on the drawn chain drove DATA into nothing. The 5 fF now sits on DATA in the macro's SPICE level beside the logic, and in the decks that drive ophfsk_rx alone and read its decisions or current (step, offset, standby, wake, supply_sweep), as the slicer's own deck has it.
