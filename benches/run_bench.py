@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -102,6 +103,13 @@ def simulate(env, tag, title, body, search=False, extra="", levels=("ophfsk",)):
     if done.returncode != 0 or bad:
         raise measure.MeasureError(f"ngspice failed in {log}: {bad[:2] or done.returncode}")
     return text
+
+
+def together(*runs):
+    """Results of independent runs, each a call, made in ngspice processes side by side."""
+    with ThreadPoolExecutor(len(runs)) as pool:
+        futures = [pool.submit(run) for run in runs]
+        return [future.result() for future in futures]
 
 
 def trim_search(env):
@@ -259,17 +267,7 @@ def bench_codes(env):
 
 
 def bench_cal(env):
-    lags = code_lags(env)
-    for code in range(16):
-        print(f"lag80_code{code}_deg = {lags[code]:.3f}")
-    nearest = measure.choose_trim(lags)
-    static = 2 * measure.choose_trim({code: lags[2 * code] for code in range(8)})
-    print(f"nearest_code = {nearest}")
-    print(f"nearest_lag_deg = {lags[nearest]:.3f}")
-    print(f"static_code = {static // 2}")
-    print(f"static_lag_deg = {lags[static]:.3f}")
-
-    # the tone, then the prbs at 10 mV with the found code
+    # the tone, then the prbs at 10 mV with the found code, beside the ac run of every code's lag
     link_checker(env)
     bit_s = measure.BIT_NS * 1e-9
     start = CAL_PRBS_BITS * bit_s
@@ -284,7 +282,16 @@ def bench_cal(env):
         ".param trim=3", f".param cal_rise={cal_rise:.4e}", f".param test_rise={start:.4e}",
         f".param release={start + (SETTLE_BITS * measure.BIT_NS + 50.0) * 1e-9:.4e}", f".param tstop={stop:.4e}",
         f"vamplitude amplitude 0 pwl(0 20m {start:.4e} 20m {start + 1e-9:.4e} 10m)", phase_source(points)])
-    simulate(env, "cal", "ophfsk calibration", deck_body("cal"), extra=extra)
+    lags, _ = together(lambda: code_lags(env),
+                       lambda: simulate(env, "cal", "ophfsk calibration", deck_body("cal"), extra=extra))
+    for code in range(16):
+        print(f"lag80_code{code}_deg = {lags[code]:.3f}")
+    nearest = measure.choose_trim(lags)
+    static = 2 * measure.choose_trim({code: lags[2 * code] for code in range(8)})
+    print(f"nearest_code = {nearest}")
+    print(f"nearest_lag_deg = {lags[nearest]:.3f}")
+    print(f"static_code = {static // 2}")
+    print(f"static_lag_deg = {lags[static]:.3f}")
 
     folder, vdd = Path(env["SIGNOFF_DIR"]), float(env["SIGNOFF_VDD"])
     names = ["data", "pass", "done", "code3", "code2", "code1", "code0", "bb"]

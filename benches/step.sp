@@ -4,7 +4,7 @@ ophfsk step
 xdut vdd 0 inp inn ibias clk t2 t1 t0 0 data ophfsk_rx
 * DATA drives the logic's input and the wire to it, which lie outside the drawn macro
 cdata data 0 5f
-.tran 0.1n {tstop} 0 100p
+.tran 0.2n {tstop} 0 200p
 
 .control
 set num_threads=1

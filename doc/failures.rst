@@ -312,3 +312,14 @@ DATA left unloaded once the chain was drawn
 -------------------------------------------
 
 The estimated wire loads that the receive chain carried until it was drawn included 5 fF on DATA, which stood for the wire to the logic and the logic's input. Both lie outside the drawn macro, so the extraction of ophfsk_rx does not replace that load, and the first runs on the drawn chain drove DATA into nothing. The 5 fF now sits on DATA in the macro's SPICE level beside the logic, and in the decks that drive ophfsk_rx alone and read its decisions or current (step, offset, standby, wake, supply_sweep), as the slicer's own deck has it.
+
+CI over 20 minutes on a slower run of the host
+----------------------------------------------
+
+A second clean-clone CI, after DATA was loaded again, took 1260 s of wall time and 8,727 s of CPU against 1158 s and 8,162 s for the first. Every bench took 5 to 20% longer, bench logic and bench flow included, which the change does not touch, so the host itself ran slower. Two more cuts were made so that the 20 minutes hold with room for such a run:
+
+- The step deck, which bench step, the model bench's transistor step and the preamplifier fault on row step use, went from a 100 ps to a 200 ps step limit. At the three corners the step moved from 245.15, 276.93 and 187.01 mV to 245.32, 277.08 and 187.13 mV, the ripple by at most 0.04 points and the LO swings by at most 0.6 mV, in 167 s of CPU for the three corners together (``signoff sim signoff/ophfsk.toml step --corner typical,slow,fast -j 3``).
+- Bench cal runs its AC pass over the sixteen codes beside the transient, not ahead of it, because the cal runs are the last of the spec check.
+
+Running the two searches of bench cal_wake as two transients side by side was tried and not taken. One corner took 229 s of CPU and 129 s of wall time alone on the machine (``signoff sim signoff/ophfsk.toml cal_wake --corner slow``), against about 137 s of CPU for the single transient.
+
