@@ -132,9 +132,9 @@ Every row of the specification is listed with its limit and its figure at each c
    * - step
      - discriminator step at 20 mV (mV)
      - at least 100
-     - 245.2
-     - 276.9
-     - 187.0
+     - 245.3
+     - 277.1
+     - 187.1
      - extracted chain
      - A, bench step
    * - phase_lag
@@ -180,9 +180,9 @@ Every row of the specification is listed with its limit and its figure at each c
    * - model_agreement
      - model step against the transistors' (%)
      - at most 15
-     - 0.52
-     - 0.59
-     - 1.97
+     - 0.45
+     - 0.53
+     - 2.03
      - model against the extracted chain
      - A, bench model
    * - model_step
@@ -364,9 +364,9 @@ Other figures
      - A, bench phase
    * - LO swing at 20 mV, 60 / 100 MHz tone (mV peak differential)
      - 250 at least
-     - 458 / 400
+     - 457 / 400
      - 583 / 511
-     - 331 / 291
+     - 331 / 290
      - extracted chain
      - A, bench step
    * - LO swing at 10 mV, 60 / 100 MHz tone (mV peak differential)
@@ -385,9 +385,9 @@ Other figures
      - A, bench phase
    * - 2f ripple at the slicer, share of half the step (%)
      - 12 at most
-     - 5.96
-     - 5.28
-     - 7.45
+     - 5.93
+     - 5.27
+     - 7.41
      - extracted chain
      - A, bench step
    * - baseband -3 dB, multiplier load and filter poles (MHz)

@@ -321,5 +321,5 @@ A second clean-clone CI, after DATA was loaded again, took 1260 s of wall time a
 - The step deck, which bench step, the model bench's transistor step and the preamplifier fault on row step use, went from a 100 ps to a 200 ps step limit. At the three corners the step moved from 245.15, 276.93 and 187.01 mV to 245.32, 277.08 and 187.13 mV, the ripple by at most 0.04 points and the LO swings by at most 0.6 mV, in 167 s of CPU for the three corners together (``signoff sim signoff/ophfsk.toml step --corner typical,slow,fast -j 3``).
 - Bench cal runs its AC pass over the sixteen codes beside the transient, not ahead of it, because the cal runs are the last of the spec check.
 
-Running the two searches of bench cal_wake as two transients side by side was tried and not taken. One corner took 229 s of CPU and 129 s of wall time alone on the machine (``signoff sim signoff/ophfsk.toml cal_wake --corner slow``), against about 137 s of CPU for the single transient.
+Running the two searches of bench cal_wake as two transients side by side was tried and not taken. One corner took 229 s of CPU and 129 s of wall time alone on the machine (``signoff sim signoff/ophfsk.toml cal_wake --corner slow``), against about 137 s of CPU for the single transient. The third clean-clone CI, with both cuts (commit ce429d8), took 1269 s of wall time and 8,886 s of CPU (148.1 core-minutes). Its faults took 123 s against 179 s, but bench offset took 3,277 s of run time against 2,840 s and bench prbs 967 s against 744 s with nothing changed in either, so the host ran slower again and the spec check took 1120 s. The CI time stays listed in signoff/pending. The largest part left is bench offset, whose 40 samples each run the corner's centre without mismatch again, as the architecture asks (the centre found in the same run).
 

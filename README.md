@@ -22,7 +22,7 @@ Every analog block is drawn, and the receive chain is one hard macro, ophfsk_rx:
 | test-mode PASS after the clean stream | 1 | 1 | 1 | 1 | extracted chain | A, bench prbs |
 | test-mode PASS after the corrupted stream | 0 | 0 | 0 | 0 | extracted chain | A, bench corrupt |
 | test-mode PASS with the input held at 60 MHz | 0 | 0 | 0 | 0 | extracted chain | A, bench corrupt (flag_held) |
-| discriminator step at 20 mV (mV) | at least 100 | 245.2 | 276.9 | 187.0 | extracted chain | A, bench step |
+| discriminator step at 20 mV (mV) | at least 100 | 245.3 | 277.1 | 187.1 | extracted chain | A, bench step |
 | all-pass lag at 80 MHz after the trim (deg) | 82 to 98 | 91.0 | 89.1 | 92.7 | extracted chain | A, bench phase; B, bench lattice |
 | trim code chosen at 1.8 V, 27 C | | 3 | 1 | 6 | extracted chain | A, bench phase; B, bench lattice |
 | supply current over the PRBS run (mA) | under 1.2 (typical) | 0.780 | 0.761 | 0.793 | extracted chain | A, bench prbs |
@@ -42,11 +42,11 @@ Every analog block is drawn, and the receive chain is one hard macro, ophfsk_rx:
 | supply current (stretch, mA) | under 0.8 (typical) | 0.780 | | | extracted chain | A, bench prbs |
 | preamplifier gain at 60 / 80 / 100 MHz, loaded by the core (V/V) | 14 at 80 MHz (architecture budget) | 27.1 / 25.0 / 23.2 | 37.4 / 34.2 / 31.5 | 18.4 / 17.1 / 16.0 | extracted chain | A, bench phase |
 | lattice magnitude at 60 / 100 MHz | 0.75 (architecture budget) | 0.851 / 0.767 | 0.825 / 0.726 | 0.876 / 0.806 | extracted chain | A, bench phase |
-| LO swing at 20 mV, 60 / 100 MHz tone (mV peak differential) | 250 (architecture budget) | 458 / 400 | 583 / 511 | 331 / 291 | extracted chain | A, bench step |
+| LO swing at 20 mV, 60 / 100 MHz tone (mV peak differential) | 250 (architecture budget) | 457 / 400 | 583 / 511 | 331 / 290 | extracted chain | A, bench step |
 | LO swing at 10 mV, 60 / 100 MHz tone (mV peak differential) | 120 (architecture budget) | 259 / 223 | 351 / 299 | 179 / 156 | extracted chain | C, bench tones |
-| 2f ripple at the slicer, share of half the step (%) | 12 (architecture budget) | 5.96 | 5.28 | 7.45 | extracted chain | A, bench step |
+| 2f ripple at the slicer, share of half the step (%) | 12 (architecture budget) | 5.93 | 5.27 | 7.41 | extracted chain | A, bench step |
 | baseband -3 dB of the fitted poles (MHz) | 5 to 10 (architecture budget) | 6.8 | 5.5 | 8.6 | fit to the extracted cells | A, bench model |
-| real-number model against transistors, step at 20 mV (%) | within 15 | 0.52 | 0.59 | 1.97 | model against the extracted chain | A, bench model |
+| real-number model against transistors, step at 20 mV (%) | within 15 | 0.45 | 0.53 | 2.03 | model against the extracted chain | A, bench model |
 | step of the real-number model at 20 mV (mV), a row of the project | at least 100 | 246.4 | 278.6 | 183.3 | model | A, bench model |
 | input-referred noise density, 60 to 100 MHz (nV/rtHz, estimate) | | 7.5 | 6.6 | 8.7 | .noise, extracted chain | A, bench model |
 | spread of the two tones at the slicer at 10 mV (%) | 10 (design review R5) | 6.1 | 15.6 | 3.8 | extracted chain | C, bench tones |
@@ -139,7 +139,7 @@ make crossings   # the shortest benches and the calibration at the crossings of 
 bash .ci/run     # the tests as CI runs them: build, unit tests, signoff run on each configuration, open items
 ```
 
-`make check` is the test command that `.ci/run` calls after installing what it needs. It runs the configurations in signoff/ at the same time, each into its own log, and prints the logs in turn. CI prints its own wall time at the end. The run that made the figures above (run A) was `bash .ci/run` on a clean clone of commit 97dd02c with an empty HOME, under `/usr/bin/time -v` on 8 cores: 1158 s of wall time and 8,162 s of CPU (136.0 core-minutes), with the receive chain drawn as one macro, its own configuration and the three power-down benches. The spec check of signoff/ophfsk.toml took 952 s and its faults 184 s. The run before the chain was drawn took 1240 s and 7,834 s of CPU. `make sim BENCH=step CORNER=slow` runs one bench at one corner, and `make picture` renders every cell's layout into doc/.
+`make check` is the test command that `.ci/run` calls after installing what it needs. It runs the configurations in signoff/ at the same time, each into its own log, and prints the logs in turn. CI prints its own wall time at the end. The run that made the figures above (run A) was `bash .ci/run` on a clean clone of commit ce429d8 with an empty HOME, under `/usr/bin/time -v` on 8 cores: 1269 s of wall time and 8,886 s of CPU (148.1 core-minutes), with the receive chain drawn as one macro, its own configuration and the three power-down benches. The spec check of signoff/ophfsk.toml took 1120 s and its faults 123 s. Clean-clone runs of the two commits before it took 1158 and 1260 s, and the same benches took up to 25% longer from one run to the next, so the 20-minute target is met only on a fast run of this host and stays listed in signoff/pending. `make sim BENCH=step CORNER=slow` runs one bench at one corner, and `make picture` renders every cell's layout into doc/.
 
 ## Layout of the repository
 
