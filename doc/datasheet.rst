@@ -27,7 +27,7 @@ Pins
      - 1.6 V to 1.98 V
    * - INP, INN
      - input
-     - FSK signal, AC-coupled inside, 5 mV to 20 mV peak differential (the source's open-circuit voltage) from 200 ohms in each leg
+     - FSK signal, AC-coupled inside, 10 mV to 20 mV peak differential (the source's open-circuit voltage) from 200 ohms in each leg
    * - IBIAS
      - input
      - 20 uA into the pin from a source at VDD
@@ -80,7 +80,7 @@ Operating conditions
      -
    * - input amplitude
      - 10 mV to 20 mV peak differential
-     - 5 mV is a stretch goal, met in the 64-bit runs below
+     - 5 mV is a stretch goal. It is met without mismatch in the 64-bit runs below and fails on 2 of 16 mismatch samples at the fast corner (Design failures, Mismatch at 5 mV).
    * - source impedance
      - 200 ohms in each leg
      -
@@ -742,6 +742,8 @@ The receiver is turned off by stopping IBIAS and CLK, with no pin of its own. CL
      -
      - 2, 2
      - 11, 11
+
+The figures are taken with no capacitance on IBIAS outside the macro. A capacitance there slows the decay and raises them.
 
 Bench standby decides four bits on the 60 MHz tone, stops IBIAS (a 10 ns ramp) and CLK 10 ns after a falling edge, and turns the input to the 100 MHz tone for the first microsecond after the stop, so that a latch that lost its state would show it. Bench wake starts from the operating point with IBIAS at zero, which is the state after a long standby (VCMI near VSS), and steps IBIAS to 20 uA with CLK and the 10 mV PRBS running. VCMI settles to within 1% of its final level only 2.2 to 3.1 us after IBIAS returns, so the chain decides right well before VCMI has settled. When CAL rises in bench cal_wake, 0.73 us after IBIAS returns, VCMI stands at 0.728 V of its final 1.039 V at the slow corner and at 0.688 V of 0.939 V at the fast corner. The simulated slicer has neither offset nor noise, so the second wake figure also asks for about three sigma of the slicer's offset behind the filter. A faster wake would need a stronger VCMI source, which costs current.
 

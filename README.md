@@ -37,7 +37,7 @@ Every analog block is drawn, and the receive chain is one hard macro, ophfsk_rx:
 | the same with 6 mV at the slicer on every bit (us) | | 0.8 | 0.9 | 0.8 | extracted chain | A, bench wake |
 | code found with CAL 0.73 us after a wake, against the settled chain's, a row of the project | equal | | 2, 2 | 11, 11 | extracted chain with the logic | A, bench cal_wake |
 | wrong decisions on each tone held at 10 mV, row of the receive chain | 0 | 0 | 0 | 0 | extracted chain | F, bench rx |
-| bit errors, 64-bit PRBS7 at 5 mV (stretch) | 0 | 0 | 0 | 0 | extracted chain | A, bench prbs_5mv |
+| bit errors, 64-bit PRBS7 at 5 mV (stretch), without mismatch | 0 | 0 | 0 | 0 | extracted chain | A, bench prbs_5mv |
 | eye at the slicer, 5 mV input (mV) | | 22.6 | 30.6 | 11.2 | extracted chain | A, bench prbs_5mv |
 | supply current (stretch, mA) | under 0.8 (typical) | 0.780 | | | extracted chain | A, bench prbs |
 | preamplifier gain at 60 / 80 / 100 MHz, loaded by the core (V/V) | 14 at 80 MHz (architecture budget) | 27.1 / 25.0 / 23.2 | 37.4 / 34.2 / 31.5 | 18.4 / 17.1 / 16.0 | extracted chain | A, bench phase |
