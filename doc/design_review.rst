@@ -288,7 +288,7 @@ The plan to draw the receive chain as one hard macro and to characterise power-d
      - Each cell script draws its cell alone only when it is run alone (a standalone guard), and the top's GDS rule in the Makefile lists every cell script and draw.tcl. The cells' own GDS are unchanged by the guards (compared shape by shape).
      - Faults preamp_load_length (row step) and preamp_tail_width (row model_step) of ``signoff/ophfsk.toml``, which rebuild the top's GDS.
    * - M6
-     - The pin table gave 5 mV, which fails 2 of 16 mismatch samples at the fast corner. The standby table did not say that IBIAS had no outside capacitance.
+     - The pin table gave 5 mV, failing 2 of 16 mismatch samples at the fast corner; the standby table left out that IBIAS was unloaded.
      - medium
      - Pin range 10 mV; condition stated.
-     - ``make mismatch``
+     - ``make mismatch``; no loaded-IBIAS run.

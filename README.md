@@ -139,7 +139,7 @@ make crossings   # the shortest benches and the calibration at the crossings of 
 bash .ci/run     # the tests as CI runs them: build, unit tests, signoff run on each configuration, open items
 ```
 
-`make check` is the test command that `.ci/run` calls after installing what it needs. It runs the configurations in signoff/ at the same time, each into its own log, and prints the logs in turn. CI prints its own wall time at the end. The run that made the figures above (run A) was `bash .ci/run` on a clean clone of commit ce429d8 with an empty HOME, under `/usr/bin/time -v` on 8 cores: 1269 s of wall time and 8,886 s of CPU (148.1 core-minutes), with the receive chain drawn as one macro, its own configuration and the three power-down benches. The spec check of signoff/ophfsk.toml took 1120 s and its faults 123 s. Clean-clone runs of the two commits before it took 1158 and 1260 s, and the same benches took up to 25% longer from one run to the next, so the 20-minute target is met only on a fast run of this host and stays listed in signoff/pending. `make sim BENCH=step CORNER=slow` runs one bench at one corner, and `make picture` renders every cell's layout into doc/.
+`make check` is the test command that `.ci/run` calls after installing what it needs. It runs the configurations in signoff/ at the same time, each into its own log, and prints the logs in turn. CI prints its own wall time at the end. The run that made the figures above (run A) was `bash .ci/run` on a clean clone of commit ce429d8 with an empty HOME, under `/usr/bin/time -v` on 8 cores: 1269 s of wall time and 8,886 s of CPU (148.1 core-minutes), with the receive chain drawn as one macro, its own configuration and the three power-down benches. The spec check of signoff/ophfsk.toml took 1120 s and its faults 123 s. Clean-clone runs of the two commits before it took 1158 and 1260 s, and the same benches took up to 25% longer from one run to the next, so the 20-minute target is met only on a fast run of this host and stays listed in signoff/pending. A clean-clone run of commit 4bdf975, which changed documents alone, took 381 s of wall time and 2,548 s of CPU (42.5 core-minutes) on 8 cores, with the same figures, on a host that ran the same work about 3.5 times faster per core. `make sim BENCH=step CORNER=slow` runs one bench at one corner, and `make picture` renders every cell's layout into doc/.
 
 ## Layout of the repository
 
